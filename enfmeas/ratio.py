@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# ratio.py   Division ratio from interpolated zero crossings
+# ---------------------------------------------------------------------------
+"""Division ratio of a locked divide-by-1.5.
+
+Crossings are taken a whole number of fin/3 periods apart (2M periods of fout,
+M periods of fout/2). A tone at fin/3 or fin on fout moves alternate crossings
+of fout in opposite directions, and that displacement repeats every fin/3
+period, so it cancels exactly from the count. One slipped cycle in a window of
+M periods reads 1/(2M) or more.
+"""
+
+import numpy as np
+
+from . import MeasurementError
+
+MIN_PERIODS = 4
+
+
+def rising_crossings(time, signal, start=None, stop=None):
+    """Times at which signal rises through zero, linearly interpolated."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal differ in shape")
+    below, above = signal[:-1] < 0, signal[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    if start is not None:
+        crossings = crossings[crossings >= start]
+    if stop is not None:
+        crossings = crossings[crossings <= stop]
+    return crossings
+
+
+def frequency(crossings, group):
+    """Mean frequency over the longest span holding a whole number of groups of periods."""
+    periods = (len(crossings) - 1) // group * group
+    if periods < max(MIN_PERIODS, group):
+        raise MeasurementError(f"{len(crossings)} crossings: too few for a frequency")
+    return periods / (crossings[periods] - crossings[0])
+
+
+def ratio_error_pct(time, out, divided, fin, start, stop):
+    """Worst relative error, in %, of fout/fin against 2/3 and fdiv/fin against 1/3."""
+    if not fin > 0:
+        raise MeasurementError("fin must be positive")
+    fout = frequency(rising_crossings(time, out, start, stop), 2)
+    fdiv = frequency(rising_crossings(time, divided, start, stop), 1)
+    return 100 * max(abs(fout / fin - 2 / 3) / (2 / 3), abs(fdiv / fin - 1 / 3) / (1 / 3))
+
+
+def settle_time(time, divided, fin, tolerance=0.002, hold=8):
+    """First time after which every period of fdiv lies within tolerance of 3/fin, to the end.
+
+    Returns None when the last `hold` periods are not all within tolerance.
+    """
+    crossings = rising_crossings(time, divided)
+    if len(crossings) < hold + 1:
+        return None
+    periods = np.diff(crossings) * fin / 3
+    bad = np.nonzero(np.abs(periods - 1) > tolerance)[0]
+    first_good = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(periods) - first_good < hold:
+        return None
+    return crossings[first_good]

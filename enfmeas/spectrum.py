@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# spectrum.py   Coherent spectrum at harmonics of fin/3
+# ---------------------------------------------------------------------------
+"""Tones of a locked divider output on a window of whole fin/3 periods.
+
+Every tone of a locked divide-by-1.5 is a harmonic of fin/3, so a window of M
+whole periods puts harmonic k exactly on bin k*M and needs no taper. The
+waveform is resampled uniformly before the transform.
+"""
+
+import numpy as np
+
+from . import MeasurementError
+
+SAMPLES_PER_PERIOD = 64
+LOAD_OHM = 50.0
+
+
+def harmonics(time, signal, fin, start, periods, count=6):
+    """Peak amplitudes of harmonics 0..count of fin/3, and the window's median floor."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not fin > 0 or periods < 1 or int(periods) != periods:
+        raise MeasurementError("need fin > 0 and a whole number of periods")
+    if count + 1 > SAMPLES_PER_PERIOD // 2:
+        raise MeasurementError("too many harmonics for the sampling")
+    length = periods * 3 / fin
+    if start < time[0] or start + length > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"window {start:.4g}..{start + length:.4g} s lies outside the run {time[0]:.4g}..{time[-1]:.4g} s")
+    points = int(periods) * SAMPLES_PER_PERIOD
+    grid = start + np.arange(points) * (length / points)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) * 2 / points
+    spectrum[0] /= 2
+    tones = spectrum[[k * int(periods) for k in range(count + 1)]]
+    others = np.ones(len(spectrum), bool)
+    others[::int(periods)] = False
+    others[(count + 1) * int(periods):] = False
+    others[0] = False
+    floor = float(np.median(spectrum[others])) if others.any() else 0.0
+    return tones, floor
+
+
+def dbc(amplitude, carrier):
+    if carrier <= 0:
+        raise MeasurementError("the carrier is zero")
+    return 20 * np.log10(max(amplitude, 1e-30) / carrier)
+
+
+def spurs(time, signal, fin, start, periods):
+    """fout = 2 fin/3 and its spurs at fin/3, fin and 4/3 fin, in dBc; the floor in dBc; fout amplitude."""
+    tones, floor = harmonics(time, signal, fin, start, periods)
+    carrier = tones[2]
+    return {
+        "third_dbc": dbc(tones[1], carrier),
+        "fin_dbc": dbc(tones[3], carrier),
+        "image_dbc": dbc(tones[4], carrier),
+        "floor_dbc": dbc(floor, carrier),
+        "fout_v": carrier,
+    }
+
+
+def power_dbm(amplitude, load=LOAD_OHM):
+    """Power of a sine of this peak amplitude into the load, in dBm."""
+    if amplitude <= 0:
+        raise MeasurementError("no output")
+    return 10 * np.log10(amplitude ** 2 / (2 * load) / 1e-3)

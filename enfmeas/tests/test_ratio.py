@@ -1,0 +1,88 @@
+# ---------------------------------------------------------------------------
+# test_ratio.py   Ratio error and settle test
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from enfmeas import MeasurementError
+from enfmeas.ratio import ratio_error_pct, rising_crossings, settle_time
+
+FIN = 6.0e9
+STEP = 0.2e-12
+
+
+def locked(duration=12e-9, spur_dbc=None, phase=0.0):
+    time = np.arange(0, duration, STEP)
+    fout, fdiv = 2 * FIN / 3, FIN / 3
+    out = np.sin(2 * np.pi * fout * time)
+    if spur_dbc is not None:
+        level = 10 ** (spur_dbc / 20)
+        out += level * np.sin(2 * np.pi * fdiv * time + phase) + level * np.sin(2 * np.pi * FIN * time + phase)
+    return time, out, np.sin(2 * np.pi * fdiv * time)
+
+
+def test_exact_division_reads_zero():
+    time, out, divided = locked()
+    assert ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9) < 1e-6
+
+
+def test_spurs_at_minus_20_dbc_cancel_at_worst_phase():
+    worst = 0
+    for phase in np.linspace(0, 2 * np.pi, 16, endpoint=False):
+        time, out, divided = locked(spur_dbc=-20, phase=phase)
+        worst = max(worst, ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9))
+    assert worst < 0.001
+
+
+def test_odd_count_would_not_cancel():
+    # The same spurs over an odd count of fout periods move the figure far above the row.
+    time, out, _ = locked(spur_dbc=-20, phase=np.pi / 2)
+    crossings = rising_crossings(time, out, 1e-9, 11e-9)
+    odd = len(crossings) - 1 if (len(crossings) - 1) % 2 else len(crossings) - 2
+    fout = odd / (crossings[odd] - crossings[0])
+    assert abs(fout / FIN - 2 / 3) / (2 / 3) * 100 > 0.01
+
+
+def test_one_slipped_cycle_reads_at_least_one_percent():
+    time, _, divided = locked()
+    fout = 2 * FIN / 3
+    slip = np.clip((time - 6e-9) / 0.2e-9, 0, 1)
+    out = np.sin(2 * np.pi * (fout * time - slip))
+    assert ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9) >= 1.0
+
+
+def test_factor_of_two_and_swapped_outputs():
+    time, out, divided = locked()
+    assert ratio_error_pct(time, divided, divided, FIN, 1e-9, 11e-9) == pytest.approx(50, rel=1e-3)
+    assert ratio_error_pct(time, divided, out, FIN, 1e-9, 11e-9) == pytest.approx(100, rel=1e-3)
+
+
+def test_rising_edges_not_falling():
+    time = np.arange(0, 2e-9, STEP)
+    crossings = rising_crossings(time, np.sin(2 * np.pi * 1e9 * time - 0.3))
+    assert crossings[0] == pytest.approx(0.3 / (2 * np.pi * 1e9), abs=1e-14)
+    assert crossings[1] - crossings[0] == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_too_few_crossings_fails():
+    time, out, divided = locked(duration=1e-9)
+    with pytest.raises(MeasurementError):
+        ratio_error_pct(time, out, divided, FIN, 0, 1e-9)
+
+
+def test_shapes_must_agree():
+    with pytest.raises(MeasurementError):
+        rising_crossings(np.arange(10.0), np.arange(9.0))
+
+
+def test_settle_time_finds_lock():
+    time = np.arange(0, 30e-9, STEP)
+    early = FIN / 2.6
+    phase = np.where(time < 10e-9, early * time, early * 10e-9 + FIN / 3 * (time - 10e-9))
+    settled = settle_time(time, np.sin(2 * np.pi * phase), FIN)
+    assert 10e-9 <= settled <= 10e-9 + 2 * 3 / FIN
+
+
+def test_settle_time_none_when_never_locked():
+    time = np.arange(0, 30e-9, STEP)
+    assert settle_time(time, np.sin(2 * np.pi * FIN / 2.9 * time), FIN) is None

@@ -1,0 +1,33 @@
+* ---------------------------------------------------------------------------
+* enf_bias.spice   Sink gate line and VCC-referenced bias levels
+* ---------------------------------------------------------------------------
+.subckt enf_bias VCC GND IBIAS vbn vb_in vb_gm vppf
+
+* reference and buffered gate line
+* The follower keeps IBIAS from charging about 2 pF of sink gates, which
+* alone would take 30 ns or more; the loop it closes is shown stable by
+* the bias_loop testbench.
+xmref  IBIAS vbn   GND GND sg13_hv_nmos w=3u   l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 100 uA, the unit of every sink (3 um a 100 uA)
+xmsf   VCC   IBIAS vbn GND sg13_hv_nmos w=10u  l=0.5u ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u ; follower, 0.5 mA, pole above the loop crossover
+xrsf   vbn   GND   GND     rppd w=1u l=8.3u b=0                                                   ; 2.2 k: follower standing current
+cw_vbn vbn   GND   150f                                                                           ; wire estimate, gate line across the die
+
+* vb_in = VCC - 0.4 V, input pair bases
+xrin   VCC   vb_in GND     rppd w=1u l=7.5u b=0                                                   ; 2.0 k x 200 uA
+xmin   vb_in vbn   GND GND sg13_hv_nmos w=6u   l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; 200 uA
+xcin   vb_in VCC   cap_cmim w=24u l=24u                                                           ; 0.86 pF: 2.0 k x 0.86 pF = 1.7 ns
+cbp_in VCC   GND   86f                                                                            ; bottom-plate estimate, 10 %
+
+* vb_gm = VCC - 1.1 V, gm pair bases
+* 2.05 k rather than 2.2 k, since about 33 uA of gm base current also
+* flows in it.
+xrgm   VCC   vb_gm GND     rppd w=1u l=7.7u b=0                                                   ; 2.05 k x 0.5 mA
+xmgm   vb_gm vbn   GND GND sg13_hv_nmos w=15u  l=0.5u ng=2 as=2.55p ad=2.55p ps=18.4u pd=18.4u  ; 500 uA
+xcgm   vb_gm VCC   cap_cmim w=24u l=24u                                                           ; 0.86 pF: 2.05 k x 0.86 pF = 1.8 ns
+cbp_gm VCC   GND   86f                                                                            ; bottom-plate estimate, 10 %
+
+* vppf = 0.1 VCC, filter island
+xrp1   VCC   vppf  GND     rppd w=0.5u l=26.3u b=0                                                ; 13.5 k, 200 uA
+xrp2   vppf  GND   GND     rppd w=0.5u l=2.65u b=0                                                ; 1.5 k: 0.3 V at 3.0 V
+xcp    vppf  GND   cap_cmim w=30u l=30u                                                           ; 1.35 pF: 1.35 k x 1.35 pF = 1.8 ns
+.ends enf_bias
