@@ -63,3 +63,19 @@ def power_dbm(amplitude, load=LOAD_OHM):
     if amplitude <= 0:
         raise MeasurementError("no output")
     return 10 * np.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+def tones_at(time, signal, start, length, frequencies, samples=8192):
+    """Peak amplitudes at frequencies that each fit a whole number of times in the window."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if start < time[0] or start + length > time[-1] * (1 + 1e-12):
+        raise MeasurementError("the window lies outside the run")
+    grid = start + np.arange(samples) * (length / samples)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) * 2 / samples
+    found = []
+    for frequency in frequencies:
+        cycles = frequency * length
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles) or not 0 < round(cycles) < samples // 2:
+            raise MeasurementError(f"{frequency:.6g} Hz is not a whole number of cycles in {length:.6g} s")
+        found.append(float(spectrum[int(round(cycles))]))
+    return found

@@ -53,3 +53,17 @@ def test_power_into_fifty_ohm():
     assert power_dbm(0.1) == pytest.approx(power_dbm(0.2) - 6.0206, abs=1e-3)
     with pytest.raises(MeasurementError):
         power_dbm(0.0)
+
+
+def test_sidebands_read_back():
+    from enfmeas.spectrum import tones_at
+    time = np.arange(0, 14e-9, 0.5e-12)
+    fout, offset = 4.0e9, 250e6
+    wave = 0.3 * np.sin(2 * np.pi * fout * time) + 0.003 * np.sin(2 * np.pi * (fout + offset) * time) \
+        + 0.0003 * np.cos(2 * np.pi * (fout - offset) * time)
+    carrier, upper, lower = tones_at(time, wave, 2e-9, 12e-9, [fout, fout + offset, fout - offset])
+    assert carrier == pytest.approx(0.3, rel=1e-3)
+    assert 20 * np.log10(upper / carrier) == pytest.approx(-40, abs=0.1)
+    assert 20 * np.log10(lower / carrier) == pytest.approx(-60, abs=0.5)
+    with pytest.raises(MeasurementError):
+        tones_at(time, wave, 2e-9, 12e-9, [fout + 100e6])

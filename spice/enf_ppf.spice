@@ -1,0 +1,61 @@
+* ---------------------------------------------------------------
+* enf_ppf.spice   tunable single-stage RC polyphase filter, I/Q trim
+* ---------------------------------------------------------------
+* Ring of 4 branches; branch k: R from its own input, C from the
+* previous input, to filter node fk. Inputs +,+,-,- (na,na,nb,nb):
+* f2,f4 copy the input (Q), f1,f3 are all-pass rotated by
+* -2 atan(wRC) (I), so V(OQP,OQN) = +j V(OIP,OIN) at the pole.
+* Pole 1/(2 pi R C): R 215 ohm (RANGE=0, 5.41 GHz) or 150 ohm
+* (RANGE=1, 7.73 GHz), C ~137 fF at the typical code.
+* Island {na,f1,f2} and {nb,f3,f4} at vppf (0.3 V DC).
+
+* trim unit: switch at the low-Z (input) side, unit C to the filter node
+.subckt enf_ppf_unit LO HI G GND
+Xsw    LO   G    y   GND sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u ; Ron 200 ohm tt << 1/wCu; 5.4 fF a side
+Xcu    HI   y        cap_cmim w=3.0u l=3.0u           ; unit 14 fF, bottom plate on switch side
+cbu    y    GND  1.4f                                ; cmim bottom plate estimate
+Xry    y    LO   GND rhigh w=0.5u l=12u b=0          ; 39 kohm: biases y when off; 21 fF x 57 k = 1.2 ns
+.ends enf_ppf_unit
+
+* one branch: fixed R, range segment, fixed C, 3-bit unit bank (1,2,4)
+.subckt enf_ppf_branch RIN CIN F RANGE B0 B1 B2 GND
+Xrf    RIN  F    GND rppd     w=2u  l=1.38u b=0      ; 215 ohm: low-range pole with C
+Xms    RIN  RANGE x  GND sg13_lv_nmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=98u pd=98u ; Ron 30 ohm tt, 64 ss_cold; input side
+Xrs    x    F    GND rppd     w=1u  l=1.54u b=0      ; 470 ohm: (470+Ron) || 215 = 150 ohm
+Xcf    F    CIN      cap_cmim w=7.1u l=7.1u          ; fixed part of C
+cbf    CIN  GND  8f                                  ; cmim bottom plate estimate
+* bank
+Xu1    CIN  F    B0 GND enf_ppf_unit                 ; bit 0: 1 unit
+Xu2    CIN  F    B1 GND enf_ppf_unit                 ; bit 1: 2 units
+Xu3    CIN  F    B1 GND enf_ppf_unit
+Xu4    CIN  F    B2 GND enf_ppf_unit                 ; bit 2: 4 units
+Xu5    CIN  F    B2 GND enf_ppf_unit
+Xu6    CIN  F    B2 GND enf_ppf_unit
+Xu7    CIN  F    B2 GND enf_ppf_unit
+cw_f   F    GND  3f                                  ; wire estimate
+.ends enf_ppf_branch
+
+.subckt enf_ppf GND IP IN vppf RANGE CI0 CI1 CI2 CQ0 CQ1 CQ2 OIP OIN OQP OQN
+* input coupling: 1.5 pF >= 10 x branch C
+Xcip   na   IP       cap_cmim w=31.6u l=31.6u        ; 1.5 pF, bottom plate at EF side
+cbip   IP   GND  150f                                ; cmim bottom plate estimate
+Xcin   nb   IN       cap_cmim w=31.6u l=31.6u        ; 1.5 pF, bottom plate at EF side
+cbin   IN   GND  150f                                ; cmim bottom plate estimate
+* island bias: 330 ohm x ~5 pF (1.5 in + 3.0 out + strays) = 1.7 ns
+Xrba   na   vppf GND rppd     w=2u  l=2.27u b=0      ; 330 ohm
+Xrbb   nb   vppf GND rppd     w=2u  l=2.27u b=0      ; 330 ohm
+* ring: I branches 1,3 (rotated) on CI, Q branches 2,4 (copy) on CQ
+Xb1    na   nb   f1   RANGE CI0 CI1 CI2 GND enf_ppf_branch
+Xb2    na   na   f2   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch
+Xb3    nb   na   f3   RANGE CI0 CI1 CI2 GND enf_ppf_branch
+Xb4    nb   nb   f4   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch
+* output coupling to the gm bases (biased 1.2 kohm: 1.2k x 1.5p = 1.8 ns)
+Xco1   f1   OIP      cap_cmim w=31.6u l=31.6u        ; 1.5 pF; bottom plate on gm side, not on f
+cbo1   OIP  GND  150f                                ; cmim bottom plate estimate
+Xco3   f3   OIN      cap_cmim w=31.6u l=31.6u        ; 1.5 pF
+cbo3   OIN  GND  150f                                ; cmim bottom plate estimate
+Xco2   f2   OQP      cap_cmim w=31.6u l=31.6u        ; 1.5 pF
+cbo2   OQP  GND  150f                                ; cmim bottom plate estimate
+Xco4   f4   OQN      cap_cmim w=31.6u l=31.6u        ; 1.5 pF
+cbo4   OQN  GND  150f                                ; cmim bottom plate estimate
+.ends enf_ppf
