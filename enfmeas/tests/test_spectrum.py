@@ -57,7 +57,7 @@ def test_power_into_fifty_ohm():
 
 def test_sidebands_read_back():
     from enfmeas.spectrum import tones_at
-    time = np.arange(0, 14e-9, 0.5e-12)
+    time = np.arange(0, 15e-9, 0.5e-12)
     fout, offset = 4.0e9, 250e6
     wave = 0.3 * np.sin(2 * np.pi * fout * time) + 0.003 * np.sin(2 * np.pi * (fout + offset) * time) \
         + 0.0003 * np.cos(2 * np.pi * (fout - offset) * time)
