@@ -12,19 +12,20 @@ xmsf   VCC   IBIAS vbn GND sg13_hv_nmos w=10u  l=0.5u ng=1 as=3.4p  ad=3.4p  ps=
 xrsf   vbn   GND   GND     rppd w=1u l=8.3u b=0                                                   ; 2.2 k: follower standing current
 cw_vbn vbn   GND   150f                                                                           ; wire estimate, gate line across the die
 
-* vb_in = VCC - 0.4 V, input pair bases
-xrin   VCC   vb_in GND     rppd w=1u l=7.5u b=0                                                   ; 2.0 k x 200 uA
-xmin   vb_in vbn   GND GND sg13_hv_nmos w=6u   l=0.5u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; 200 uA
-xcin   vb_in VCC   cap_cmim w=24u l=24u                                                           ; 0.86 pF: 2.0 k x 0.86 pF = 1.7 ns
-cbp_in VCC   GND   86f                                                                            ; bottom-plate estimate, 10 %
+* vb_in = VCC - 0.6 V, input pair bases
+xrin   VCC   vb_in GND     rppd w=1u l=11.4u b=0                                                  ; 3.0 k x 200 uA
+xmin   vb_in vbn   GND GND sg13_hv_nmos w=6u   l=0.5u ng=2 as=1.02p ad=1.02p ps=8.7u  pd=8.7u   ; 200 uA, 3 um fingers as the reference
+xcin   vb_in VCC   cap_cmim w=20u l=20u                                                           ; 0.6 pF: 3.0 k x 0.6 pF = 1.8 ns
+cbp_in VCC   GND   60f                                                                            ; bottom-plate estimate, 10 %
 
-* vb_gm = VCC - 1.1 V, gm pair bases
-* 2.05 k rather than 2.2 k, since about 33 uA of gm base current also
-* flows in it.
-xrgm   VCC   vb_gm GND     rppd w=1u l=7.7u b=0                                                   ; 2.05 k x 0.5 mA
-xmgm   vb_gm vbn   GND GND sg13_hv_nmos w=15u  l=0.5u ng=2 as=2.55p ad=2.55p ps=18.4u pd=18.4u  ; 500 uA
-xcgm   vb_gm VCC   cap_cmim w=24u l=24u                                                           ; 0.86 pF: 2.05 k x 0.86 pF = 1.8 ns
-cbp_gm VCC   GND   86f                                                                            ; bottom-plate estimate, 10 %
+* vb_gm = VCC - 1.2 V, gm pair bases
+* 1.2 V keeps the gm pair's Vbc near 0.3 V at the RF crest and the LO
+* dip, and leaves the Gilbert tails 0.5 V at 2.7 V, -40 C. 2.25 k rather
+* than 2.4 k, since about 33 uA of gm base current also flows in it.
+xrgm   VCC   vb_gm GND     rppd w=1u l=8.5u b=0                                                   ; 2.25 k x 0.5 mA
+xmgm   vb_gm vbn   GND GND sg13_hv_nmos w=15u  l=0.5u ng=5 as=2.55p ad=2.55p ps=18.4u pd=18.4u  ; 500 uA, 3 um fingers as the reference
+xcgm   vb_gm VCC   cap_cmim w=23u l=23u                                                           ; 0.79 pF: 2.25 k x 0.79 pF = 1.8 ns
+cbp_gm VCC   GND   79f                                                                            ; bottom-plate estimate, 10 %
 
 * vppf = 0.1 VCC, filter island
 xrp1   VCC   vppf  GND     rppd w=0.5u l=26.3u b=0                                                ; 13.5 k, 200 uA

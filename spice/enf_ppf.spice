@@ -6,24 +6,26 @@
 * f2,f4 copy the input (Q), f1,f3 are all-pass rotated by
 * -2 atan(wRC) (I), so V(OQP,OQN) = +j V(OIP,OIN) at the pole.
 * Pole 1/(2 pi R C): R 215 ohm (RANGE=0, 5.41 GHz) or 150 ohm
-* (RANGE=1, 7.73 GHz), C ~137 fF at the typical code.
+* (RANGE=1, 7.73 GHz); C of the I branches set by the trim search
+* (loaded pole, code 3 at tt).
 * Island {na,f1,f2} and {nb,f3,f4} at vppf (0.3 V DC).
 
 * trim unit: switch at the low-Z (input) side, unit C to the filter node
 .subckt enf_ppf_unit LO HI G GND
-Xsw    LO   G    y   GND sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u ; Ron 200 ohm tt << 1/wCu; 5.4 fF a side
+Xsw    LO   G    y   GND sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u ; Ron 200 ohm tt vs 1/wCu 1.2 k at 9.2 GHz; 5.4 fF a side
 Xcu    HI   y        cap_cmim w=3.0u l=3.0u           ; unit 14 fF, bottom plate on switch side
 cbu    y    GND  1.4f                                ; cmim bottom plate estimate
-Xry    y    LO   GND rhigh w=0.5u l=12u b=0          ; 39 kohm: biases y when off; 21 fF x 57 k = 1.2 ns
+Xry    y    LO   GND rppd  w=0.5u l=38u b=0          ; 20 kohm: biases y when off, 6x the off-switch reactance at 9.2 GHz
 .ends enf_ppf_unit
 
 * one branch: fixed R, range segment, fixed C, 3-bit unit bank (1,2,4)
-.subckt enf_ppf_branch RIN CIN F RANGE B0 B1 B2 GND
+* wcf: side of the fixed C (I: 8.8u, ~120 fF; Q: 6.5u, ~66 fF)
+.subckt enf_ppf_branch RIN CIN F RANGE B0 B1 B2 GND wcf=8.8u
 Xrf    RIN  F    GND rppd     w=2u  l=1.38u b=0      ; 215 ohm: low-range pole with C
 Xms    RIN  RANGE x  GND sg13_lv_nmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=98u pd=98u ; Ron 30 ohm tt, 64 ss_cold; input side
 Xrs    x    F    GND rppd     w=1u  l=1.54u b=0      ; 470 ohm: (470+Ron) || 215 = 150 ohm
-Xcf    F    CIN      cap_cmim w=7.1u l=7.1u          ; fixed part of C
-cbf    CIN  GND  8f                                  ; cmim bottom plate estimate
+Xcf    F    CIN      cap_cmim w={wcf} l={wcf}        ; fixed part of C
+cbf    CIN  GND  {0.15m*wcf*wcf}                     ; cmim bottom plate estimate, 10 %
 * bank
 Xu1    CIN  F    B0 GND enf_ppf_unit                 ; bit 0: 1 unit
 Xu2    CIN  F    B1 GND enf_ppf_unit                 ; bit 1: 2 units
@@ -41,21 +43,38 @@ Xcip   na   IP       cap_cmim w=31.6u l=31.6u        ; 1.5 pF, bottom plate at E
 cbip   IP   GND  150f                                ; cmim bottom plate estimate
 Xcin   nb   IN       cap_cmim w=31.6u l=31.6u        ; 1.5 pF, bottom plate at EF side
 cbin   IN   GND  150f                                ; cmim bottom plate estimate
-* island bias: 330 ohm x ~5 pF (1.5 in + 3.0 out + strays) = 1.7 ns
-Xrba   na   vppf GND rppd     w=2u  l=2.27u b=0      ; 330 ohm
-Xrbb   nb   vppf GND rppd     w=2u  l=2.27u b=0      ; 330 ohm
-* ring: I branches 1,3 (rotated) on CI, Q branches 2,4 (copy) on CQ
-Xb1    na   nb   f1   RANGE CI0 CI1 CI2 GND enf_ppf_branch
-Xb2    na   na   f2   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch
-Xb3    nb   na   f3   RANGE CI0 CI1 CI2 GND enf_ppf_branch
-Xb4    nb   nb   f4   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch
-* output coupling to the gm bases (biased 1.2 kohm: 1.2k x 1.5p = 1.8 ns)
-Xco1   f1   OIP      cap_cmim w=31.6u l=31.6u        ; 1.5 pF; bottom plate on gm side, not on f
-cbo1   OIP  GND  150f                                ; cmim bottom plate estimate
-Xco3   f3   OIN      cap_cmim w=31.6u l=31.6u        ; 1.5 pF
-cbo3   OIN  GND  150f                                ; cmim bottom plate estimate
-Xco2   f2   OQP      cap_cmim w=31.6u l=31.6u        ; 1.5 pF
-cbo2   OQP  GND  150f                                ; cmim bottom plate estimate
-Xco4   f4   OQN      cap_cmim w=31.6u l=31.6u        ; 1.5 pF
-cbo4   OQN  GND  150f                                ; cmim bottom plate estimate
+* island bias: 620 ohm x ~2.7 pF (1.5 in + 1.0 out + strays) = 1.7 ns typ, 1.85 wcs
+Xrba   na   vppf GND rppd     w=2u  l=4.55u b=0      ; 620 ohm, light load on the filter input
+Xrbb   nb   vppf GND rppd     w=2u  l=4.55u b=0      ; 620 ohm
+* gate lines: 1 pF each holds the gates still against the channel
+* coupling (the 1 kohm pin drive alone let them ripple +-15 mV past
+* vlogic); 1 k x 1 p = 1 ns
+Xdrg   RANGE GND     cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+Xdi0   CI0  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+Xdi1   CI1  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+Xdi2   CI2  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+Xdq0   CQ0  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+Xdq1   CQ1  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+Xdq2   CQ2  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+* ring: I branches 1,3 (rotated) on CI, Q branches 2,4 (copy) on CQ.
+* I fixed C 8.8u: tt best CI near 3 of 0-7, ss_cold 2, ff_hot 5.
+* Q fixed C 6.5u: the copy's C acts only through the load; the
+* smaller C takes back the I/Q amplitude error that the unit
+* switches' Ron leaves in the I branches (1.07 -> 1.00 at tt)
+* and centres CQ (tt 3, ss_cold 1, ff_hot 5).
+Xb1    na   nb   f1   RANGE CI0 CI1 CI2 GND enf_ppf_branch wcf=8.8u
+Xb2    na   na   f2   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch wcf=6.5u
+Xb3    nb   na   f3   RANGE CI0 CI1 CI2 GND enf_ppf_branch wcf=8.8u
+Xb4    nb   nb   f4   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch wcf=6.5u
+* output coupling to the gm bases, biased there through 3.3 kohm
+* (3.3k x 0.5p = 1.65 ns). 0.5 pF passes about 85 % to the gm base
+* and loads the filter node far less than 1.5 pF with its plate.
+Xco1   f1   OIP      cap_cmim w=18.3u l=18.3u        ; 0.5 pF; bottom plate on the gm side, not on f
+cbo1   OIP  GND  50f                                 ; cmim bottom plate estimate
+Xco3   f3   OIN      cap_cmim w=18.3u l=18.3u        ; 0.5 pF
+cbo3   OIN  GND  50f                                 ; cmim bottom plate estimate
+Xco2   f2   OQP      cap_cmim w=18.3u l=18.3u        ; 0.5 pF
+cbo2   OQP  GND  50f                                 ; cmim bottom plate estimate
+Xco4   f4   OQN      cap_cmim w=18.3u l=18.3u        ; 0.5 pF
+cbo4   OQN  GND  50f                                 ; cmim bottom plate estimate
 .ends enf_ppf

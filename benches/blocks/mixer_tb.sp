@@ -12,7 +12,8 @@ mixer_tb: enf_irm block bench (sideband, spurs, swing, Vce, idd)
 .include ../../spice/enf_irm.spice
 
 .param fin=6.0e9 lodc=0
-.param arf=0.158
+.param vbgm_off=1.1
+.param arf=0.164
 .param tin={1/fin} tlo={3/fin} tedge=25p
 .param lohi={vdd-0.35} lolo={vdd-0.71}
 
@@ -26,7 +27,7 @@ xmb   vbn   vbn 0 0 sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 cvbn  vbn   0  1p
 
 * vb_gm = VCC - 1.1 V through 1 kohm
-vbg   vccb  vbgi 1.1
+vbg   vccb  vbgi {vbgm_off}
 rbg   vbgi  vb_gm 1k
 
 * RF quadrature: ideal sines, 100 ohm (filter output estimate), 1.5 pF
@@ -44,11 +45,18 @@ ccin  sin1 iin 1.5p
 ccqp  sqp1 iqp 1.5p
 ccqn  sqn1 iqn 1.5p
 
-* LO quadrature at fin/3, 25 ps edges, 50 ohm; lodc=1 holds LOIP, LOQP high
-vloip lip 0 pulse({lolo+lodc*0.36} {lohi} {0.25*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
-vloin lin 0 pulse({lohi-lodc*0.36} {lolo} {0.25*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
-vloqp lqp 0 pulse({lolo+lodc*0.36} {lohi} {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
-vloqn lqn 0 pulse({lohi-lodc*0.36} {lolo} {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
+* LO quadrature at fin/3, 25 ps edges, 50 ohm; lodc=1 holds LOIP, LOQP high.
+* vo* start each LO at mid-swing and fade out before its first edge, so the
+* operating point leaves the quad halves at equal power: self-heating
+* (npn13G2 Nx=2: rth*cth = 5 ns) then starts near its steady state.
+vloip lip lipo pulse({lolo+lodc*0.36} {lohi} {0.25*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
+vloin lin lino pulse({lohi-lodc*0.36} {lolo} {0.25*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
+vloqp lqp lqpo pulse({lolo+lodc*0.36} {lohi} {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
+vloqn lqn lqno pulse({lohi-lodc*0.36} {lolo} {0.5*tlo} {tedge} {tedge} {0.5*tlo-tedge} {tlo})
+voip  lipo 0 pwl(0 {(1-lodc)*0.18}  {0.25*tlo} 0)
+voin  lino 0 pwl(0 {-(1-lodc)*0.18} {0.25*tlo} 0)
+voqp  lqpo 0 pwl(0 {(1-lodc)*0.18}  {0.5*tlo} 0)
+voqn  lqno 0 pwl(0 {-(1-lodc)*0.18} {0.5*tlo} 0)
 rlip  lip  loip 50
 rlin  lin  loin 50
 rlqp  lqp  loqp 50
@@ -61,13 +69,13 @@ xirm  vcc 0 vb_gm vbn iip iin iqp iqn loip loin loqp loqn ckp ckn enf_irm
 vcl   vccb  vcl 1.2
 xla1  vcl ckp ela1 0 npn13G2 Nx=2
 xla2  vcl ckn ela1 0 npn13G2 Nx=2
-xlat1 ela1 vbn 0 0 sg13_hv_nmos w=90u l=0.5u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+xlat1 ela1 vbn 0 0 sg13_hv_nmos w=90u l=0.5u ng=30 as=18.0p ad=17.1p ps=108u pd=101.4u
 xlb1  vcl ckp elb1 0 npn13G2 Nx=2
 xlb2  vcl ckn elb1 0 npn13G2 Nx=2
-xlbt1 elb1 vbn 0 0 sg13_hv_nmos w=90u l=0.5u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+xlbt1 elb1 vbn 0 0 sg13_hv_nmos w=90u l=0.5u ng=30 as=18.0p ad=17.1p ps=108u pd=101.4u
 xob1  vcl ckp eob 0 npn13G2 Nx=4
 xob2  vcl ckn eob 0 npn13G2 Nx=4
-xobt  eob vbn 0 0 sg13_hv_nmos w=150u l=0.5u ng=16 as=31.31p ad=28.5p ps=175.43u pd=156.08u
+xobt  eob vbn 0 0 sg13_hv_nmos w=150u l=0.5u ng=50 as=29.4p ad=28.5p ps=175.6u pd=169u
 cwp   ckp 0 20f  ; wire estimate
 cwn   ckn 0 20f  ; wire estimate
 
@@ -77,6 +85,8 @@ cwn   ckn 0 20f  ; wire estimate
 + v(xirm.xgq.ca) v(xirm.xgq.cb) v(xirm.xgq.ea) v(xirm.xgq.eb) v(xirm.xgq.tail)
 
 .control
+let tsettle = 9e-9
+let twin = 6e-9
 * three cases: 6.0 GHz, 9.2 GHz, 9.2 GHz with LOIP/LOQP held high (start-up)
 foreach case 1 2 3
   if $case = 1
@@ -98,13 +108,24 @@ foreach case 1 2 3
     let fi = 9.2e9
   end
   reset
-  * settle >= 3 ns, then a window of the same whole number of fin/3 periods
+  * settle >= tsettle (bias RC 1.8 ns: 5 tau; self-heating 5 ns, started
+  * balanced by the LO sources), then a window >= twin of
+  * whole fin/3 periods
   let tl = 3/fi
-  let nper = ceil(3e-9/tl)
-  let tst = nper*tl
-  let tsp = 2*nper*tl
+  let nset = ceil(tsettle/tl)
+  let nwin = ceil(twin/tl)
+  let tst = nset*tl
+  let tsp = (nset+nwin)*tl
   let dt = tl/500
   tran $&dt $&tsp $&tst $&dt
+
+  * frequency check: the LO period as run (switching cases only)
+  if $case < 3
+    let lth = mean(v(loip))
+    meas tran lo_period_s trig v(loip) val=$&lth rise=2 targ v(loip) val=$&lth rise=3
+    let flo_ghz = 1e-9/lo_period_s
+    echo "{$tag}_lo_freq_ghz = $&flo_ghz"
+  end
 
   * levels, swing, current over the window
   let ckd = v(ckp)-v(ckn)

@@ -6,7 +6,7 @@ xq1 ca RFP ea GND npn13G2 nx=2
 xq2 cb RFN eb GND npn13G2 nx=2
 xre1 ea tail GND rppd w=6u l=0.65u b=0
 xre2 eb tail GND rppd w=6u l=0.65u b=0
-xmt tail vbn GND GND sg13_hv_nmos w=75u l=0.5u ng=8 as=17.06p ad=14.25p ps=97.39u pd=78.04u
+xmt tail vbn GND GND sg13_hv_nmos w=75u l=0.5u ng=25 as=14.7p ad=14.7p ps=87.8u pd=87.8u
 xq3 OUTP LOP ca GND npn13G2 nx=2
 xq4 OUTN LON ca GND npn13G2 nx=2
 xq5 OUTN LOP cb GND npn13G2 nx=2

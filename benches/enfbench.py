@@ -1,0 +1,232 @@
+# ---------------------------------------------------------------------------
+# enfbench.py   Whole-circuit testbench decks for the command benches
+# ---------------------------------------------------------------------------
+"""Writes and runs the decks of the spurs, ripple, startup and stress benches.
+
+Every deck includes the sign-off header ($SIGNOFF_HEADER: models, corner,
+seed) and the netlist of the cells ($SIGNOFF_NETLIST), then the parent levels
+from spice/. Each run is one ngspice process in $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from enfmeas import MeasurementError  # noqa: E402
+from enfmeas.ratio import ratio_error_pct, settle_time  # noqa: E402
+from enfmeas.spectrum import dbc, power_dbm, spurs  # noqa: E402
+from enfmeas.trim import choose, iq_error  # noqa: E402
+from enfmeas.waves import column, read_table  # noqa: E402
+
+PARENTS = ["spice/enf_irm.spice", "spice/enf_div2.spice", "spice/enf_top.spice"]
+TOP_PORTS = ["vcc", "0", "rfin", "rfout", "ibias", "range", "ci0", "ci1", "ci2", "cq0", "cq1", "cq2"]
+
+# Test points: input frequency (Hz) and range pin
+POINTS = {
+    "low4.5":  (4.5e9, 0),
+    "low6.5":  (6.5e9, 0),
+    "high6.5": (6.5e9, 1),
+    "high9.2": (9.2e9, 1),
+}
+BANDS = {0: (4.5e9, 6.5e9), 1: (6.5e9, 9.2e9)}
+
+RAMP_NS = 50
+SOURCE_EMF_V = 0.4      # -4 dBm available from 50 ohm: 0.2 V peak at a matched pin
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"singular matrix|unable to open|undefined parameter|could not find")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value in (None, ""):
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set: run this bench through signoff")
+    return value
+
+
+def folder():
+    return Path(setting("dir"))
+
+
+def point(name):
+    if name not in POINTS:
+        raise BenchError(f"unknown point {name!r}; known: {', '.join(POINTS)}")
+    return POINTS[name]
+
+
+def code_bits(code):
+    if not 0 <= code <= 7:
+        raise BenchError(f"code {code} is outside 0..7")
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def pin_levels(range_pin, code_i, code_q):
+    """(pin, 0 or 1) for the range pin, then CI0..2 and CQ0..2."""
+    return [("range", range_pin)] + [(f"ci{bit}", value) for bit, value in enumerate(code_bits(code_i))] \
+        + [(f"cq{bit}", value) for bit, value in enumerate(code_bits(code_q))]
+
+
+def netlist_text():
+    parts = [Path(setting("netlist")).read_text()]
+    parts += [(ROOT / parent).read_text() for parent in PARENTS]
+    return "\n".join(parts)
+
+
+def circuit(fin, range_pin, code_i, code_q, start="ramp", ripple=False, ac=False):
+    """The testbench around enf_top.
+
+    start = "ramp": supply and logic levels ramp from 0 in 50 ns with the input on; the bias
+    current is there from the start (1 ns edge).
+    start = "op": everything at its final value from the operating point.
+    """
+    vdd = float(setting("vdd"))
+    vlogic = float(setting("vlogic"))
+    lines = [
+        f".include {setting('header')}",
+        f".include {setting('netlist')}",
+        *[f".include {ROOT / parent}" for parent in PARENTS],
+        "",
+        "* supply and bias current",
+    ]
+    if start == "ramp":
+        lines += [f"vcc vcc 0 pwl(0 0 {RAMP_NS}n {vdd})",
+                  "iib 0 ibias pwl(0 0 1n 100u)"]
+    elif start == "op":
+        supply = f"dc {vdd} sin({vdd} 15m 250meg)" if ripple else f"dc {vdd}"
+        lines += [f"vcc vcc 0 {supply}", "iib 0 ibias dc 100u"]
+    else:
+        raise BenchError(f"unknown start {start!r}")
+    lines += ["cib ibias 0 1p", ""]
+    lines += ["* input: 50 ohm source, pad estimate",
+              f"vrf rfsrc 0 dc 0 sin(0 {SOURCE_EMF_V} {fin:.6g})" + (" ac 1" if ac else ""),
+              "rrf rfsrc rfin 50", "cpad rfin 0 50f", ""]
+    lines += ["* range and code pins: a source at 0 or vlogic each, through 1 k"]
+    for pin, value in pin_levels(range_pin, code_i, code_q):
+        if value and start == "ramp":
+            lines.append(f"v{pin} {pin}_s 0 pwl(0 0 {RAMP_NS}n {vlogic})")
+        else:
+            lines.append(f"v{pin} {pin}_s 0 dc {vlogic if value else 0}")
+        lines.append(f"r{pin} {pin} {pin}_s 1k")
+    lines += ["", "* output: 20 pF DC block into 50 ohm", "cblk rfout load 20p", "rload load 0 50", ""]
+    lines += ["xdut " + " ".join(TOP_PORTS) + " enf_top", ""]
+    return lines
+
+
+def run(name, lines):
+    """Run a deck in the bench's folder; return the log text. Any ngspice error raises."""
+    deck = folder() / f"{name}.sp"
+    log = folder() / f"{name}.log"
+    deck.write_text(f"* {name}\n" + "\n".join(lines) + "\n.end\n")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        why = found.group(0) if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {why}; see {log}")
+    return text
+
+
+def control(commands):
+    return [".control", "set wr_singlescale", "set wr_vecnames", *commands, ".endc"]
+
+
+def transient(name, lines, stop_ns, saves, max_step_ps=2):
+    """A transient of the testbench, returning the table of the saved nodes."""
+    table_file = f"{name}.txt"
+    deck = lines + [".save " + " ".join(saves),
+                    *control([f"tran 1p {stop_ns}n 0 {max_step_ps}p", f"wrdata {table_file} " + " ".join(saves)])]
+    run(name, deck)
+    return read_table(folder() / table_file)
+
+
+def trim_search(range_pin):
+    """AC sweep of the whole circuit at its operating point over all 64 codes; returns (codes, worst e, table)."""
+    low, high = BANDS[range_pin]
+    count = int(round((high - low) / 0.1e9)) + 1
+    lines = circuit((low + high) / 2, range_pin, 0, 0, start="op", ac=True)
+    vlogic = float(setting("vlogic"))
+    commands = []
+    for code_i in range(8):
+        for code_q in range(8):
+            for pin, value in pin_levels(range_pin, code_i, code_q)[1:]:
+                commands.append(f"alter v{pin} dc = {vlogic if value else 0}")
+            commands += [f"ac lin {count} {low:.6g} {high:.6g}",
+                         "let vi = v(xdut.iip) - v(xdut.iin)", "let vq = v(xdut.iqp) - v(xdut.iqn)",
+                         "let ir = real(vi)", "let ii = imag(vi)", "let qr = real(vq)", "let qi = imag(vq)",
+                         f"wrdata trim_{code_i}{code_q}.txt ir ii qr qi"]
+    run("trim", lines + control(commands))
+    errors = {}
+    for code_i in range(8):
+        for code_q in range(8):
+            table = read_table(folder() / f"trim_{code_i}{code_q}.txt")
+            v_i = column(table, "ir") + 1j * column(table, "ii")
+            v_q = column(table, "qr") + 1j * column(table, "qi")
+            if len(v_i) != count:
+                raise BenchError(f"trim sweep of code {code_i}/{code_q} has {len(v_i)} points, not {count}")
+            errors[(code_i, code_q)] = [iq_error(a, b) for a, b in zip(v_i, v_q)]
+    code, worst = choose(errors)
+    return code, worst, errors
+
+
+def main(body):
+    """Run a bench body; a measurement or ngspice failure exits non-zero with its reason."""
+    try:
+        body()
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+# ---------------------------------------------------------------------------
+# lock and measurement window
+# ---------------------------------------------------------------------------
+OUTPUT_NODES = ["v(load)", "v(xdut.loip)", "v(xdut.loin)"]
+MAX_PERIODS = 48        # one slipped cycle then reads at least 1/(2*48) = 1.04 %
+MIN_PERIODS = 16
+
+
+def window(table, fin):
+    """Settle time (s, or None) and the last whole fin/3 periods after it, as (start, periods)."""
+    time = column(table, "time")
+    divided = column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)")
+    settled = settle_time(time, divided, fin)
+    period = 3 / fin
+    begin = time[-1] - MIN_PERIODS * period if settled is None else settled + period
+    periods = min(MAX_PERIODS, int((time[-1] - begin) / period * (1 - 1e-9)))
+    if periods < MIN_PERIODS:
+        periods = MIN_PERIODS
+    start = time[-1] - periods * period * (1 + 1e-9)
+    if start < time[0]:
+        raise BenchError("the run is shorter than the measurement window")
+    return settled, start, periods
+
+
+def lock_and_tones(table, fin):
+    """Figures of one locked run: ratio error, lock time, spurs and output power."""
+    time = column(table, "time")
+    out = column(table, "v(load)")
+    divided = column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)")
+    settled, start, periods = window(table, fin)
+    stop = start + periods * 3 / fin
+    figures = {"ratio_error_pct": ratio_error_pct(time, out - out[time >= start].mean(), divided, fin, start, stop * (1 + 1e-9)),
+               "lock_ns": float("nan") if settled is None else settled * 1e9,
+               "window_periods": periods}
+    tones = spurs(time, out, fin, start, periods)
+    figures.update({name: tones[name] for name in ("third_dbc", "fin_dbc", "image_dbc", "floor_dbc")})
+    figures["pout_dbm"] = power_dbm(tones["fout_v"])
+    return figures
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# ripple.py   Supply-ripple sidebands at fout +- 250 MHz
+# ---------------------------------------------------------------------------
+"""Trim, then 6.0 GHz in the low range with a 30 mVpp 250 MHz sine on VCC; the
+sidebands of RFOUT on a window of whole 4 ns (whole ripple and fin/3 periods)."""
+
+import enfbench as bench
+from enfmeas.spectrum import tones_at
+from enfmeas.waves import column
+
+FIN = 6.0e9
+RIPPLE = 250e6
+STOP_NS = 44
+WINDOW_NS = 16
+
+
+def body():
+    (code_i, code_q), worst, _ = bench.trim_search(0)
+    bench.report({"code_i": code_i, "code_q": code_q, "trim_error": worst})
+    lines = bench.circuit(FIN, 0, code_i, code_q, start="op", ripple=True)
+    table = bench.transient("ripple", lines, STOP_NS, bench.OUTPUT_NODES)
+    settled, _, _ = bench.window(table, FIN)
+    time, out = column(table, "time"), column(table, "v(load)")
+    start = time[-1] - WINDOW_NS * 1e-9 * (1 + 1e-9)
+    if settled is None or settled > start:
+        print("settle test: the divider had not settled before the ripple window")
+    fout = 2 * FIN / 3
+    carrier, upper, lower = tones_at(time, out, start, WINDOW_NS * 1e-9, [fout, fout + RIPPLE, fout - RIPPLE])
+    bench.report({"lock_ns": float("nan") if settled is None else settled * 1e9,
+                  "upper_dbc": bench.dbc(upper, carrier), "lower_dbc": bench.dbc(lower, carrier),
+                  "sideband_dbc": bench.dbc(max(upper, lower), carrier)})
+
+
+if __name__ == "__main__":
+    bench.main(body)

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# stress.py   Largest device voltages from power-up through lock
+# ---------------------------------------------------------------------------
+"""Power-up at the row's supply (6.0 GHz, low range, code 4/4) and the largest
+Vce of every npn13G2 and the largest voltage across any pair of terminals of
+every sg13_lv_nmos, over the whole run, with the devices that set them."""
+
+import itertools
+
+import numpy as np
+
+import enfbench as bench
+from enfmeas.netlist import devices, parse
+from enfmeas.stress import largest, largest_vce
+from enfmeas.waves import column
+
+FIN = 6.0e9
+STOP_NS = 100
+
+
+def wave(table, node):
+    return np.zeros_like(column(table, "time")) if node == "0" else column(table, f"v({node})")
+
+
+def body():
+    found = devices(parse(bench.netlist_text()), "enf_top", "xdut", bench.TOP_PORTS, ["npn13G2", "sg13_lv_nmos"])
+    bipolars = [(path, pins) for path, kind, pins in found if kind == "npn13g2"]
+    switches = [(path, pins) for path, kind, pins in found if kind == "sg13_lv_nmos"]
+    if not bipolars or not switches:
+        raise bench.BenchError(f"found {len(bipolars)} npn13G2 and {len(switches)} sg13_lv_nmos: the netlist is not the whole circuit")
+    nodes = sorted({node for _, pins in bipolars + switches for node in pins.values() if node != "0"})
+    saves = bench.OUTPUT_NODES + [f"v({node})" for node in nodes if f"v({node})" not in bench.OUTPUT_NODES]
+    table = bench.transient("stress", bench.circuit(FIN, 0, 4, 4, start="ramp"), STOP_NS, saves)
+
+    collectors = {path: wave(table, pins["c"]) for path, pins in bipolars}
+    emitters = {path: wave(table, pins["e"]) for path, pins in bipolars}
+    vce, worst_npn = largest_vce(collectors, emitters)
+    pairs = {f"{path} {a}-{b}": (wave(table, pins[a]), wave(table, pins[b]))
+             for path, pins in switches for a, b in itertools.combinations(("d", "g", "s", "b"), 2)}
+    lv, worst_lv = largest(pairs)
+
+    time = column(table, "time")
+    print(f"{len(bipolars)} npn13G2 and {len(switches)} sg13_lv_nmos found in the netlist")
+    for path in sorted(collectors):
+        difference = collectors[path] - emitters[path]
+        late = time > (bench.RAMP_NS + 10) * 1e-9
+        print(f"vce {path:40s} max {difference.max():.3f} V at {time[difference.argmax()] * 1e9:.1f} ns,"
+              f" after power-up min {difference[late].min():.3f} max {difference[late].max():.3f} V")
+    print(f"largest Vce: {worst_npn}")
+    print(f"largest lv terminal voltage: {worst_lv}")
+    bench.report({"vce_max_v": vce, "lv_max_v": lv})
+
+
+if __name__ == "__main__":
+    bench.main(body)

@@ -1,1 +1,0 @@
-* The cells of bench blk_frontend

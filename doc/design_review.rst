@@ -1,0 +1,141 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Review findings of the plan and their coverage
+.. ---------------------------------------------------------------------------
+
+==============================
+ennfrac design review findings
+==============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases by hand arithmetic. A second review of the plan added
+cases S1 to S3. Each row gives the failing case, its severity, the fix and the
+test or run that covers it. Every run named here is a bench of
+``signoff/ennfrac.toml`` or a pytest case of ``enfmeas``; a row that is not
+covered yet says so and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A fin/3 or fin tone on fout moves alternate zero crossings, so a ratio
+       taken over an odd count of fout periods reads 0.08 % at -20 dBc in a
+       10 ns window.
+     - serious
+     - Crossings are taken a whole number of fin/3 periods apart (2M fout and
+       M fout/2 periods), which cancels the displacement exactly.
+     - pytest ``test_spurs_at_minus_20_dbc_cancel_at_worst_phase`` (reads
+       below 0.001 %), ``test_one_slipped_cycle_reads_at_least_one_percent``
+       and ``test_odd_count_would_not_cancel`` in
+       ``enfmeas/tests/test_ratio.py``.
+   * - R2
+     - The nominal core is symmetric, so fin/3 at typical is a numerical floor
+       and a 3 dB agreement with the model is chance.
+     - serious
+     - Agreement on two fixed mismatch samples a corner, both tones at least
+       20 dB above the printed FFT floor.
+     - Row ``agree``. Not built yet: the model comes later, and the row stands
+       in ``signoff/pending``. The spurs bench already prints ``floor_dbc``.
+   * - R3
+     - A range switch in series with the whole filter R cannot be sized:
+       (Ron/R)(Cside/C) is at least 0.10 for any width.
+     - serious
+     - Superseded by S2: range by a switched resistor segment in parallel
+       with a fixed one, the switch on the low-impedance side.
+     - Trim AC search of each range at every corner (spurs and ripple
+       benches), rows ``division`` and ``image`` at low6.5 and high6.5.
+   * - R4
+     - A 2 ns power-up lifts the input pair to 1.56-3.3 V Vce and floats the
+       0.3 V filter island to 1.45-1.94 V.
+     - serious
+     - Every coupling and decoupling RC at most 2 ns, a 50 ns supply ramp in
+       every power-up bench, and the largest lv terminal voltage judged.
+     - Row ``stress`` (power-up included) and rows ``lv_stress_tt``,
+       ``lv_stress_ss_cold``, ``lv_stress_ff_hot``.
+   * - R5
+     - The mixer-load followers reach 1.45-1.67 V Vce cold with the full
+       shared-load swing.
+     - serious
+     - Follower collectors sit about 0.3 V below VCC through a decoupled
+       rppd.
+     - Row ``stress`` at every corner, 3.3 V.
+   * - R6
+     - An uncascoded output pair sees 2 Vbe + 0.1 V, 2.0 V cold.
+     - serious
+     - Cascode in ``enf_outbuf``.
+     - Row ``stress``.
+   * - R7
+     - The gm pair saturates when the LO-crossing dip and the RF crest meet:
+       Vce 0.14-0.23 V.
+     - serious
+     - vb_gm is VCC - 1.1 V, at least 0.75 V under the LO high level.
+     - Vce table in ``doc/levels.md`` from the stress runs; row ``function``
+       at every corner.
+   * - R8
+     - 100 uA charging several pF of sink gates takes 46-140 ns; a 100 pF
+       output DC block moves edges inside the ratio window.
+     - serious
+     - The gate line is driven by an hv NMOS follower inside ``enf_bias``; a
+       20 pF DC block; the ratio window opens after a printed settle test.
+     - Rows ``function`` and ``startup`` (``lock_ns`` printed) and row
+       ``bias_loop_peaking`` for the stability of the follower loop.
+   * - R9
+     - The CPU budget did not add up: 2-8 CPU-minutes a whole-circuit run,
+       290-710 CPU-minutes in all.
+     - serious
+     - Budgets measured at the first landing; spurs starts from its operating
+       point; mismatch samples 6.
+     - CPU figures of each bench in the README's run table.
+   * - R10
+     - The trim bank, shrunk by the off-state residue of each unit, cannot
+       cover the RC spread at ff_hot.
+     - minor
+     - Bank spans -20 % to +28 % after residue.
+     - The spurs bench prints the chosen code and the image at each code
+       moved by one step.
+   * - R11
+     - lv switch overdrive is gone at the ss_cold RF crest, where the AC
+       search cannot see it.
+     - minor
+     - Switches sized for Ron at the crest and a low island swing.
+     - Spurs bench at ss_cold with the image at code +-1.
+   * - R12
+     - The image rides into the divider clock and skews the LO quadrature,
+       which can double the image.
+     - minor
+     - The image budget includes it; the model's block run is clocked from
+       the mixer output.
+     - Rows ``image`` and ``image_mismatch``; the agree bench (not built
+       yet).
+   * - S1
+     - RANGE drove the NMOS gates directly, so the planned range capacitor
+       was on in the high range and off in the low range.
+     - serious
+     - Range moves to switched resistors (S2), on at RANGE = 1 in the high
+       range, which is what the pin table says.
+     - ``blk_frontend`` AC sweep of both ranges; trim search and rows
+       ``division`` and ``image`` at low6.5 and high6.5.
+   * - S2
+     - The filter's resistors were fixed although the filter's resistors
+       must be switched per branch for range.
+     - serious
+     - Each branch holds a fixed rppd in parallel with a switched rppd
+       segment and its lv NMOS, on at RANGE = 1.
+     - ``blk_frontend``; the spurs bench's trim search per range.
+   * - S3
+     - lv_max_v was printed but judged by no row, and 5 kohm island bias
+       resistors on pF coupling caps gave 10 ns, lifting the island toward
+       vlogic at power-up.
+     - serious
+     - Island and base bias resistors sized so each coupling RC is at most
+       2 ns; own rows hold lv_max_v to each corner's vlogic.
+     - Rows ``lv_stress_tt``, ``lv_stress_ss_cold`` and
+       ``lv_stress_ff_hot`` of the stress bench.
