@@ -68,6 +68,15 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
+def header_file():
+    """The sign-off header less its text parameters (point, setting), which ngspice cannot read as .param."""
+    lines = Path(setting("header")).read_text().split("\n")
+    kept = [line for line in lines if not re.match(r"(?i)\.param\s+\w+\s*=\s*[A-Za-z]", line)]
+    path = folder() / "header_numeric.spice"
+    path.write_text("\n".join(kept))
+    return path
+
+
 def pin_levels(range_pin, code_i, code_q):
     """(pin, 0 or 1) for the range pin, then CI0..2 and CQ0..2."""
     return [("range", range_pin)] + [(f"ci{bit}", value) for bit, value in enumerate(code_bits(code_i))] \
@@ -90,7 +99,7 @@ def circuit(fin, range_pin, code_i, code_q, start="ramp", ripple=False, ac=False
     vdd = float(setting("vdd"))
     vlogic = float(setting("vlogic"))
     lines = [
-        f".include {setting('header')}",
+        f".include {header_file()}",
         f".include {setting('netlist')}",
         *[f".include {ROOT / parent}" for parent in PARENTS],
         "",

@@ -12,11 +12,14 @@ xmsf   VCC   IBIAS vbn GND sg13_hv_nmos w=10u  l=0.5u ng=1 as=3.4p  ad=3.4p  ps=
 xrsf   vbn   GND   GND     rppd w=1u l=8.3u b=0                                                   ; 2.2 k: follower standing current
 cw_vbn vbn   GND   150f                                                                           ; wire estimate, gate line across the die
 
-* vb_in = VCC - 0.6 V, input pair bases
-xrin   VCC   vb_in GND     rppd w=1u l=11.4u b=0                                                  ; 3.0 k x 200 uA
-xmin   vb_in vbn   GND GND sg13_hv_nmos w=6u   l=0.5u ng=2 as=1.02p ad=1.02p ps=8.7u  pd=8.7u   ; 200 uA, 3 um fingers as the reference
-xcin   vb_in VCC   cap_cmim w=20u l=20u                                                           ; 0.6 pF: 3.0 k x 0.6 pF = 1.8 ns
-cbp_in VCC   GND   60f                                                                            ; bottom-plate estimate, 10 %
+* vb_in = VCC - 0.4 V, input pair bases
+* 400 ohm, not a few k: the string also charges the input pair's 2 pF of
+* base caps while the supply ramps, and with 2 k the bases lagged 0.27 V,
+* which put 1.74 V across the input pair at the end of the ramp.
+xrin   VCC   vb_in GND     rppd w=2u l=2.84u b=0                                                  ; 400 ohm x 1 mA
+xmin   vb_in vbn   GND GND sg13_hv_nmos w=30u  l=0.5u ng=10 as=5.1p ad=5.1p ps=40u pd=40u       ; 1 mA, 3 um fingers as the reference
+xcin   vb_in VCC   cap_cmim w=24u l=24u                                                           ; 0.86 pF: 0.4 k x 0.86 pF = 0.34 ns
+cbp_in VCC   GND   86f                                                                            ; bottom-plate estimate, 10 %
 
 * vb_gm = VCC - 1.2 V, gm pair bases
 * 1.2 V keeps the gm pair's Vbc near 0.3 V at the RF crest and the LO

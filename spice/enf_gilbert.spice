@@ -1,11 +1,10 @@
 * ---------------------------------------------------------------
 * enf_gilbert.spice   Gilbert cell of the image-rejection mixer
 * ---------------------------------------------------------------
-* RFP/RFN: AC-coupled from the polyphase filter (1.5 pF there), biased
-* here from vb_gm (VCC - 1.1 V). LOP/LON: CML divider LO at the quad.
+* RFP/RFN: AC-coupled from the polyphase filter (0.5 pF there), biased
+* here from vb_gm (VCC - 1.2 V). LOP/LON: CML divider LO at the quad.
 * OUTP collects the current when LOP and RFP are high (or LON and RFN).
-* Unmet: gm pair Vbc reaches 0.41 / 0.47 / 0.35 V (tt / ss_cold / ff_hot,
-* bench blk_mixer, schematic) over the 0.3 V budget: doc/notes/gm-vbc.md.
+* The gm pair's Vbc against the 0.3 V budget: doc/notes/gm-vbc.md.
 .subckt enf_gilbert GND vb_gm vbn RFP RFN LOP LON OUTP OUTN
 
 * base bias: 3.3 k x 0.5 pF = 1.65 ns (<= 2 ns rule)

@@ -56,6 +56,18 @@ Xdi2   CI2  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
 Xdq0   CQ0  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
 Xdq1   CQ1  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
 Xdq2   CQ2  GND      cap_cmim w=25.8u l=25.8u        ; 1 pF gate decoupling
+* pin pull-downs
+* 50 k from each pin to GND: an open pin reads 0 (low range, code 0), and
+* a gate driven from vlogic through 1 k sits 2 % under it, which keeps the
+* ripple that the RF couples onto the gate line from lifting the gate-bulk
+* voltage past vlogic.
+Xpdr   RANGE GND GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
+Xpi0   CI0  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
+Xpi1   CI1  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
+Xpi2   CI2  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
+Xpq0   CQ0  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
+Xpq1   CQ1  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
+Xpq2   CQ2  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
 * ring: I branches 1,3 (rotated) on CI, Q branches 2,4 (copy) on CQ.
 * I fixed C 8.8u: tt best CI near 3 of 0-7, ss_cold 2, ff_hot 5.
 * Q fixed C 6.5u: the copy's C acts only through the load; the

@@ -2,9 +2,9 @@
 * enf_s2d.spice   single-to-differential input buffer, EF outputs
 * ---------------------------------------------------------------
 * RFIN at 0 V DC, matched by 50 ohm rppd. Pair bases sit at vb_in
-* (VCC - 0.6 V), so the on-side Vbc at the RF crest is
-* (R_cm + R_L) 2.5 mA - 0.4 V, about 0.1 V, and the off side's Vce is
-* R_cm I + Vbe. The pair limits: 2.5 mA x 120 ohm = 0.3 V a side.
+* (VCC - 0.4 V), so the on-side Vbc at the RF crest is
+* (R_cm + R_L) 2.5 mA - 0.2 V, about 0.25 V, and the off side's Vce is
+* 0.2 V + R_cm I + Vbe. The pair limits: 2.5 mA x 120 ohm = 0.3 V a side.
 * Follower collectors sit 0.37 V below VCC (shared decoupled rppd),
 * so their Vce stays under 1.3 V cold at the lowest output.
 .subckt enf_s2d VCC GND RFIN vb_in vbn OP ON
@@ -13,14 +13,15 @@ Xrt    RFIN GND  GND  rppd     w=10u  l=1.65u b=0   ; 50 ohm termination
 Xcin   b1   RFIN      cap_cmim w=25.8u l=25.8u      ; 1 pF, bottom plate to 50 ohm side
 cbin   RFIN GND  100f                              ; cmim bottom plate estimate
 Xcref  b2   GND       cap_cmim w=25.8u l=25.8u      ; 1 pF, equal AC ground of 2nd base
-Xrb1   b1   vb_in GND rppd     w=1u   l=5.5u  b=0   ; 1.5 kohm: 1.5 k x 1 pF = 1.5 ns
-Xrb2   b2   vb_in GND rppd     w=1u   l=5.5u  b=0   ; 1.5 kohm, matches Xrb1
+* 750 ohm: 0.75 ns, so the bases lag a 66 V/us supply ramp by only 0.05 V
+Xrb1   b1   vb_in GND rppd     w=1u   l=2.65u b=0   ; 750 ohm, 7 % load on the 50 ohm input
+Xrb2   b2   vb_in GND rppd     w=1u   l=2.65u b=0   ; 750 ohm, matches Xrb1
 * differential pair
 Xq1    c1   b1   e  GND npn13G2 Nx=2               ; 1 mA each, Nx=2 keeps 2 mA crest below ikf
 Xq2    c2   b2   e  GND npn13G2 Nx=2               ; matches Xq1
 Xmt    e    vbn  GND GND sg13_hv_nmos w=75u l=0.5u ng=25 as=22.5p ad=22.5p ps=165u pd=165u ; tail 2.5 mA (k=25): 0.3 V a side into the filter, 3 um fingers
 * loads
-Xrcm   VCC  cm   GND rppd     w=8u   l=2.19u b=0    ; 80 ohm: 0.2 V common drop keeps Vbc low at the crest
+Xrcm   VCC  cm   GND rppd     w=8u   l=1.65u b=0    ; 60 ohm: 0.15 V common drop, Vbc and Vce both in budget
 Xrl1   cm   c1   GND rppd     w=4u   l=1.58u b=0    ; 120 ohm: 0.3 V limited swing a side
 Xrl2   cm   c2   GND rppd     w=4u   l=1.58u b=0    ; matches Xrl1
 * emitter followers

@@ -13,3 +13,8 @@ Trial in blk_mixer with vb_gm = VCC - 1.27 V: Vbc max 0.23 / 0.29 V (tt / ss_col
 gm Vce >= 0.66 V, but the tail sink Vds falls to 0.46 V at ss_cold (tail current
 about 9 % under its value at 1 V; idd 8.70 against 8.86 mA). Open: a lower vb_gm
 (about VCC - 1.27 V) in enf_bias, accepting that sink headroom, or a higher LO.
+
+Change after this run: vb_gm moved to VCC - 1.2 V in enf_bias (the gm bases
+are now biased through 3.3 kohm from 0.5 pF coupling caps, see
+weak-rf-drive.md). The Vbc figure is not re-measured in blk_mixer yet; the
+stress bench reports the largest Vce of every npn13G2, not its Vbc.

@@ -9,6 +9,9 @@
   the gate lines (the differential part cancels between opposite branches).
 - Fix: 1 pF cap_cmim from each gate pin to GND inside enf_ppf (1 kohm x 1 pF
   = 1 ns). Ripple fell to +-1.3 mV.
-- Still open: lv_max_v stays 1-2 mV above vlogic (tt 1.201, ss_cold 1.081,
+- Then: lv_max_v stayed 1-2 mV above vlogic (tt 1.201, ss_cold 1.081,
   ff_hot 1.322 V), because a gate held at vlogic plus any ripple must exceed
   vlogic. A 2 pF decap (2 ns, the RC limit) would only halve it.
+- Second fix: a 50 kohm rppd pull-down on each pin, which also gives an
+  open pin a defined state. With the 1 kohm drive the gates sit 2 % under
+  vlogic; the stress bench at tt, 3.3 V, then read lv_max_v = 1.177 V.
