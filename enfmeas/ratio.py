@@ -15,15 +15,32 @@ import numpy as np
 from . import MeasurementError
 
 MIN_PERIODS = 4
+HYSTERESIS = 0.25
 
 
-def rising_crossings(time, signal, start=None, stop=None):
-    """Times at which signal rises through zero, linearly interpolated."""
+def rising_crossings(time, signal, start=None, stop=None, hysteresis=0.0):
+    """Times at which signal rises through zero, linearly interpolated.
+
+    With hysteresis h > 0, a crossing counts only once the signal has been
+    below -h times its peak since the last counted one, so harmonics that
+    ripple around zero add no crossings.
+    """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.shape != signal.shape or time.ndim != 1:
         raise MeasurementError("time and signal differ in shape")
     below, above = signal[:-1] < 0, signal[1:] >= 0
     index = np.nonzero(below & above)[0]
+    if hysteresis > 0 and len(index):
+        threshold = -hysteresis * np.max(np.abs(signal))
+        low = np.nonzero(signal < threshold)[0]
+        kept, armed_after = [], -1
+        for candidate in index:
+            # armed when some sample since the last counted crossing lies below the threshold
+            position = np.searchsorted(low, armed_after + 1)
+            if position < len(low) and low[position] <= candidate:
+                kept.append(candidate)
+                armed_after = candidate
+        index = np.array(kept, dtype=int)
     fraction = -signal[index] / (signal[index + 1] - signal[index])
     crossings = time[index] + fraction * (time[index + 1] - time[index])
     if start is not None:
@@ -45,8 +62,12 @@ def ratio_error_pct(time, out, divided, fin, start, stop):
     """Worst relative error, in %, of fout/fin against 2/3 and fdiv/fin against 1/3."""
     if not fin > 0:
         raise MeasurementError("fin must be positive")
-    fout = frequency(rising_crossings(time, out, start, stop), 2)
-    fdiv = frequency(rising_crossings(time, divided, start, stop), 1)
+    window = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
+    if not window.any():
+        raise MeasurementError("no samples in the window")
+    out = np.asarray(out, float) - np.mean(np.asarray(out, float)[window])
+    fout = frequency(rising_crossings(time, out, start, stop, HYSTERESIS), 2)
+    fdiv = frequency(rising_crossings(time, divided, start, stop, HYSTERESIS), 1)
     return 100 * max(abs(fout / fin - 2 / 3) / (2 / 3), abs(fdiv / fin - 1 / 3) / (1 / 3))
 
 

@@ -29,12 +29,13 @@ xcn   eh   CKN  tail GND npn13G2 Nx=2      ; matched to xcp
 * 3 um fingers as in the vbn reference: 9.4 um fingers gave 14 % less current
 xmt   tail vbn  GND  GND sg13_hv_nmos w=75u l=0.5u ng=25 as=13.3p ad=12.2p ps=86.8u pd=80.2u ; 2.5 mA
 * output poles
-* 0.29 pF on each output sets the pair's free-running rate near 5 GHz and
-* its top clock near 11 GHz. Without it the divider follows a 9-18 GHz
-* clock of 50-100 mV, which lets the loop lock on the upper sideband
-* (LO = fin, mixer output at 2 fin); see doc/notes/upper-sideband-lock.md.
-xcqp   QP   VCC cap_cmim w=14u l=14u  ; 0.29 pF, bottom plate on VCC
-xcqn   QN   VCC cap_cmim w=14u l=14u  ; 0.29 pF, matches xcqp
+* 0.40 pF on each output slows the divider: it runs free at 2.3-3.5 GHz
+* and divides a 0.2 V clock to 9.5 GHz at ss_cold but not at 12 GHz
+* (blk_divider). Faster, it followed a 9-18 GHz clock of 50-100 mV, and
+* the loop locked on the upper sideband (LO = fin, mixer output at 2 fin);
+* see doc/notes/upper-sideband-lock.md.
+xcqp   QP   VCC cap_cmim w=16.3u l=16.3u  ; 0.40 pF, bottom plate on VCC
+xcqn   QN   VCC cap_cmim w=16.3u l=16.3u  ; 0.40 pF, matches xcqp
 * wire estimates
 cw_et  et   GND 3f  ; wire estimate
 cw_eh  eh   GND 3f  ; wire estimate

@@ -11,11 +11,16 @@ at 2 fin. The first-cut latches toggled up to a 20 GHz clock and ran free near
 them. The DC term skews the clock, the LO leaves quadrature, image rejection
 collapses, and the residue sustains itself.
 
-Fix: 0.29 pF cap_cmim on each latch output. The divider now runs free near
+Fix: 0.29 pF cap_cmim on each latch output, raised to 0.40 pF after the first
+whole sign-off run, in which the startup bench still found the upper-sideband
+lock at 4.5 GHz from power-up at ff_hot (three of four code settings) and a
+56 % reading at tt (that one a measurement fault, see ratio-harmonics.md). The divider now runs free near
 5 GHz and cannot follow a weak clock at 2 fin, while a 3-9.2 GHz clock of the
 lower-sideband mode (0.15-0.2 V peak) still divides. With it the loop locked
 on the lower sideband at 4.5, 6.0 and 9.2 GHz at tt from the operating point
-(exploration decks built from the function bench's run.sp).
+(exploration decks built from the function bench's run.sp). With 0.40 pF the
+startup bench locked at ff_hot low4.5 (codes 0/0 and 7/7), ss_cold high9.2
+(0/0) and tt low4.5 (0/7).
 
 Also tried, without effect on this mode: a DC-blocked clock (1 pF and 1.5 kohm
 to a bias level) and a 46 ohm emitter resistor on each latch's track-side
