@@ -12,8 +12,13 @@ xrbp  vb_gm RFP  GND  rppd w=1u  l=12.6u b=0    ; 3.3 kohm, light load on the fi
 xrbn  vb_gm RFN  GND  rppd w=1u  l=12.6u b=0    ; 3.3 kohm
 
 * gm pair
-xq1   ca    RFP  ea   GND  npn13G2 Nx=2         ; 1.25 mA avg, 2.5 mA at crest
-xq2   cb    RFN  eb   GND  npn13G2 Nx=2         ; 1.25 mA avg, 2.5 mA at crest
+* Each device is two Nx=1 instances in parallel. The kit draws a 10 %
+* area mismatch for every instance, whatever its size, so two halves
+* average it by 1/sqrt(2); the LO feedthrough at fin/3 follows it.
+xq1a  ca    RFP  ea   GND  npn13G2 Nx=1         ; half of 1.25 mA avg, 2.5 mA at crest
+xq1b  ca    RFP  ea   GND  npn13G2 Nx=1         ; other half of xq1
+xq2a  cb    RFN  eb   GND  npn13G2 Nx=1         ; half of xq2
+xq2b  cb    RFN  eb   GND  npn13G2 Nx=1         ; other half of xq2
 xre1  ea    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm: full conversion from 0.1 V pk
 xre2  eb    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm
 
@@ -22,11 +27,15 @@ xre2  eb    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm
 xmt   tail  vbn  GND  GND  sg13_hv_nmos w=75u l=0.5u ng=25
 +     as=14.7p ad=14.7p ps=87.8u pd=87.8u       ; 2.5 mA = 25 x IBIAS
 
-* switching quad
-xq3   OUTP  LOP  ca   GND  npn13G2 Nx=2         ; up to 2.5 mA, ikf 4.5 mA
-xq4   OUTN  LON  ca   GND  npn13G2 Nx=2         ; up to 2.5 mA, ikf 4.5 mA
-xq5   OUTN  LOP  cb   GND  npn13G2 Nx=2         ; up to 2.5 mA, ikf 4.5 mA
-xq6   OUTP  LON  cb   GND  npn13G2 Nx=2         ; up to 2.5 mA, ikf 4.5 mA
+* switching quad, each device as two Nx=1 halves (see the gm pair)
+xq3a  OUTP  LOP  ca   GND  npn13G2 Nx=1         ; half of up to 2.5 mA, ikf 2.25 mA each
+xq3b  OUTP  LOP  ca   GND  npn13G2 Nx=1
+xq4a  OUTN  LON  ca   GND  npn13G2 Nx=1         ; half of xq4
+xq4b  OUTN  LON  ca   GND  npn13G2 Nx=1
+xq5a  OUTN  LOP  cb   GND  npn13G2 Nx=1         ; half of xq5
+xq5b  OUTN  LOP  cb   GND  npn13G2 Nx=1
+xq6a  OUTP  LON  cb   GND  npn13G2 Nx=1         ; half of xq6
+xq6b  OUTP  LON  cb   GND  npn13G2 Nx=1
 
 * wiring
 cw_ca ca    GND  5f                             ; wire estimate

@@ -6,15 +6,15 @@ frontend_tb  enf_s2d -> enf_ppf -> gm-base loads: AC I/Q trim search, 6 GHz tran
 .include ../../spice/enf_s2d.spice
 .include ../../spice/enf_ppf.spice
 
-* next stage, as enf_gilbert will be: gm pair, 40 ohm degeneration,
-* 2.5 mA tail, bases at vb_gm through 1.2 kohm
+* next stage, as in enf_gilbert: gm pair, 20 ohm degeneration,
+* 2.5 mA tail, bases at vb_gm through 3.3 kohm
 .subckt tb_gm vcol vb_gm vbn BP BN
-Xrbp   BP   vb_gm 0 rppd w=1u l=4.35u b=0           ; 1.2 kohm base bias
-Xrbn   BN   vb_gm 0 rppd w=1u l=4.35u b=0           ; 1.2 kohm base bias
+Xrbp   BP   vb_gm 0 rppd w=1u l=12.6u b=0           ; 3.3 kohm base bias
+Xrbn   BN   vb_gm 0 rppd w=1u l=12.6u b=0           ; 3.3 kohm base bias
 Xqp    vcol BP   ep 0 npn13G2 Nx=2                   ; gm device
 Xqn    vcol BN   en 0 npn13G2 Nx=2                   ; gm device
-Xrep   ep   t    0  rppd w=8u l=0.96u b=0            ; 40 ohm degeneration
-Xren   en   t    0  rppd w=8u l=0.96u b=0            ; 40 ohm degeneration
+Xrep   ep   t    0  rppd w=10u l=0.5u b=0            ; 20 ohm degeneration
+Xren   en   t    0  rppd w=10u l=0.5u b=0            ; 20 ohm degeneration
 Xmt    t    vbn  0  0 sg13_hv_nmos w=75u l=0.5u ng=25 as=22.5p ad=22.5p ps=165u pd=165u ; 2.5 mA tail, 3 um fingers
 .ends tb_gm
 
@@ -28,7 +28,7 @@ Cvbn   vbn   0   1p
 Vvbi   vbi_s 0   {vdd-0.4}                           ; vb_in = VCC - 0.4 (enf_bias later)
 Rvbi   vbi_s vb_in 1k
 Cvbi   vb_in vcc 1p                                  ; decoupled to VCC, 1 ns
-Vvbg   vbg_s 0   {vdd-1.1}                           ; vb_gm = VCC - 1.1
+Vvbg   vbg_s 0   {vdd-1.2}                           ; vb_gm = VCC - 1.2
 Rvbg   vbg_s vb_gm 1k
 Cvbg   vb_gm vcc 1p
 Vvpf   vpf_s 0   0.3                                 ; vppf island level

@@ -12,7 +12,7 @@ mixer_tb: enf_irm block bench (sideband, spurs, swing, Vce, idd)
 .include ../../spice/enf_irm.spice
 
 .param fin=6.0e9 lodc=0
-.param vbgm_off=1.1
+.param vbgm_off=1.2
 .param arf=0.164
 .param tin={1/fin} tlo={3/fin} tedge=25p
 .param lohi={vdd-0.35} lolo={vdd-0.71}
@@ -26,11 +26,11 @@ ibias vccb  vbn 100u
 xmb   vbn   vbn 0 0 sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 cvbn  vbn   0  1p
 
-* vb_gm = VCC - 1.1 V through 1 kohm
+* vb_gm = VCC - 1.2 V through 1 kohm
 vbg   vccb  vbgi {vbgm_off}
 rbg   vbgi  vb_gm 1k
 
-* RF quadrature: ideal sines, 100 ohm (filter output estimate), 1.5 pF
+* RF quadrature: ideal sines, 100 ohm (filter output estimate), 0.5 pF
 * Each starts at its zero crossing (no DC left on the coupling caps).
 vrip  sip 0 sin(0 {arf} {fin} 0)
 vrin  sin 0 sin(0 {-arf} {fin} 0)
@@ -40,10 +40,10 @@ rsip  sip  sip1 100
 rsin  sin  sin1 100
 rsqp  sqp  sqp1 100
 rsqn  sqn  sqn1 100
-ccip  sip1 iip 1.5p
-ccin  sin1 iin 1.5p
-ccqp  sqp1 iqp 1.5p
-ccqn  sqn1 iqn 1.5p
+ccip  sip1 iip 0.5p
+ccin  sin1 iin 0.5p
+ccqp  sqp1 iqp 0.5p
+ccqn  sqn1 iqn 0.5p
 
 * LO quadrature at fin/3, 25 ps edges, 50 ohm; lodc=1 holds LOIP, LOQP high.
 * vo* start each LO at mid-swing and fade out before its first edge, so the
