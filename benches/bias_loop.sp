@@ -48,5 +48,6 @@ let peaking_db = 20*log10(h_max/h_dc)
 let corner = 0.7071*h_dc
 meas ac f_3db when response=corner fall=1
 print peaking_db
+rusage everything
 .endc
 .end

@@ -37,8 +37,10 @@ BANDS = {0: (4.5e9, 6.5e9), 1: (6.5e9, 9.2e9)}
 
 RAMP_NS = 50
 SOURCE_EMF_V = 0.4      # -4 dBm available from 50 ohm: 0.2 V peak at a matched pin
+# A "singular matrix" warning that gmin stepping then resolves is not among these:
+# ngspice goes on from a converged operating point.
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"singular matrix|unable to open|undefined parameter|could not find")
+                    r"unable to open|undefined parameter|could not find|operating point could not")
 
 
 class BenchError(RuntimeError):
@@ -146,7 +148,8 @@ def run(name, lines):
 
 
 def control(commands):
-    return [".control", "set wr_singlescale", "set wr_vecnames", *commands, ".endc"]
+    """A control section; rusage leaves the CPU time in the log for benches/cpu_table.py."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", *commands, "rusage everything", ".endc"]
 
 
 def transient(name, lines, stop_ns, saves, max_step_ps=2):

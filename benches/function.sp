@@ -46,5 +46,6 @@ meas tran idd_avg avg i(vcc) from=90n to=110n
 let idd_ma = -1000*idd_avg
 print idd_ma
 wrdata function.txt v(load) v(xdut.loip) v(xdut.loin)
+rusage everything
 .endc
 .end

@@ -57,7 +57,10 @@ covered yet says so and is listed in ``signoff/pending``.
        0.3 V filter island to 1.45-1.94 V.
      - serious
      - Every coupling and decoupling RC at most 2 ns, a 50 ns supply ramp in
-       every power-up bench, and the largest lv terminal voltage judged.
+       every power-up bench, and the largest lv terminal voltage judged. The
+       vb_gm string (2.25 kohm) also charges the gm base caps, a 7 ns time
+       constant with its load; the stress bench shows its effect (gm Vce
+       1.09 V at the end of the ramp against 0.97 V settled).
      - Row ``stress`` (power-up included) and rows ``lv_stress_tt``,
        ``lv_stress_ss_cold``, ``lv_stress_ff_hot``.
    * - R5
@@ -121,21 +124,26 @@ covered yet says so and is listed in ``signoff/pending``.
      - serious
      - Range moves to switched resistors (S2), on at RANGE = 1 in the high
        range, which is what the pin table says.
-     - ``blk_frontend`` AC sweep of both ranges; trim search and rows
-       ``division`` and ``image`` at low6.5 and high6.5.
+     - Own row ``range_trim`` (I/Q error after the trim search at every
+       point and corner, which a reversed range switch cannot meet), rows
+       ``division`` and ``image`` at low6.5 and high6.5, and the
+       ``blk_frontend`` AC sweep of both ranges.
    * - S2
      - The filter's resistors were fixed although the filter's resistors
        must be switched per branch for range.
      - serious
      - Each branch holds a fixed rppd in parallel with a switched rppd
        segment and its lv NMOS, on at RANGE = 1.
-     - ``blk_frontend``; the spurs bench's trim search per range.
+     - Own row ``range_trim``; the spurs bench's trim search per range;
+       ``blk_frontend``.
    * - S3
      - lv_max_v was printed but judged by no row, and 5 kohm island bias
        resistors on pF coupling caps gave 10 ns, lifting the island toward
        vlogic at power-up.
      - serious
-     - Island and base bias resistors sized so each coupling RC is at most
-       2 ns; own rows hold lv_max_v to each corner's vlogic.
+     - Island bias 620 ohm on 2.7 pF (1.7 ns) and gm base bias 3.3 kohm on
+       0.5 pF (1.65 ns); 50 kohm pull-downs keep each gate under vlogic
+       against the RF ripple; own rows hold lv_max_v to each corner's
+       vlogic.
      - Rows ``lv_stress_tt``, ``lv_stress_ss_cold`` and
        ``lv_stress_ff_hot`` of the stress bench.
