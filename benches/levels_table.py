@@ -59,7 +59,9 @@ def main(out, pairs):
     lines += ["", "Largest Vce in each run:", ""]
     for label, _, table in runs:
         device = max(table, key=lambda name: table[name][0])
-        lines.append(f"- {label}: {table[device][0]:.3f} V at {device}")
+        over = " (over the 1.3 V budget, under the 1.5 V limit)" if 1.3 < table[device][0] <= 1.5 else \
+            " (over the 1.5 V limit)" if table[device][0] > 1.5 else ""
+        lines.append(f"- {label}: {table[device][0]:.3f} V at {device}{over}")
     lines += ["", "Runs:", ""]
     for label, command, _ in runs:
         lines.append(f"- {label}: {command}")

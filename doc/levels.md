@@ -61,15 +61,15 @@ and the pair after it is the least and largest Vce once the supply has settled
 Largest Vce in each run:
 
 - tt 3.0 V: 1.248 V at xdut.xs2d.xq1
-- ss_cold 2.7 V: 1.334 V at xdut.xs2d.xq1
+- ss_cold 2.7 V: 1.334 V at xdut.xs2d.xq1 (over the 1.3 V budget, under the 1.5 V limit)
 - tt 3.3 V: 1.266 V at xdut.xs2d.xq1
-- ss_cold 3.3 V: 1.374 V at xdut.xs2d.xq1
+- ss_cold 3.3 V: 1.374 V at xdut.xs2d.xq1 (over the 1.3 V budget, under the 1.5 V limit)
 - ff_hot 3.3 V: 1.161 V at xdut.xs2d.xq1
 
 Runs:
 
-- tt 3.0 V: build/lv_tt30/spec/stress/tt_vdd_3.0
-- ss_cold 2.7 V: build/lv_ss27/spec/stress/ss_cold_vdd_2.7
-- tt 3.3 V: build/signoff/ennfrac/spec/stress/tt_vdd_3.3
-- ss_cold 3.3 V: build/signoff/ennfrac/spec/stress/ss_cold_vdd_3.3
-- ff_hot 3.3 V: build/signoff/ennfrac/spec/stress/ff_hot_vdd_3.3
+- tt 3.0 V: signoff sim signoff/ennfrac.toml stress --corner tt --at vdd=3.0, at commit 2d5050a
+- ss_cold 2.7 V: signoff sim signoff/ennfrac.toml stress --corner ss_cold --at vdd=2.7, at commit 2d5050a
+- tt 3.3 V: signoff run signoff/ennfrac.toml (row stress), at commit 38bd534
+- ss_cold 3.3 V: signoff run signoff/ennfrac.toml (row stress), at commit 38bd534
+- ff_hot 3.3 V: signoff run signoff/ennfrac.toml (row stress), at commit 38bd534
