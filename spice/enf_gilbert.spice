@@ -29,13 +29,13 @@ xmt   tail  vbn  GND  GND  sg13_hv_nmos w=75u l=0.5u ng=25
 
 * switching quad, each device as two Nx=1 halves (see the gm pair)
 xq3a  OUTP  LOP  ca   GND  npn13G2 Nx=1         ; half of up to 2.5 mA, ikf 2.25 mA each
-xq3b  OUTP  LOP  ca   GND  npn13G2 Nx=1
+xq3b  OUTP  LOP  ca   GND  npn13G2 Nx=1         ; other half
 xq4a  OUTN  LON  ca   GND  npn13G2 Nx=1         ; half of xq4
-xq4b  OUTN  LON  ca   GND  npn13G2 Nx=1
+xq4b  OUTN  LON  ca   GND  npn13G2 Nx=1         ; other half
 xq5a  OUTN  LOP  cb   GND  npn13G2 Nx=1         ; half of xq5
-xq5b  OUTN  LOP  cb   GND  npn13G2 Nx=1
+xq5b  OUTN  LOP  cb   GND  npn13G2 Nx=1         ; other half
 xq6a  OUTP  LON  cb   GND  npn13G2 Nx=1         ; half of xq6
-xq6b  OUTP  LON  cb   GND  npn13G2 Nx=1
+xq6b  OUTP  LON  cb   GND  npn13G2 Nx=1         ; other half
 
 * wiring
 cw_ca ca    GND  5f                             ; wire estimate
