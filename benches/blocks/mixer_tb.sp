@@ -1,6 +1,6 @@
 mixer_tb: enf_irm block bench (sideband, spurs, swing, Vce, idd)
 * ---------------------------------------------------------------
-* RF quadrature at fin (V_Q = +j V_I) through 1.5 pF onto the gm bases,
+* RF quadrature at fin (V_Q = +j V_I) through 0.5 pF onto the gm bases,
 * LO quadrature at fin/3 (LO_I leads LO_Q) from the CML levels through
 * 50 ohm, CKP/CKN loaded by two latch clock pairs and the output buffer.
 * Prints spurs at CKP-CKN on a window of whole fin/3 periods, the swing,
