@@ -3,8 +3,11 @@
 # ---------------------------------------------------------------------------
 CONFIG  := signoff/ennfrac.toml
 PYTHON  ?= python3
+KPYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := enf_gilbert enf_ppf
 
-.PHONY: all function test pytest signoff clean
+.PHONY: all function test pytest signoff layout clean
 
 # function bench at the typical corner
 all: function
@@ -22,6 +25,16 @@ signoff:
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
+
+# drawn blocks: Magic writes the GDS, gds_post.py adds the rppd markers
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/gds_post.py spice/%.spice
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 < /dev/null || (tail -20 build/layout/$*.magic.log; exit 1)
+	test -s $@ || (tail -20 build/layout/$*.magic.log; echo "layout: $@ was not written"; exit 1)
+	$(KPYTHON) layout/gds_post.py $@
 
 clean:
 	rm -rf build
