@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from enfmeas import MeasurementError  # noqa: E402
-from enfmeas.ratio import ratio_error_pct, settle_time  # noqa: E402
+from enfmeas.ratio import measurement_window, ratio_error_pct  # noqa: E402
 from enfmeas.spectrum import dbc, power_dbm, spurs  # noqa: E402
 from enfmeas.trim import choose, iq_error  # noqa: E402
 from enfmeas.waves import column, read_table  # noqa: E402
@@ -207,33 +207,42 @@ MAX_PERIODS = 48        # one slipped cycle then reads at least 1/(2*48) = 1.04 
 MIN_PERIODS = 16
 
 
-def window(table, fin):
-    """Settle time (s, or None) and the last whole fin/3 periods after it, as (start, periods)."""
-    time = column(table, "time")
-    divided = column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)")
-    settled = settle_time(time, divided, fin)
-    period = 3 / fin
-    begin = time[-1] - MIN_PERIODS * period if settled is None else settled + period
-    periods = min(MAX_PERIODS, int((time[-1] - begin) / period * (1 - 1e-9)))
-    if periods < MIN_PERIODS:
-        periods = MIN_PERIODS
-    start = time[-1] - periods * period * (1 + 1e-9)
-    if start < time[0]:
-        raise BenchError("the run is shorter than the measurement window")
-    return settled, start, periods
+def window(table, fin, settled_only=True):
+    """Settle time (s, or None) and the last whole fin/3 periods after it, as (settled, start, periods).
+
+    With settled_only, a divider that has not settled before the window raises, so that
+    no spur figure is ever taken from it.
+    """
+    return measurement_window(column(table, "time"), column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)"),
+                              fin, MIN_PERIODS, MAX_PERIODS, settled_only)
 
 
-def lock_and_tones(table, fin):
-    """Figures of one locked run: ratio error, lock time, spurs and output power."""
+def lock(table, fin, settled_only=False):
+    """Ratio error and lock time, and the window's start.
+
+    A run that never settles still gives its ratio over the last 16 fin/3 periods (a slip
+    or a stray ratio reads 1 % or more) and lock_ns = nan, unless settled_only.
+    """
     time = column(table, "time")
     out = column(table, "v(load)")
     divided = column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)")
-    settled, start, periods = window(table, fin)
+    settled, start, periods = window(table, fin, settled_only)
+    if settled is None or settled > start:
+        print(f"settle test: the divider has not settled before the window at {start * 1e9:.2f} ns")
     stop = start + periods * 3 / fin
     figures = {"ratio_error_pct": ratio_error_pct(time, out - out[time >= start].mean(), divided, fin, start, stop * (1 + 1e-9)),
                "lock_ns": float("nan") if settled is None else settled * 1e9,
                "window_periods": periods}
-    tones = spurs(time, out, fin, start, periods)
+    return figures, start
+
+
+def lock_and_tones(table, fin):
+    """Figures of one locked run: ratio error, lock time, spurs and output power.
+
+    Only a settled divider gives them; otherwise MeasurementError stops the bench.
+    """
+    figures, start = lock(table, fin, settled_only=True)
+    tones = spurs(column(table, "time"), column(table, "v(load)"), fin, start, figures["window_periods"])
     figures.update({name: tones[name] for name in ("third_dbc", "fin_dbc", "image_dbc", "floor_dbc")})
     figures["pout_dbm"] = power_dbm(tones["fout_v"])
     return figures

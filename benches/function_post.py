@@ -2,9 +2,8 @@
 # ---------------------------------------------------------------------------
 # function_post.py   Settle test and ratio of the function testbench
 # ---------------------------------------------------------------------------
-"""Reads function.txt from the run folder and prints the settle time, the ratio
-error on the window of whole fin/3 periods that the settle test opens, and the
-output tones."""
+"""Reads function.txt from the run folder and prints the settle time and the
+ratio error on the window of whole fin/3 periods that the settle test opens."""
 
 import enfbench as bench
 from enfmeas.waves import read_table
@@ -14,8 +13,8 @@ FIN = 6.0e9
 
 def body():
     table = read_table(bench.folder() / "function.txt")
-    figures = bench.lock_and_tones(table, FIN)
-    bench.report({name: figures[name] for name in ("ratio_error_pct", "lock_ns", "window_periods", "pout_dbm", "image_dbc")})
+    figures, _ = bench.lock(table, FIN)
+    bench.report(figures)
 
 
 if __name__ == "__main__":

@@ -20,8 +20,8 @@ def body():
     fin, range_pin = bench.point(match[1])
     lines = bench.circuit(fin, range_pin, int(match[2]), int(match[3]), start="ramp")
     table = bench.transient("startup", lines, STOP_NS, bench.OUTPUT_NODES)
-    figures = bench.lock_and_tones(table, fin)
-    bench.report({name: figures[name] for name in ("ratio_error_pct", "lock_ns", "window_periods", "image_dbc")})
+    figures, _ = bench.lock(table, fin)
+    bench.report(figures)
 
 
 if __name__ == "__main__":

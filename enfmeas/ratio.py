@@ -85,3 +85,28 @@ def settle_time(time, divided, fin, tolerance=0.002, hold=8):
     if len(periods) - first_good < hold:
         return None
     return crossings[first_good]
+
+
+def measurement_window(time, divided, fin, least=16, most=48, settled_only=True):
+    """The last whole fin/3 periods after the settle test, as (settled, start, periods).
+
+    The window holds at most `most` periods after the settle time, and at least
+    `least` periods from the end of the run. With settled_only, a divider that
+    never settles, or settles inside that window, raises: no figure may come
+    from it. Otherwise settled is None for such a run and the window is the
+    last `least` periods.
+    """
+    time = np.asarray(time, float)
+    if not fin > 0 or not 0 < least <= most:
+        raise MeasurementError("need fin > 0 and 0 < least <= most periods")
+    settled = settle_time(time, divided, fin)
+    period = 3 / fin
+    begin = time[-1] - least * period if settled is None else settled + period
+    periods = max(least, min(most, int((time[-1] - begin) / period * (1 - 1e-9))))
+    start = time[-1] - periods * period * (1 + 1e-9)
+    if start < time[0]:
+        raise MeasurementError("the run is shorter than the measurement window")
+    if settled_only and (settled is None or settled > start):
+        when = "never settled" if settled is None else f"settled only at {settled * 1e9:.2f} ns, after the window opened at {start * 1e9:.2f} ns"
+        raise MeasurementError(f"the divider {when}: every fin/3 period must lie within 0.2 % of 3/fin")
+    return settled, start, periods

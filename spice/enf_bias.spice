@@ -23,11 +23,13 @@ cbp_in VCC   GND   86f                                                          
 
 * vb_gm = VCC - 1.2 V, gm pair bases
 * 1.2 V keeps the gm pair's Vbc near 0.3 V at the RF crest and the LO
-* dip, and leaves the Gilbert tails 0.5 V at 2.7 V, -40 C. 2.25 k rather
-* than 2.4 k, since about 33 uA of gm base current also flows in it.
-xrgm   VCC   vb_gm GND     rppd w=1u l=8.5u b=0                                                   ; 2.25 k x 0.5 mA
-xmgm   vb_gm vbn   GND GND sg13_hv_nmos w=15u  l=0.5u ng=5 as=2.55p ad=2.55p ps=18.4u pd=18.4u  ; 500 uA, 3 um fingers as the reference
-xcgm   vb_gm VCC   cap_cmim w=23u l=23u                                                           ; 0.79 pF: 2.25 k x 0.79 pF = 1.8 ns
+* dip, and leaves the Gilbert tails 0.5 V at 2.7 V, -40 C. The string
+* also charges the four gm bases' 0.5 pF coupling caps at power-up: with
+* the decoupling that is about 3 pF, so it runs at 2 mA through 570 ohm
+* for a 1.8 ns time constant (2.25 k at 0.5 mA gave 7 ns).
+xrgm   VCC   vb_gm GND     rppd w=2u l=4.15u b=0                                                  ; 570 ohm x 1.9 mA (sink and gm base current), the 1.09 V drop of the 2.25 k string
+xmgm   vb_gm vbn   GND GND sg13_hv_nmos w=60u  l=0.5u ng=20 as=12.3p ad=11.4p ps=74.2u pd=67.6u ; 2 mA = 20 x IBIAS, 3 um fingers as the reference
+xcgm   vb_gm VCC   cap_cmim w=23u l=23u                                                           ; 0.79 pF: 570 ohm x (0.79 + 2.2) pF = 1.7 ns
 cbp_gm VCC   GND   79f                                                                            ; bottom-plate estimate, 10 %
 
 * vppf = 0.1 VCC, filter island

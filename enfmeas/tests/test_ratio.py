@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from enfmeas import MeasurementError
-from enfmeas.ratio import ratio_error_pct, rising_crossings, settle_time
+from enfmeas.ratio import measurement_window, ratio_error_pct, rising_crossings, settle_time
 
 FIN = 6.0e9
 STEP = 0.2e-12
@@ -114,3 +114,32 @@ def test_hysteresis_still_sees_a_slip():
     slip = np.clip((time - 5e-9) / 2e-9, 0, 1)
     out = np.sin(2 * np.pi * (2 * FIN / 3 * time - slip)) + 0.4 * np.sin(2 * np.pi * 3 * (2 * FIN / 3) * time + np.pi)
     assert ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9) >= 1.0
+
+
+def test_window_opens_after_the_settle_time():
+    time = np.arange(0, 30e-9, STEP)
+    early = FIN / 2.6
+    phase = np.where(time < 10e-9, early * time, early * 10e-9 + FIN / 3 * (time - 10e-9))
+    settled, start, periods = measurement_window(time, np.sin(2 * np.pi * phase), FIN)
+    assert settled < start
+    assert periods == int((30e-9 - start) * FIN / 3 + 0.5)
+    assert 16 <= periods <= 48
+
+
+def test_window_refuses_a_divider_that_never_settles():
+    # LO period 1 % long all the way: the spurs of such a run are no figure
+    time = np.arange(0, 30e-9, STEP)
+    divided = np.sin(2 * np.pi * FIN / 3.03 * time)
+    with pytest.raises(MeasurementError, match="never settled"):
+        measurement_window(time, divided, FIN)
+    settled, start, periods = measurement_window(time, divided, FIN, settled_only=False)
+    assert settled is None and periods == 16
+
+
+def test_window_refuses_a_lock_inside_the_window():
+    # locked only 2 ns before the end: the 16 periods of the window reach back before it
+    time = np.arange(0, 30e-9, STEP)
+    early = FIN / 2.6
+    phase = np.where(time < 22e-9, early * time, early * 22e-9 + FIN / 3 * (time - 22e-9))
+    with pytest.raises(MeasurementError, match="settled only at"):
+        measurement_window(time, np.sin(2 * np.pi * phase), FIN)
