@@ -7,7 +7,7 @@ KPYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := enf_gilbert enf_ppf
 
-.PHONY: all function test pytest signoff layout clean
+.PHONY: all function test pytest signoff layout crossings clean
 
 # function bench at the typical corner
 all: function
@@ -35,6 +35,14 @@ build/layout/%.gds: layout/%.tcl layout/gds_post.py spice/%.spice
 	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 < /dev/null || (tail -20 build/layout/$*.magic.log; exit 1)
 	test -s $@ || (tail -20 build/layout/$*.magic.log; echo "layout: $@ was not written"; exit 1)
 	$(KPYTHON) layout/gds_post.py $@
+
+# block benches and stress at the crossings of the ranges, outside CI
+CROSS := benches/crossings.toml
+crossings: layout
+	rm -rf build/crossings
+	signoff sim $(CROSS) blk_frontend blk_mixer blk_divider blk_outbuf function --out build/crossings/blocks
+	signoff sim $(CROSS) stress --out build/crossings/stress
+	$(PYTHON) benches/crossings_table.py build/crossings $$(git rev-parse --short HEAD) > doc/crossings.md
 
 clean:
 	rm -rf build

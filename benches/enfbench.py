@@ -64,6 +64,15 @@ def point(name):
     return POINTS[name]
 
 
+def parse_setting(text):
+    """(fin, range pin, code I, code Q) of a setting such as high9.2_i0q7."""
+    match = re.fullmatch(r"(\w+\d\.\d)_i([0-7])q([0-7])", text)
+    if not match:
+        raise BenchError(f"setting {text!r} is not POINT_iNqN")
+    fin, range_pin = point(match[1])
+    return fin, range_pin, int(match[2]), int(match[3])
+
+
 def code_bits(code):
     if not 0 <= code <= 7:
         raise BenchError(f"code {code} is outside 0..7")

@@ -5,20 +5,14 @@
 """Power-up in 50 ns with the input present, no trim: the setting names the
 point and the codes (e.g. high9.2_i0q7)."""
 
-import re
-
 import enfbench as bench
 
 STOP_NS = 100
 
 
 def body():
-    setting = bench.setting("setting")
-    match = re.fullmatch(r"(\w+\d\.\d)_i([0-7])q([0-7])", setting)
-    if not match:
-        raise bench.BenchError(f"setting {setting!r} is not POINT_iNqN")
-    fin, range_pin = bench.point(match[1])
-    lines = bench.circuit(fin, range_pin, int(match[2]), int(match[3]), start="ramp")
+    fin, range_pin, code_i, code_q = bench.parse_setting(bench.setting("setting"))
+    lines = bench.circuit(fin, range_pin, code_i, code_q, start="ramp")
     table = bench.transient("startup", lines, STOP_NS, bench.OUTPUT_NODES)
     figures, _ = bench.lock(table, fin)
     bench.report(figures)

@@ -2,11 +2,13 @@
 # ---------------------------------------------------------------------------
 # stress.py   Largest device voltages from power-up through lock
 # ---------------------------------------------------------------------------
-"""Power-up at the row's supply (6.0 GHz, low range, code 4/4) and the largest
-Vce of every npn13G2 and the largest voltage across any pair of terminals of
-every sg13_lv_nmos, over the whole run, with the devices that set them."""
+"""Power-up at the row's supply and the largest Vce of every npn13G2 and the
+largest voltage across any pair of terminals of every sg13_lv_nmos, over the
+whole run, with the devices that set them. The input is 6.0 GHz, low range,
+code 4/4, or the row's setting (e.g. high9.2_i7q0)."""
 
 import itertools
+import os
 
 import numpy as np
 
@@ -17,6 +19,12 @@ from enfmeas.waves import column
 
 FIN = 6.0e9
 STOP_NS = 100
+
+
+def conditions():
+    """The row's setting, or 6.0 GHz, low range, code 4/4 where it names none."""
+    text = os.environ.get("SIGNOFF_SETTING", "")
+    return bench.parse_setting(text) if text else (FIN, 0, 4, 4)
 
 
 def wave(table, node):
@@ -31,7 +39,9 @@ def body():
         raise bench.BenchError(f"found {len(bipolars)} npn13G2 and {len(switches)} sg13_lv_nmos: the netlist is not the whole circuit")
     nodes = sorted({node for _, pins in bipolars + switches for node in pins.values() if node != "0"})
     saves = bench.OUTPUT_NODES + [f"v({node})" for node in nodes if f"v({node})" not in bench.OUTPUT_NODES]
-    table = bench.transient("stress", bench.circuit(FIN, 0, 4, 4, start="ramp"), STOP_NS, saves)
+    fin, range_pin, code_i, code_q = conditions()
+    print(f"input {fin / 1e9:g} GHz, range {range_pin}, code {code_i}/{code_q}")
+    table = bench.transient("stress", bench.circuit(fin, range_pin, code_i, code_q, start="ramp"), STOP_NS, saves)
 
     collectors = {path: wave(table, pins["c"]) for path, pins in bipolars}
     emitters = {path: wave(table, pins["e"]) for path, pins in bipolars}
