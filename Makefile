@@ -6,8 +6,10 @@ PYTHON  ?= python3
 KPYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := enf_gilbert enf_ppf
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNED  := build/layout/enf_gilbert.gds
 
-.PHONY: all function test pytest signoff layout clean
+.PHONY: all function test pytest signoff layout plots clean
 
 # function bench at the typical corner
 all: function
@@ -21,8 +23,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q enfmeas
 
-signoff:
-	signoff run $(CONFIG); status=$$?; \
+# every configuration in signoff/, on the layouts that they name
+signoff: $(SIGNED)
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
@@ -35,6 +39,13 @@ build/layout/%.gds: layout/%.tcl layout/gds_post.py spice/%.spice
 	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 < /dev/null || (tail -20 build/layout/$*.magic.log; exit 1)
 	test -s $@ || (tail -20 build/layout/$*.magic.log; echo "layout: $@ was not written"; exit 1)
 	$(KPYTHON) layout/gds_post.py $@
+
+# layout views for the docs
+plots: doc/plots/enf_gilbert_layout.png
+
+doc/plots/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	mkdir -p doc/plots
+	$(KPYTHON) layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build

@@ -36,9 +36,4 @@ xq5a  OUTN  LOP  cb   GND  npn13G2 Nx=1         ; half of xq5
 xq5b  OUTN  LOP  cb   GND  npn13G2 Nx=1         ; other half
 xq6a  OUTP  LON  cb   GND  npn13G2 Nx=1         ; half of xq6
 xq6b  OUTP  LON  cb   GND  npn13G2 Nx=1         ; other half
-
-* wiring
-cw_ca ca    GND  5f                             ; wire estimate
-cw_cb cb    GND  5f                             ; wire estimate
-cw_tl tail  GND  5f                             ; wire estimate
 .ends enf_gilbert

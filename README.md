@@ -137,11 +137,46 @@ may be somewhat faster.
 | startup | 8 | 80 | 0.80 |
 | stress | 1 | 89 | 0.89 |
 
-## 6. Open items
+## 6. Drawn Gilbert cell
+
+`layout/enf_gilbert.tcl` draws enf_gilbert in Magic (`make
+build/layout/enf_gilbert.gds`), with the kit's rppd and sg13_hv_nmos
+generators and the kit's fixed npn13G2 cell. The gm halves sit in one row as
+A B B A. The quad halves sit in one row as q3 q4 q4 q3 | q5 q6 q6 q5, so each
+LO pair has its own centroid and the two halves of the row are mirror images
+(OUTP onto OUTN, ca onto cb), apart from one crossover of the output tracks on
+the axis. The tail sink lies on the axis under the degeneration resistors.
+Both rows end in shorted npn13G2 dummies, and the base bias pair has a shorted
+rppd dummy on each outer side. The view below is written by
+`layout/plot_layout.py` (`make doc/plots/enf_gilbert_layout.png`).
+
+![enf_gilbert layout](doc/plots/enf_gilbert_layout.png)
+
+`signoff/enf_gilbert.toml` signs the cell off alone: DRC, LVS, capacitance
+extraction, the planted fault (one quad emitter strap left out, caught by
+LVS) and one row, the cell's conversion gain at 9.2 GHz from
+`benches/blocks/gilbert_tb.sp`. That bench drives the extracted cell from the
+filter's high-range branch impedance through its 0.5 pF coupling caps and
+from latch-like LO sources (VCC - 0.35 V high, 0.23 V swing, 93 ohm, 0.40 pF),
+into enf_mixload shared with a second, quiet cell, with enf_bias supplying vbn
+and vb_gm. The figures of `signoff run signoff/enf_gilbert.toml` (SIGNOFF
+PASS) are listed below; all come from the extracted layout.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| conversion gain, fout over fin, dB (row: at least -1.0) | 0.27 | 0.80 | -0.47 |
+| RF at RFP-RFN, V pk | 0.132 | 0.119 | 0.146 |
+
+The cell measures 2561 um2 and carries 95.2 fF of extracted wiring
+capacitance. signoff/ennfrac.toml simulates this extracted netlist in place of
+the schematic; the function bench at tt then reads a ratio error of
+0.000114 %, 26.45 mA and lock after 38.6 ns.
+
+## 7. Open items
 
 Everything not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints: the model and its agreement row,
-fin/3 under mismatch, the drawn core of enf_ppf and enf_gilbert, the planted
+fin/3 under mismatch, the drawn core of enf_ppf, the planted circuit
 faults, the datasheet and the block runs at the crossings of the ranges. One
 pytest case is a known miss, marked xfail: a cycle lost with the phase running
 backwards is not seen by the ratio counter (doc/notes/ratio-harmonics.md). The design review and the test
@@ -149,7 +184,7 @@ that covers each finding are in `doc/design_review.rst`; design failures met
 on the way, with cause and fix, are in `doc/notes/`; the Vce of every npn13G2
 is tabulated in `doc/levels.md`.
 
-## 7. Layout of the repository
+## 8. Layout of the repository
 
 The folders are described below.
 
@@ -158,6 +193,8 @@ The folders are described below.
 | spice/ | the blocks, one subcircuit a file |
 | benches/ | whole-circuit decks and command benches; blocks/ holds the block benches |
 | enfmeas/ | Python measurements (ratio, spectrum, trim choice, stress) with their tests |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | design review, levels table and design notes |
+| layout/ | Magic scripts of the drawn blocks, the GDS marker step and the layout plot |
+| signoff/ | the configurations (whole divider, drawn Gilbert cell), the locked limits copy and the pending list |
+| doc/ | design review, levels table, design notes and plots |
 | tests/cases/ | test inputs written for this project |
+| tests/faults/ | planted faults, each a patch that sign-off applies to a copy |
