@@ -38,15 +38,19 @@ array set track {
 # emitter tracks over the emitter pads, relative to the row
 array set emitter_track { ea 0.4  eb -0.4  ca 0.4  cb 0.4 }
 
-set x_riser  30.2     ;# ca and cb rise beside the quad row
-set x_drop   17.5     ;# ea and eb drop to the degeneration resistors
-set x_res    13.0     ;# degeneration resistors
+# x of the side structures follow the row widths
+set gm_half   [expr {([llength $gm_row] - 1) * $pitch / 2.0}]
+set quad_half [expr {([llength $quad_row] - 1) * $pitch / 2.0}]
+set x_riser   [expr {$quad_half + 4.1}]   ;# ca and cb rise beside the quad row
+set x_drop    [expr {$gm_half + 3.0}]     ;# ea and eb drop to the degeneration resistors
+set x_res     [expr {$x_drop - 4.5}]      ;# degeneration resistors
+set x_bias    [expr {$x_drop + 3.5}]      ;# base bias resistors
+set x_bias_dummy [expr {$x_bias + 2.0}]
 set y_res    -7.5
 set y_sink  -11.5
-set x_bias   21.0     ;# base bias resistors
-set x_bias_dummy 23.0
 set y_bias  -13.6
-set ring    {-32.1 -22.0 32.1 17.8}
+set x_ring  [expr {max($x_riser, $x_bias_dummy) + 1.9}]
+set ring    [list [expr {-$x_ring}] -22.0 $x_ring 17.8]
 set ring_width 0.6
 
 # ---------------------------------------------------------------------------
@@ -257,10 +261,12 @@ for {set k 0} {$k <= $sink_fingers} {incr k} {
 }
 hwire metal3 $y_tail $x_stripe0 [expr {-$x_stripe0}] 0.4
 hwire metal3 $track(gnd) $x_ring_left $x_ring_right 0.4
+set x_tail [expr {min($x_res - 3.5, -$x_stripe0 - 1.0)}]
 foreach side {-1 1} {
     set x [expr {$side * ($x_res - 3.5)}]
     via via2 $x [expr {$y_res - 0.49}]
-    vwire metal3 $x [expr {$y_res - 0.49}] $y_tail
+    hwire metal3 [expr {$y_res - 0.49}] $x [expr {$side * $x_tail}] 0.4
+    vwire metal3 [expr {$side * $x_tail}] [expr {$y_res - 0.49}] $y_tail
 }
 
 # sink gate line
