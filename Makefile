@@ -6,8 +6,10 @@ PYTHON  ?= python3
 KPYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := enf_gilbert enf_ppf
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNED  := build/layout/enf_gilbert.gds
 
-.PHONY: all function test pytest signoff layout crossings clean
+.PHONY: all function test pytest signoff layout crossings plots clean
 
 # function bench at the typical corner
 all: function
@@ -21,8 +23,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q enfmeas
 
-signoff:
-	signoff run $(CONFIG); status=$$?; \
+# every configuration in signoff/, on the layouts that they name
+signoff: $(SIGNED)
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
@@ -43,6 +47,13 @@ crossings: layout
 	signoff sim $(CROSS) blk_frontend blk_mixer blk_divider blk_outbuf function --out build/crossings/blocks
 	signoff sim $(CROSS) stress --out build/crossings/stress
 	$(PYTHON) benches/crossings_table.py build/crossings $$(git rev-parse --short HEAD) > doc/crossings.md
+
+# layout views for the docs
+plots: doc/plots/enf_gilbert_layout.png
+
+doc/plots/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	mkdir -p doc/plots
+	$(KPYTHON) layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build
