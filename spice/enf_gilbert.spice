@@ -12,13 +12,26 @@ xrbp  vb_gm RFP  GND  rppd w=1u  l=12.6u b=0    ; 3.3 kohm, light load on the fi
 xrbn  vb_gm RFN  GND  rppd w=1u  l=12.6u b=0    ; 3.3 kohm
 
 * gm pair
-* Each device is two Nx=1 instances in parallel. The kit draws a 10 %
-* area mismatch for every instance, whatever its size, so two halves
-* average it by 1/sqrt(2); the LO feedthrough at fin/3 follows it.
-xq1a  ca    RFP  ea   GND  npn13G2 Nx=1         ; half of 1.25 mA avg, 2.5 mA at crest
-xq1b  ca    RFP  ea   GND  npn13G2 Nx=1         ; other half of xq1
-xq2a  cb    RFN  eb   GND  npn13G2 Nx=1         ; half of xq2
-xq2b  cb    RFN  eb   GND  npn13G2 Nx=1         ; other half of xq2
+* Each device is eight Nx=1 instances in parallel. The pair's DC current
+* difference, commutated by the quad, sets fin/3 at the output, and the kit
+* draws a 10 % area mismatch for every instance whatever its Nx: eight
+* instances halve the pair's offset against two (third-mismatch-source.md).
+xq1a  ca    RFP  ea   GND  npn13G2 Nx=1         ; 1/8 of 1.25 mA avg, 2.5 mA at crest
+xq1b  ca    RFP  ea   GND  npn13G2 Nx=1         ; xq1
+xq1c  ca    RFP  ea   GND  npn13G2 Nx=1         ; xq1
+xq1d  ca    RFP  ea   GND  npn13G2 Nx=1         ; xq1
+xq1e  ca    RFP  ea   GND  npn13G2 Nx=1         ; xq1
+xq1f  ca    RFP  ea   GND  npn13G2 Nx=1         ; xq1
+xq1g  ca    RFP  ea   GND  npn13G2 Nx=1         ; xq1
+xq1h  ca    RFP  ea   GND  npn13G2 Nx=1         ; xq1
+xq2a  cb    RFN  eb   GND  npn13G2 Nx=1         ; 1/8 of xq2
+xq2b  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
+xq2c  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
+xq2d  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
+xq2e  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
+xq2f  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
+xq2g  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
+xq2h  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
 xre1  ea    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm: full conversion from 0.1 V pk
 xre2  eb    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm
 
@@ -27,7 +40,8 @@ xre2  eb    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm
 xmt   tail  vbn  GND  GND  sg13_hv_nmos w=75u l=0.5u ng=25
 +     as=14.7p ad=14.7p ps=87.8u pd=87.8u       ; 2.5 mA = 25 x IBIAS
 
-* switching quad, each device as two Nx=1 halves (see the gm pair)
+* switching quad, each device as two Nx=1 halves: a quad offset moves
+* fin/3 about 15 dB less than the same gm offset
 xq3a  OUTP  LOP  ca   GND  npn13G2 Nx=1         ; half of up to 2.5 mA, ikf 2.25 mA each
 xq3b  OUTP  LOP  ca   GND  npn13G2 Nx=1         ; other half
 xq4a  OUTN  LON  ca   GND  npn13G2 Nx=1         ; half of xq4
