@@ -81,9 +81,11 @@ means that everything that failed stands in `signoff/pending`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/ennfrac.toml BENCH --corner tt` (add `--at point=high9.2`
 or `--at setting=low4.5_i0q7` where the rows name one). The block benches
-`blk_frontend`, `blk_mixer`, `blk_divider` and `blk_outbuf` under
-`benches/blocks/` are run this way by hand; no row uses them, so sign-off does
-not run them.
+`blk_frontend`, `blk_mixer`, `blk_divider`, `blk_outbuf` and `blk_third`
+under `benches/blocks/` are run this way by hand; no row uses them, so
+sign-off does not run them. `blk_third` takes `--samples N` and sets each
+device group of the mixer and divider loop to that sample's draw in turn
+(doc/notes/third-mismatch-source.md).
 
 ## 4. Pins
 

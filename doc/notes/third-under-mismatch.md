@@ -10,15 +10,16 @@ row's six fixed-seed samples, on the schematic.
 | 2 | gm degeneration 40 ohm, to cut the feedthrough of a gm offset | -17.5 dBc | 3 of 6 |
 | 3 | back to 20 ohm; every gm and quad device split into two Nx=1 instances | -18.8 dBc | 1 of 6 |
 
-Cause, as far as it is known: fin/3 at the output is LO feedthrough. The kit
-draws a 10 % emitter-area mismatch for every npn13G2 instance whatever its Nx,
-so a larger device does not match better. Attempt 2 lowered the wanted output
-(pout -15.6 against -14.3 dBm) more than the feedthrough, so the gm offset is
-not the main source; the quad's mismatch against slower LO edges is the next
-suspect.
+Cause: the DC offset of the gm pairs, commutated by the quads into a square
+wave at fin/3, against the small RF current at 9.2 GHz. The block bench
+blk_third and its figures, one device group at a time, are in
+third-mismatch-source.md. It also shows why attempt 2 failed (degeneration
+divides the offset and the RF current alike) and why attempt 3 did too
+little (two instances a device leave the pair's area step at 0.10 a sigma,
+and sample 4 drew 0.225 on the Q cell). The quads read 15 dB lower for the
+same step, and the LO path and the output buffer stay at the floor, so
+faster LO edges or a larger LO swing would not move the row.
 
-Attempt 3 is kept: it averages the per-instance draw and costs no output
-power (pout -14.4 dBm). The row stays open in signoff/pending with -18.8 dBc.
-Not tried yet: faster LO edges against the 0.40 pF that the upper-sideband
-fix put on the latch outputs, a larger LO swing within the quads' Vbc budget,
-and more halves per device. No analysis shows the row out of reach.
+Attempt 3 is kept on the main line. The row stays open in signoff/pending
+with -18.8 dBc. The fix proposed in third-mismatch-source.md is eight Nx=1
+instances for each gm device.
