@@ -36,7 +36,10 @@ rows whose title says "extracted core" ran on the schematic, as their status
 says, and no figure comes from the model, which is not built. The supply
 current is 26.5 mA at 3.0 V, typical. Two rows are open: fin/3 under mismatch
 reads -18.8 dBc in one of six samples, and the model's agreement cannot be
-measured yet.
+measured yet. The fin/3 row has since been met with the gm devices drawn as
+eight Nx=1 instances each: -34.0 dBc at worst of the six samples, in a spurs
+run on the schematic that doc/notes/third-mismatch-source.md names; the
+table below is not rerun.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -143,7 +146,7 @@ may be somewhat faster.
 
 Everything not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints: the model and its agreement row,
-fin/3 under mismatch, the drawn core of enf_ppf and enf_gilbert, the planted
+the drawn core of enf_ppf and enf_gilbert, the planted
 faults, the datasheet and the block runs at the crossings of the ranges. One
 pytest case is a known miss, marked xfail: a cycle lost with the phase running
 backwards is not seen by the ratio counter (doc/notes/ratio-harmonics.md). The design review and the test

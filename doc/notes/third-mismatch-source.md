@@ -132,3 +132,36 @@ worst of six of -27.2 dBc with four instances a device (a trial deck, not
 kept) and -32.6 dBc with eight. With four, a sample exceeds -23 dBc with a
 probability near 3 %, so a run of 30 samples would likely show one; eight
 keep that margin.
+
+## 5. Measured with the fix
+
+Each gm device is now eight Nx=1 instances. The figures below are whole-circuit
+runs on the schematic, except the screen, which is the block bench. A
+sample N after the change is a new draw, not the sample N of section 2.
+
+| run | figure |
+|---|---|
+| spurs, tt, high9.2, 6 samples | fin/3 -37.8, -34.0, -35.3, -37.6, -49.5, -40.0 dBc; worst -34.0 dBc (sample 2); fin worst -36.7 dBc; image worst -24.1 dBc; pout -14.6 to -13.7 dBm |
+| spurs, tt, high9.2, 30 samples | fin/3 worst -25.9 dBc (sample 29), median -34.4 dBc, best -49.5 dBc; none over -23 dBc; fin worst -31.4 dBc; image worst -21.6 dBc; pout worst -14.9 dBm |
+| spurs, nominal, high9.2 | fin/3 -45.0 / -40.6 / -52.8 dBc and pout -14.1 / -14.2 / -14.8 dBm at tt / ss_cold / ff_hot |
+| function | ratio error 1.0e-4 / 4.4e-4 / 7.3e-6 % at tt / ss_cold / ff_hot; idd 26.5 mA at tt |
+| stress, 3.3 V | vce_max 1.265 / 1.375 / 1.161 V at tt / ss_cold / ff_hot (input pair xs2d.xq1); gm instances at most 1.10 V; lv_max 1.177 / 1.061 / 1.293 V against 1.2 / 1.08 / 1.32 V |
+| startup, ff_hot, low4.5, codes 0/0, 7/7, 0/7, 7/0 | every case locks on the lower sideband, ratio error at most 2.4e-4 % |
+| blk_third screen, gm cases, 6 samples | whole draw -37.3, -32.6, -33.5, -40.7, -59.5, -41.5 dBc |
+
+The startup runs repeat the case in which the upper-sideband lock last
+appeared (ff_hot, 4.5 GHz, from power-up). The runs are:
+
+| run | command |
+|---|---|
+| six samples | `signoff sim signoff/ennfrac.toml spurs --corner tt --at point=high9.2 --samples 6 --out build/work/fix_s6 -j 3` |
+| 30 samples | `signoff sim signoff/ennfrac.toml spurs --corner tt --at point=high9.2 --samples 30 --out build/work/fix_s30 -j 3` |
+| nominal corners | the six-sample run (tt), and `signoff sim signoff/ennfrac.toml spurs --corner ss_cold,ff_hot --at point=high9.2 --samples 0 --out build/work/fix_spurs_corners -j 2` |
+| function | `signoff sim signoff/ennfrac.toml function --corner tt,ss_cold,ff_hot --out build/work/fix_function -j 3` |
+| stress | `signoff sim signoff/ennfrac.toml stress --corner tt,ss_cold,ff_hot --at vdd=3.3 --out build/work/fix_stress -j 3` |
+| startup | `signoff sim signoff/ennfrac.toml startup --corner ff_hot --at setting=low4.5_i0q0,low4.5_i7q7,low4.5_i0q7,low4.5_i7q0 --out build/work/fix_startup_ff -j 1` |
+| screen | `signoff sim signoff/ennfrac.toml blk_third --corner tt --at point=high9.2 --at cases=gm_i+gm_q --samples 6 --out build/work/screen8 -j 3` |
+
+With `--corner` given, signoff judges each lv_stress row at all three
+corners, so that run prints two of them as missed; each corner's own figure
+above is within its own vlogic.

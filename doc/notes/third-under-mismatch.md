@@ -9,6 +9,7 @@ row's six fixed-seed samples, on the schematic.
 | 1 | first circuit (gm degeneration 20 ohm, latch outputs 0.40 pF), signoff run | -19.1 dBc | 2 of 6 |
 | 2 | gm degeneration 40 ohm, to cut the feedthrough of a gm offset | -17.5 dBc | 3 of 6 |
 | 3 | back to 20 ohm; every gm and quad device split into two Nx=1 instances | -18.8 dBc | 1 of 6 |
+| 4 | each gm device as eight Nx=1 instances (quads stay at two) | -34.0 dBc | 0 of 6 |
 
 Cause: the DC offset of the gm pairs, commutated by the quads into a square
 wave at fin/3, against the small RF current at 9.2 GHz. The block bench
@@ -20,6 +21,7 @@ and sample 4 drew 0.225 on the Q cell). The quads read 15 dB lower for the
 same step, and the LO path and the output buffer stay at the floor, so
 faster LO edges or a larger LO swing would not move the row.
 
-Attempt 3 is kept on the main line. The row stays open in signoff/pending
-with -18.8 dBc. The fix proposed in third-mismatch-source.md is eight Nx=1
-instances for each gm device.
+Attempt 4 is the fix at that cause and meets the row with 14 dB to spare.
+Its six samples are new draws, since the added instances move every later
+draw of the deck. Over 30 samples the worst reads -25.9 dBc and the median
+-34.4 dBc. Its other figures are in third-mismatch-source.md, section 5.
