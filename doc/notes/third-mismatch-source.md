@@ -149,6 +149,11 @@ sample N after the change is a new draw, not the sample N of section 2.
 | startup, ff_hot, low4.5, codes 0/0, 7/7, 0/7, 7/0 | every case locks on the lower sideband, ratio error at most 2.4e-4 % |
 | blk_third screen, gm cases, 6 samples | whole draw -37.3, -32.6, -33.5, -40.7, -59.5, -41.5 dBc |
 
+The levels table (doc/levels.md, regenerated from these stress runs and two
+more at 3.0 V typical and 2.7 V slow cold) shows the gm instances' settled
+Vce down to 0.56 V at ff_hot, 3.3 V (0.61 V before), and the quads up by
+0.02-0.03 V, all within the 0.4-1.3 V budget once settled.
+
 The startup runs repeat the case in which the upper-sideband lock last
 appeared (ff_hot, 4.5 GHz, from power-up). The runs are:
 
