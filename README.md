@@ -36,7 +36,10 @@ rows whose title says "extracted core" ran on the schematic, as their status
 says, and no figure comes from the model, which is not built. The supply
 current is 26.5 mA at 3.0 V, typical. Two rows are open: fin/3 under mismatch
 reads -18.8 dBc in one of six samples, and the model's agreement cannot be
-measured yet.
+measured yet. The fin/3 row has since been met with the gm devices drawn as
+eight Nx=1 instances each: -34.0 dBc at worst of the six samples, in a spurs
+run on the schematic that doc/notes/third-mismatch-source.md names; the
+table below is not rerun.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,9 +84,11 @@ means that everything that failed stands in `signoff/pending`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/ennfrac.toml BENCH --corner tt` (add `--at point=high9.2`
 or `--at setting=low4.5_i0q7` where the rows name one). The block benches
-`blk_frontend`, `blk_mixer`, `blk_divider` and `blk_outbuf` under
-`benches/blocks/` are run this way by hand; no row uses them, so sign-off does
-not run them.
+`blk_frontend`, `blk_mixer`, `blk_divider`, `blk_outbuf` and `blk_third`
+under `benches/blocks/` are run this way by hand; no row uses them, so
+sign-off does not run them. `blk_third` takes `--samples N` and sets each
+device group of the mixer and divider loop to that sample's draw in turn
+(doc/notes/third-mismatch-source.md).
 
 ## 4. Pins
 
