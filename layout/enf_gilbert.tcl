@@ -10,7 +10,8 @@
 # ---------------------------------------------------------------------------
 # Instance order of each row. A name is a device of the schematic plus a
 # suffix (q1a, q1b, ...), so more halves per device are only more names.
-set gm_row   {dummy q1a q2a q2b q1b dummy}
+# gm row: four A B B A groups, so both devices share the row's centroid
+set gm_row   {dummy q1a q2a q2b q1b q1c q2c q2d q1d q1e q2e q2f q1f q1g q2g q2h q1h dummy}
 set quad_row {dummy q3a q4a q4b q3b q5b q6b q6a q5a dummy}
 
 # collector, base and emitter net of each device
@@ -41,7 +42,7 @@ array set emitter_track { ea 0.4  eb -0.4  ca 0.4  cb 0.4 }
 # x of the side structures follow the row widths
 set gm_half   [expr {([llength $gm_row] - 1) * $pitch / 2.0}]
 set quad_half [expr {([llength $quad_row] - 1) * $pitch / 2.0}]
-set x_riser   [expr {$quad_half + 4.1}]   ;# ca and cb rise beside the quad row
+set x_riser   [expr {max($quad_half, $gm_half) + 4.1}]   ;# ca and cb rise beside both rows
 set x_drop    [expr {$gm_half + 3.0}]     ;# ea and eb drop to the degeneration resistors
 set x_res     [expr {$x_drop - 4.5}]      ;# degeneration resistors
 set x_bias    [expr {$x_drop + 3.5}]      ;# base bias resistors
