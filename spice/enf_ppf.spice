@@ -14,7 +14,6 @@
 .subckt enf_ppf_unit LO HI G GND
 Xsw    LO   G    y   GND sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.6u pd=12.6u ; Ron 200 ohm tt vs 1/wCu 1.2 k at 9.2 GHz; 5.4 fF a side
 Xcu    HI   y        cap_cmim w=3.0u l=3.0u           ; unit 14 fF, bottom plate on switch side
-cbu    y    GND  1.4f                                ; cmim bottom plate estimate
 Xry    y    LO   GND rppd  w=0.5u l=38u b=0          ; 20 kohm: biases y when off, 6x the off-switch reactance at 9.2 GHz
 .ends enf_ppf_unit
 
@@ -25,7 +24,6 @@ Xrf    RIN  F    GND rppd     w=2u  l=1.38u b=0      ; 215 ohm: low-range pole w
 Xms    RIN  RANGE x  GND sg13_lv_nmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=98u pd=98u ; Ron 30 ohm tt, 64 ss_cold; input side
 Xrs    x    F    GND rppd     w=1u  l=1.54u b=0      ; 470 ohm: (470+Ron) || 215 = 150 ohm
 Xcf    F    CIN      cap_cmim w={wcf} l={wcf}        ; fixed part of C
-cbf    CIN  GND  {0.15m*wcf*wcf}                     ; cmim bottom plate estimate, 10 %
 * bank
 Xu1    CIN  F    B0 GND enf_ppf_unit                 ; bit 0: 1 unit
 Xu2    CIN  F    B1 GND enf_ppf_unit                 ; bit 1: 2 units
@@ -34,15 +32,12 @@ Xu4    CIN  F    B2 GND enf_ppf_unit                 ; bit 2: 4 units
 Xu5    CIN  F    B2 GND enf_ppf_unit
 Xu6    CIN  F    B2 GND enf_ppf_unit
 Xu7    CIN  F    B2 GND enf_ppf_unit
-cw_f   F    GND  3f                                  ; wire estimate
 .ends enf_ppf_branch
 
 .subckt enf_ppf GND IP IN vppf RANGE CI0 CI1 CI2 CQ0 CQ1 CQ2 OIP OIN OQP OQN
 * input coupling: 1.5 pF >= 10 x branch C
 Xcip   na   IP       cap_cmim w=31.6u l=31.6u        ; 1.5 pF, bottom plate at EF side
-cbip   IP   GND  150f                                ; cmim bottom plate estimate
 Xcin   nb   IN       cap_cmim w=31.6u l=31.6u        ; 1.5 pF, bottom plate at EF side
-cbin   IN   GND  150f                                ; cmim bottom plate estimate
 * island bias: 620 ohm x ~2.7 pF (1.5 in + 1.0 out + strays) = 1.7 ns typ, 1.85 wcs
 Xrba   na   vppf GND rppd     w=2u  l=4.55u b=0      ; 620 ohm, light load on the filter input
 Xrbb   nb   vppf GND rppd     w=2u  l=4.55u b=0      ; 620 ohm
@@ -82,11 +77,7 @@ Xb4    nb   nb   f4   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch wcf=6.5u
 * (3.3k x 0.5p = 1.65 ns). 0.5 pF passes about 85 % to the gm base
 * and loads the filter node far less than 1.5 pF with its plate.
 Xco1   f1   OIP      cap_cmim w=18.3u l=18.3u        ; 0.5 pF; bottom plate on the gm side, not on f
-cbo1   OIP  GND  50f                                 ; cmim bottom plate estimate
 Xco3   f3   OIN      cap_cmim w=18.3u l=18.3u        ; 0.5 pF
-cbo3   OIN  GND  50f                                 ; cmim bottom plate estimate
 Xco2   f2   OQP      cap_cmim w=18.3u l=18.3u        ; 0.5 pF
-cbo2   OQP  GND  50f                                 ; cmim bottom plate estimate
 Xco4   f4   OQN      cap_cmim w=18.3u l=18.3u        ; 0.5 pF
-cbo4   OQN  GND  50f                                 ; cmim bottom plate estimate
 .ends enf_ppf
