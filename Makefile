@@ -2,6 +2,7 @@
 # Makefile   ennfrac runs and tests
 # ---------------------------------------------------------------------------
 CONFIG  := signoff/ennfrac.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 KPYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -21,8 +22,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q enfmeas
 
-signoff:
-	signoff run $(CONFIG); status=$$?; \
+# every configuration in signoff/; the drawn filter's GDS comes first
+signoff: build/layout/enf_ppf.gds
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
@@ -35,6 +38,10 @@ build/layout/%.gds: layout/%.tcl layout/gds_post.py spice/%.spice
 	$(MAGIC) $< > build/layout/$*.magic.log 2>&1 < /dev/null || (tail -20 build/layout/$*.magic.log; exit 1)
 	test -s $@ || (tail -20 build/layout/$*.magic.log; echo "layout: $@ was not written"; exit 1)
 	$(KPYTHON) layout/gds_post.py $@
+
+# layout pictures for the datasheet, committed with this rule as generator
+doc/plots/%_layout.png: build/layout/%.gds layout/gds_png.py
+	$(KPYTHON) layout/gds_png.py $< $@
 
 clean:
 	rm -rf build
