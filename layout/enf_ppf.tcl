@@ -12,7 +12,9 @@
 #   Cap rows: outer row holds branch A on the left and B on the right, inner
 #   row the reverse, so each weighted bit (2 and 4 units) of A and B shares
 #   its centroid. The two fixed caps sit either side of the axis, where the
-#   A and B top-plate buses cross over.
+#   A and B top-plate buses cross over, with bit 0 of the same branch at the
+#   far side: the Q branches then share a centroid within 0.1 um, the I
+#   branches (larger fixed cap) lie 4.8 um apart along x.
 #   Each unit's switch and 20 k bias resistor sit in the device row beside
 #   its cap, outer units outward, inner units toward y = 0.
 
