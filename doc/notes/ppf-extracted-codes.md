@@ -18,9 +18,10 @@ bottom-plate estimates).
 
 Cause: the extraction adds about 23 fF to each filter node (f1 23.1, f3
 24.1, f2 22.2, f4 23.3 fF, mostly the TopMetal2 buses out to the output
-caps), against the 3 fF estimate. The I/Q error is flat near its minimum,
-so the chosen code moves by one step either way, and the spread of the
-corners (RC 0.82 to 1.20 of typical) then uses the whole I bank.
+caps), against the 3 fF estimate. The search follows it: at tt in the low
+range the schematic's pair 3/1 gives 0.190 on the extracted filter, the
+chosen 4/0 gives 0.168 (read from the same run's 64 sweeps). With the corner
+spread (RC 0.82 to 1.20 of typical) on top, the I bank is used end to end.
 
 Not changed: the error is set by the single-stage band, not by the code
 step, so no fixed capacitor was resized. The Q code stays at 0 to 2 in both
