@@ -17,12 +17,13 @@ bottom-plate estimates).
 | ff_hot, 1 | 5/2 | 0.160 | 6/0 | 0.151 |
 
 Cause: the extraction adds about 23 fF to each filter node (f1 23.1, f3
-24.1, f2 22.2, f4 23.3 fF, mostly the TopMetal2 buses out to the output
-caps), against the 3 fF estimate. The search follows it: at tt in the low
+24.1, f2 22.2, f4 23.3 fF of wiring in the extracted netlist), against the
+3 fF estimate. The search follows it: at tt in the low
 range the schematic's pair 3/1 gives 0.190 on the extracted filter, the
 chosen 4/0 gives 0.168 (read from the same run's 64 sweeps). With the corner
 spread (RC 0.82 to 1.20 of typical) on top, the I bank is used end to end.
 
-Not changed: the error is set by the single-stage band, not by the code
-step, so no fixed capacitor was resized. The Q code stays at 0 to 2 in both
+Not changed: every corner meets the row with 0.05 or more to spare, so no
+fixed capacitor was resized; a smaller I fixed cap would move the I bank's
+centre back. The Q code stays at 0 to 2 in both
 views, as in ppf-iq-amplitude-and-code-centre.md.
