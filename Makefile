@@ -2,12 +2,12 @@
 # Makefile   ennfrac runs and tests
 # ---------------------------------------------------------------------------
 CONFIG  := signoff/ennfrac.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 KPYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := enf_gilbert enf_ppf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNED  := build/layout/enf_gilbert.gds
 
 .PHONY: all function test pytest signoff layout crossings plots clean
 
@@ -24,7 +24,7 @@ pytest:
 	$(PYTHON) -m pytest -q enfmeas
 
 # every configuration in signoff/, on the layouts that they name
-signoff: $(SIGNED)
+signoff: layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
@@ -49,7 +49,7 @@ crossings: layout
 	$(PYTHON) benches/crossings_table.py build/crossings $$(git rev-parse --short HEAD) > doc/crossings.md
 
 # layout views for the docs
-plots: doc/plots/enf_gilbert_layout.png
+plots: $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	mkdir -p doc/plots
