@@ -149,6 +149,18 @@ covered yet says so and is listed in ``signoff/pending``.
        vlogic.
      - Rows ``lv_stress_tt``, ``lv_stress_ss_cold`` and
        ``lv_stress_ff_hot`` of the stress bench.
+   * - C1
+     - fin/3 read -18.8 dBc in sample 4 of the six mismatch samples at
+       9.2 GHz, typical, against -20 dBc.
+     - serious
+     - The block bench ``blk_third`` gave each device group its own draw
+       in turn: the gm pairs' DC offset dominates (-21.6 dBc alone in
+       sample 4), quads, latches and output buffer stay 15 dB or more
+       lower. Each gm device is now eight Nx=1 instances, which halves the
+       pair's offset (``doc/notes/third-mismatch-source.md``). No block was
+       added, so no architecture review was held.
+     - Row ``third_mismatch``; ``blk_third`` by hand; 30 samples once
+       outside CI (worst -25.9 dBc, median -34.4 dBc, schematic).
    * - C2
      - The vb_gm string (2.25 kohm) charged its decoupling cap and the four
        gm base coupling caps with a 6.5 ns time constant, over the 2 ns rule
