@@ -21,7 +21,7 @@ function:
 test: pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q enfmeas
+	$(PYTHON) -m pytest -q enfmeas layout/tests
 
 # every configuration in signoff/, on the layouts that they name
 signoff: layout
@@ -30,8 +30,13 @@ signoff: layout
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
-# drawn blocks: Magic writes the GDS, gds_post.py adds the rppd markers
-layout: $(DRAWN:%=build/layout/%.gds)
+# drawn blocks: Magic writes the GDS, gds_post.py adds the rppd markers;
+# the filter's extraction loses its couplings under 0.3 fF to ground
+layout: $(DRAWN:%=build/layout/%.gds) build/extracted/enf_ppf.grounded.spice
+
+build/extracted/enf_ppf.grounded.spice: build/layout/enf_ppf.gds layout/ground_coupling.py
+	signoff extract signoff/enf_ppf.toml enf_ppf
+	$(PYTHON) layout/ground_coupling.py 0.3e-15 build/extracted/enf_ppf.spice $@
 
 build/layout/%.gds: layout/%.tcl layout/gds_post.py spice/%.spice
 	mkdir -p build/layout

@@ -38,7 +38,7 @@ BLOCKS = [
     ("blk_frontend", "Input buffer and polyphase filter (blk_frontend)", [
         ("e_low_best", "I/Q error low"), ("code_low_i", "CI low"), ("code_low_q", "CQ low"),
         ("e_high_best", "I/Q error high"), ("code_high_i", "CI high"), ("code_high_q", "CQ high"),
-        ("lv_max_v", "lv max V"), ("vce_pair_max_v", "pair Vce max V"), ("vce_ef_max_v", "EF Vce max V"),
+        ("vce_pair_max_v", "pair Vce max V"), ("vce_ef_max_v", "EF Vce max V"),
         ("vbc_pair_max_v", "pair Vbc max V")]),
     ("blk_mixer", "Image-rejection mixer at 9.2 GHz (blk_mixer)", [
         ("f92_fout_pk_v", "fout pk V"), ("f92_image_dbc", "image dBc"),
@@ -130,6 +130,14 @@ def main(build, commit):
             rows.append([corner] + [show(value(found, key)) for key, _ in columns])
         out += [f"### 3.{number} {title}", "", f"The figures of {bench} at each crossing are listed below.", "",
                 table(["corner"] + [name for _, name in columns], rows), ""]
+    rows = []
+    for corner in CROSSINGS:
+        found = figures(stress / "stress" / corner)
+        rows.append([corner, show(found.get("vce_max_v")), show(found.get("lv_max_v"))])
+    out += [f"### 3.{len(BLOCKS) + 1} Whole divider, stress from power-up at the corner's supply (stress)", "",
+            "The largest Vce of any npn13G2 and the largest lv NMOS terminal voltage at each crossing",
+            "(6.0 GHz, low range, code 4/4) are listed below.", "",
+            table(["corner", "Vce max V", "lv max V"], rows), ""]
     out += ["## 4. Stress at the band edges, 3.3 V", "",
             "The largest Vce of any npn13G2 and the largest lv NMOS terminal voltage from power-up",
             "through lock are listed below, first at the point that the sign-off's stress rows use",

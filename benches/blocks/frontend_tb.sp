@@ -11,8 +11,22 @@ frontend_tb  enf_s2d -> enf_ppf -> gm-base loads: AC I/Q trim search, 6 GHz tran
 .subckt tb_gm vcol vb_gm vbn BP BN
 Xrbp   BP   vb_gm 0 rppd w=1u l=12.6u b=0           ; 3.3 kohm base bias
 Xrbn   BN   vb_gm 0 rppd w=1u l=12.6u b=0           ; 3.3 kohm base bias
-Xqp    vcol BP   ep 0 npn13G2 Nx=2                   ; gm device
-Xqn    vcol BN   en 0 npn13G2 Nx=2                   ; gm device
+Xqpa   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqpb   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqpc   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqpd   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqpe   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqpf   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqpg   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqph   vcol BP   ep 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqna   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqnb   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqnc   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqnd   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqne   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqnf   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqng   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
+Xqnh   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
 Xrep   ep   t    0  rppd w=10u l=0.5u b=0            ; 20 ohm degeneration
 Xren   en   t    0  rppd w=10u l=0.5u b=0            ; 20 ohm degeneration
 Xmt    t    vbn  0  0 sg13_hv_nmos w=75u l=0.5u ng=25 as=22.5p ad=22.5p ps=165u pd=165u ; 2.5 mA tail, 3 um fingers
@@ -65,12 +79,7 @@ XgQ    vcol vb_gm vbn oqp oqn tb_gm
 .save v(oip) v(oin) v(oqp) v(oqn) v(rfin) v(vlg)
 .save v(rng) v(ci0) v(ci1) v(ci2) v(cq0) v(cq1)
 .save v(cq2) v(xppf.na) v(xppf.nb) v(xppf.f1) v(xppf.f2) v(xppf.f3)
-.save v(xppf.f4) v(xppf.xb1.x) v(xppf.xb2.x) v(xppf.xb3.x) v(xppf.xb4.x) v(xppf.xb1.xu1.y)
-.save v(xppf.xb1.xu2.y) v(xppf.xb1.xu3.y) v(xppf.xb1.xu4.y) v(xppf.xb1.xu5.y) v(xppf.xb1.xu6.y) v(xppf.xb1.xu7.y)
-.save v(xppf.xb2.xu1.y) v(xppf.xb2.xu2.y) v(xppf.xb2.xu3.y) v(xppf.xb2.xu4.y) v(xppf.xb2.xu5.y) v(xppf.xb2.xu6.y)
-.save v(xppf.xb2.xu7.y) v(xppf.xb3.xu1.y) v(xppf.xb3.xu2.y) v(xppf.xb3.xu3.y) v(xppf.xb3.xu4.y) v(xppf.xb3.xu5.y)
-.save v(xppf.xb3.xu6.y) v(xppf.xb3.xu7.y) v(xppf.xb4.xu1.y) v(xppf.xb4.xu2.y) v(xppf.xb4.xu3.y) v(xppf.xb4.xu4.y)
-.save v(xppf.xb4.xu5.y) v(xppf.xb4.xu6.y) v(xppf.xb4.xu7.y) v(xs2d.b1) v(xs2d.b2) v(xs2d.c1)
+.save v(xppf.f4) v(xs2d.b1) v(xs2d.b2) v(xs2d.c1)
 .save v(xs2d.c2) v(xs2d.e) v(xs2d.ce) v(op) v(on)
 .save vccs#branch
 
@@ -262,34 +271,8 @@ echo "island_na_max_v = $&na_hi"
 echo "island_na_min_v = $&na_lo"
 echo "island_f1_max_v = $&f1_hi"
 echo "island_f1_min_v = $&f1_lo"
-* largest voltage across any lv NMOS terminal pair (bulk = GND), whole run
-set rin = ( na na nb nb )
-set cin = ( nb na na nb )
-set gp = ( ci cq ci cq )
-set gb = ( 0 1 1 2 2 2 2 )
-let lvm = 0
-foreach k 1 2 3 4
-  foreach u 0 1 2 3 4 5 6 7
-    if $u = 0
-      let vd = v(xppf.{$rin[$k]})
-      let vg = v(rng)
-      let vs = v(xppf.xb{$k}.x)
-    else
-      let vd = v(xppf.{$cin[$k]})
-      let vg = v({$gp[$k]}{$gb[$u]})
-      let vs = v(xppf.xb{$k}.xu{$u}.y)
-    end
-    let m = vecmax(abs(vd-vg))
-    let m = m + (vecmax(abs(vd-vs))-m)*(vecmax(abs(vd-vs)) gt m)
-    let m = m + (vecmax(abs(vg-vs))-m)*(vecmax(abs(vg-vs)) gt m)
-    let m = m + (vecmax(abs(vd))-m)*(vecmax(abs(vd)) gt m)
-    let m = m + (vecmax(abs(vg))-m)*(vecmax(abs(vg)) gt m)
-    let m = m + (vecmax(abs(vs))-m)*(vecmax(abs(vs)) gt m)
-    let lvm = lvm + (m-lvm)*(m gt lvm)
-  end
-end
-echo "lv_max_v = $&lvm"
-echo "vlogic_v = $vlv"
+* The lv switch terminals are judged by the stress bench, which finds each
+* switch in the netlist: the extracted filter does not keep their inner names.
 * S2D HBTs: pair (c1,c2 over e), followers (ce over on, op)
 let vce1 = v(xs2d.c1)-v(xs2d.e)
 let vce2 = v(xs2d.c2)-v(xs2d.e)
