@@ -55,6 +55,14 @@ BLOCKS = [
         ("tail_vds_min_v", "tail Vds min V"), ("idd_ma", "supply mA")]),
 ]
 
+VBC_BUDGET_V = 0.3
+
+NOTES = {
+    "blk_divider": " In the loop the divider is clocked at 3.0 to 6.13 GHz, so the 9.5 GHz column only"
+                   " shows the margin above that range, and no row holds it.",
+    "blk_mixer": " The mixer is driven by ideal quadrature here, so its image shows only the cells' own balance.",
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.M)
 
@@ -128,8 +136,16 @@ def main(build, commit):
         for corner in CROSSINGS:
             found = figures(blocks / bench / corner)
             rows.append([corner] + [show(value(found, key)) for key, _ in columns])
-        out += [f"### 3.{number} {title}", "", f"The figures of {bench} at each crossing are listed below.", "",
+        out += [f"### 3.{number} {title}", "", f"The figures of {bench} at each crossing are listed below.{NOTES.get(bench, '')}", "",
                 table(["corner"] + [name for _, name in columns], rows), ""]
+    over = []
+    for bench, title, columns in BLOCKS:
+        for corner in CROSSINGS:
+            found = figures(blocks / bench / corner)
+            for key, name in columns:
+                number = value(found, key)
+                if "Vbc" in name and number is not None and number > VBC_BUDGET_V:
+                    over.append([bench, corner, name, show(number)])
     rows = []
     for corner in CROSSINGS:
         found = figures(stress / "stress" / corner)
@@ -149,6 +165,12 @@ def main(build, commit):
             found = figures(stress / "stress" / name)
             rows.append([corner, setting or "6.0 GHz, low, 4/4", show(found.get("vce_max_v")), show(found.get("lv_max_v"))])
     out += [table(["corner", "setting", "Vce max V", "lv max V"], rows), ""]
+    out += ["## 5. Against the level budget", "",
+            f"The level budget keeps every npn13G2 at Vbc of +{VBC_BUDGET_V} V or less; no row holds it.",
+            "Each figure of the block tables over that budget is listed below." if over else
+            "No figure of the block tables is over that budget.", ""]
+    if over:
+        out += [table(["bench", "corner", "figure", "value"], over), ""]
     sys.stdout.write("\n".join(out))
 
 
