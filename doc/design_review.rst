@@ -103,9 +103,11 @@ covered yet says so and is listed in ``signoff/pending``.
      - minor
      - Bank spans -20 % to +28 % after residue.
      - The spurs bench prints the chosen code and the image at each code
-       moved by one step. In the sign-off run at 38bd534 the search chose
-       CQ = 0 at ss_cold in both ranges, the end of the Q bank, so the bank
-       has no span left there; the range_trim row (0.171 at worst) is met.
+       moved by one step. In the CI run at ef881e6, on the extracted filter, the
+       search chose CQ = 0 at tt and ss_cold and CI = 7 at ff_hot in the low
+       range, the ends of the banks, so the bank has no span left in that
+       direction there; the range_trim row (0.173 at worst) and the filter's
+       own ppf_trim row (0.182) are met.
    * - R11
      - lv switch overdrive is gone at the ss_cold RF crest, where the AC
        search cannot see it.

@@ -29,64 +29,87 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 
 ## 2. Results
 
-The table below is signoff's `spec/table.md` from `signoff run
-signoff/ennfrac.toml` at commit 38bd534 (2026-12-22, verdict SIGNOFF OPEN).
-Every figure comes from the schematic: no block is drawn or extracted yet, so
-rows whose title says "extracted core" ran on the schematic, as their status
-says, and no figure comes from the model, which is not built. The supply
-current is 26.5 mA at 3.0 V, typical. Two rows are open: fin/3 under mismatch
-reads -18.8 dBc in one of six samples, and the model's agreement cannot be
-measured yet. The fin/3 row has since been met with the gm devices drawn as
-eight Nx=1 instances each: -34.0 dBc at worst of the six samples, in a spurs
-run on the schematic that doc/notes/third-mismatch-source.md names; the
-table below is not rerun.
+The table below is signoff's `spec/table.md` from the CI run (`.ci/run` on a
+clean clone of commit ef881e6, 2026-12-22, verdict SIGNOFF OPEN). Every row
+simulates the drawn core extracted (enf_ppf and enf_gilbert, capacitance
+only) with the other blocks as schematics. signoff writes "on the schematic"
+in the status column because those other blocks have no layout; the core in
+every run is the extracted one. The filter's extraction is simulated with its
+coupling capacitors under 0.3 fF tied to ground (section 6). No figure comes
+from the model, which is not built, so the agreement row is the one open row.
+The supply current is 27.9 mA at 3.0 V, typical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 9.8322e-05 | % | tt | 9.8322e-05 | 9.8322e-05 | met on the schematic |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00041032 | % | ss_cold | 6.3014e-06 | 0.00041032 | met on the schematic |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 26.451 | mA | tt | 26.451 | 26.451 | met on the schematic |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 5.4712e-05 | % | ff_hot point=low4.5 | 1.3169e-05 | 5.4712e-05 | met on the schematic |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -40.322 | dBc | ss_cold point=high9.2 | -59.88 | -40.322 | met on the schematic |
-| fin tone at the output (extracted core) | at most -20 | -42.579 | dBc | ff_hot point=low4.5 | -54.623 | -42.579 | met on the schematic |
-| 4/3 fin image at the output | at most -10 | -23.573 | dBc | ff_hot point=low6.5 | -42.788 | -23.573 | met on the schematic |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.011 | dBm | ff_hot point=high9.2 | -15.011 | -14.401 | met on the schematic |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.051 | dBc | ss_cold | -46.785 | -46.051 | met on the schematic |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 9.3537e-05 | % | tt | 9.3537e-05 | 9.3537e-05 | met on the schematic |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00037695 | % | ss_cold | 6.5776e-06 | 0.00037695 | met on the schematic |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 27.908 | mA | tt | 27.908 | 27.908 | met on the schematic |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 4.2359e-05 | % | tt point=low4.5 | 9.6221e-06 | 4.2359e-05 | met on the schematic |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -38.919 | dBc | ss_cold point=high9.2 | -58.41 | -38.919 | met on the schematic |
+| fin tone at the output (extracted core) | at most -20 | -41.731 | dBc | ss_cold point=high9.2 | -50.082 | -41.731 | met on the schematic |
+| 4/3 fin image at the output | at most -10 | -25.773 | dBc | ss_cold point=high6.5 | -34.377 | -25.773 | met on the schematic |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.434 | dBm | ff_hot point=high9.2 | -14.434 | -14.032 | met on the schematic |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.344 | dBc | ss_cold | -47.523 | -46.344 | met on the schematic |
 | Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 |  | dB |  |  |  | not measured |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0019143 | % | ss_cold setting=low4.5_i7q7 | 9.0816e-06 | 0.0019143 | met on the schematic |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3743 | V | ss_cold vdd=3.3 | 1.1613 | 1.3743 | met on the schematic |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00013271 | % | tt point=high9.2 sample 1 | 3.9518e-06 | 0.00013271 | met on the schematic |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -18.822 | dBc | tt point=high9.2 sample 4 | -48.315 | -18.822 | missed on the schematic |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -26.895 | dBc | tt point=high9.2 sample 4 | -45.294 | -26.895 | met on the schematic |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -24.435 | dBc | tt point=high9.2 sample 3 | -46.211 | -24.435 | met on the schematic |
-| 1/3 fin tone, typical (stretch) | at most -30 | -44.995 | dBc | tt point=high9.2 | -59.88 | -44.995 | met on the schematic (stretch) |
-| fin tone, typical (stretch) | at most -30 | -47.306 | dBc | tt point=high9.2 | -54.623 | -47.306 | met on the schematic (stretch) |
-| 4/3 fin image, typical (stretch) | at most -20 | -29.533 | dBc | tt point=low4.5 | -36.122 | -29.533 | met on the schematic (stretch) |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1774 | V | tt vdd=3.3 | 1.1774 | 1.1774 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0614 | V | ss_cold vdd=3.3 | 1.0614 | 1.0614 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2926 | V | ff_hot vdd=3.3 | 1.2926 | 1.2926 | met on the schematic |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0018554 | % | ss_cold setting=low4.5_i0q7 | 6.2943e-06 | 0.0018554 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3738 | V | ss_cold vdd=3.3 | 1.1601 | 1.3738 | met on the schematic |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00010826 | % | tt point=high9.2 sample 5 | 7.049e-06 | 0.00010826 | met on the schematic |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.092 | dBc | tt point=high9.2 sample 4 | -38.572 | -32.092 | met on the schematic |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.005 | dBc | tt point=high9.2 sample 6 | -58.392 | -34.005 | met on the schematic |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -19.936 | dBc | tt point=high9.2 sample 5 | -46.855 | -19.936 | met on the schematic |
+| 1/3 fin tone, typical (stretch) | at most -30 | -42.39 | dBc | tt point=high9.2 | -52.09 | -42.39 | met on the schematic (stretch) |
+| fin tone, typical (stretch) | at most -30 | -44.93 | dBc | tt point=high9.2 | -49.966 | -44.93 | met on the schematic (stretch) |
+| 4/3 fin image, typical (stretch) | at most -20 | -28.884 | dBc | tt point=high6.5 | -34.377 | -28.884 | met on the schematic (stretch) |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.17139 |  | tt point=low4.5 | 0.15576 | 0.17139 | met on the schematic |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.17276 |  | ff_hot point=low4.5 | 0.15941 | 0.17276 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3782 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1647 | 1.3782 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1791 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1791 | 1.1791 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0627 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0627 | 1.0627 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2945 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2945 | 1.2945 | met on the schematic |
+
+The trim codes that the AC search picked on the extracted filter in the same
+run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
+
+| corner | low range | high range |
+|---|---|---|
+| tt | 4/1 (0.170) | 4/0 (0.163) |
+| ss_cold | 2/0 (0.169) | 1/0 (0.170) |
+| ff_hot | 7/1 (0.173) | 6/2 (0.159) |
+
+Once, outside CI, the spurs bench ran 30 mismatch samples at tt, 9.2 GHz on
+the schematic with the eight-instance gm pairs: fin/3 was -25.9 dBc at worst
+and -34.4 dBc at the median (doc/notes/third-mismatch-source.md).
 
 ## 3. Use
 
 `make` runs the function testbench (power-up with 6.0 GHz present, low range,
 code 4/4) at the typical corner and prints its figures. `make test` is the
-project's test: the Python measurement tests, then `signoff run
-signoff/ennfrac.toml` whole, then the open items of `signoff/pending`. CI runs
-`.ci/run`, which installs what the tests import and calls `make test`.
+project's test: the Python tests, then the layouts, then `signoff run` on
+every configuration in `signoff/` (enf_gilbert, enf_ppf, ennfrac), then the
+open items of `signoff/pending`. CI runs `.ci/run`, which installs what the
+tests import and calls `make test`. The other targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make layout` | builds build/layout/enf_gilbert.gds and enf_ppf.gds from the Magic scripts, and the filter's grounded extraction |
+| `make plots` | writes the layout pictures in doc/plots/ from the built GDS |
+| `make crossings` | runs the block benches, the function bench and stress at the crossings of the ranges and writes doc/crossings.md (outside CI) |
 
 The project needs `signoff`, the sign-off command of this machine, with
-ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. The last line that `signoff`
-prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python
+module. The last line that `signoff` prints is its verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/ennfrac.toml BENCH --corner tt` (add `--at point=high9.2`
 or `--at setting=low4.5_i0q7` where the rows name one). The block benches
 `blk_frontend`, `blk_mixer`, `blk_divider`, `blk_outbuf` and `blk_third`
-under `benches/blocks/` are run this way by hand; no row uses them, so
-sign-off does not run them. `blk_third` takes `--samples N` and sets each
+under `benches/blocks/` are run this way by hand and by `make crossings`; no
+row of the sign-off uses them. `blk_third` takes `--samples N` and sets each
 device group of the mixer and divider loop to that sample's draw in turn
 (doc/notes/third-mismatch-source.md).
 
@@ -116,78 +139,120 @@ through 1 kohm. The benches are listed below.
 | spurs | command | AC trim search over the 64 codes, then 40 ns from the operating point with the chosen code and with each code moved by one | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q, image at code +-1 |
 | ripple | command | trim, then 30 mVpp 250 MHz on VCC at 6.0 GHz, 16 ns window | sideband_dbc |
 | startup | command | power-up at a band edge with extreme codes, no trim, 100 ns | ratio_error_pct, lock_ns |
-| stress | command | power-up to lock at the row's supply, 100 ns | vce_max_v, lv_max_v, and the devices that set them |
+| stress | command | power-up to lock at the row's supply (6.0 GHz, low range, code 4/4, or the row's setting), 100 ns | vce_max_v, lv_max_v, and the devices that set them |
+| gilbert | deck (enf_gilbert.toml) | one extracted cell driven through the filter's branch impedance and latch-like LO sources into enf_mixload, 9.2 GHz | conv_gain_db |
+| ppf_trim | command (enf_ppf.toml) | the extracted filter between enf_s2d and both Gilbert cells, AC search over the 64 codes in each range | trim_error, code_i, code_q |
 | bias_loop | deck | closed-loop AC response of the gate-line follower loop | peaking_db |
 
 The ratio is taken from interpolated zero crossings a whole number of fin/3
 periods apart (2M periods of fout, M of the LO), after a settle test that
 requires every LO period to lie within 0.2 % of 3/fin to the end of the run;
 at most 48 periods are used, so one slipped cycle reads at least 1 %. Spurs
-come from a transform over the same window of whole fin/3 periods.
+come from a transform over the same window of whole fin/3 periods, and only
+from a divider that settled before that window: otherwise the spurs and
+ripple benches stop with the reason, and no spur figure is printed.
 
 The CPU time of each bench at the typical corner, read from the ngspice logs
-of the same run by `benches/cpu_table.py`, is listed below. A spurs run holds
-its AC trim search (64 codes) and five 40 ns transients, and its figure per ns
-includes the search. The whole run took 14 minutes of wall time and 104
-CPU-minutes on 8 cores; the 18 spurs runs cost most, then the 24 startup runs.
-The figures were taken with eight runs sharing the machine, so a run alone
-may be somewhat faster.
+of the CI run above by `benches/cpu_table.py`, is listed below. A spurs run
+holds its AC trim search (64 codes) and five 40 ns transients, and its figure
+per ns includes the search. The figures were taken with eight runs sharing
+the machine.
 
 | bench | runs at tt | CPU s a run | CPU s a simulated ns |
 |---|---|---|---|
 | bias_loop | 1 | 0 | AC only |
-| function | 1 | 101 | 0.91 |
-| ripple | 1 | 49 | 1.12 |
-| spurs | 4 | 213 | 1.06 |
-| startup | 8 | 80 | 0.80 |
-| stress | 1 | 89 | 0.89 |
+| function | 1 | 173 | 1.57 |
+| ripple | 1 | 98 | 2.22 |
+| spurs | 4 | 322 | 1.79 |
+| startup | 8 | 174 | 1.74 |
+| stress | 2 | 176 | 1.76 |
 
-## 6. Drawn Gilbert cell
+The whole CI run took 28.5 minutes of wall time on 8 cores (1707 s from
+`.ci/run` to its exit). The ennfrac configuration took 27 minutes and 206
+CPU-minutes of ngspice analysis; its 18 spurs runs cost most (104 CPU-minutes),
+then the 24 startup runs (71) and the 6 stress runs (17). enf_gilbert and
+enf_ppf, with DRC, LVS, extraction, their rows and the planted fault, took
+under two minutes together. With the drawn core extracted, a whole-circuit
+transient costs about 1.7 times its cost on the schematic alone.
 
-`layout/enf_gilbert.tcl` draws enf_gilbert in Magic (`make
-build/layout/enf_gilbert.gds`), with the kit's rppd and sg13_hv_nmos
-generators and the kit's fixed npn13G2 cell. The gm halves sit in one row as
-A B B A. The quad halves sit in one row as q3 q4 q4 q3 | q5 q6 q6 q5, so each
-LO pair has its own centroid and the two halves of the row are mirror images
-(OUTP onto OUTN, ca onto cb), apart from one crossover of the output tracks on
-the axis. The tail sink lies on the axis under the degeneration resistors.
-Both rows end in shorted npn13G2 dummies, and the base bias pair has a shorted
-rppd dummy on each outer side. The view below is written by
-`layout/plot_layout.py` (`make doc/plots/enf_gilbert_layout.png`).
+## 6. Drawn core
+
+The polyphase filter and the Gilbert cell are drawn by short Magic Tcl
+scripts, `layout/enf_ppf.tcl` and `layout/enf_gilbert.tcl`, on the kit's
+device generators (rppd, cap_cmim, sg13_lv_nmos, sg13_hv_nmos) and the kit's
+fixed npn13G2 cell. `layout/gds_post.py` adds the rppd EXTBlock marker that
+Magic does not write. Each block has its own configuration of kind analog
+with the three sign-off corners: DRC with the kit's deck, LVS, capacitance
+extraction and one row on the block alone. The figures of the CI run above,
+all from the extracted layouts, are listed below.
+
+| block | area (CELL.area_um2) | wiring (CELL.wiring_fF) | row | worst | limit |
+|---|---|---|---|---|---|
+| enf_gilbert | 4762 um2 | 155.4 fF | conversion gain at 9.2 GHz, tt / ss_cold / ff_hot worst | 0.78 dB (ff_hot) | at least -1.0 dB |
+| enf_ppf | 32345 um2 | 974.1 fF | I/Q error over each range after the 64-code search | 0.182 (ss_cold, low range) | at most 0.25 |
+
+In enf_gilbert each gm device is eight Nx=1 instances, placed in one row as
+four A B B A groups so that both devices share the row's centroid. The quad
+halves sit in a second row as q3 q4 q4 q3 | q5 q6 q6 q5, so each LO pair has its
+own centroid and the two halves of the row are mirror images (OUTP onto OUTN,
+ca onto cb), apart from one crossover of the output tracks on the axis. The
+tail sink lies on the axis. Both rows end in shorted npn13G2 dummies. The
+planted fault `tests/faults/gilbert_emitter_strap.patch` leaves one quad
+emitter strap out of the script, and LVS catches it.
+
+In enf_ppf the I and Q capacitor arrays are stacked, the Q array drawn as the
+mirror of the I array. Within each array the two branches of a pair (1 and 3,
+2 and 4) are mirror images, and bits 1 and 2 of the two banks share a
+centroid exactly. With the fixed capacitors included the Q branches share a
+centroid within 0.1 um and the I branches lie 4.8 um apart along x. na and nb
+feed every branch from the centre line, the range segments and their
+switches are mirrored, dummy unit capacitors (both plates on GND) fill the
+arrays, and the coupling capacitors sit at the edges.
 
 ![enf_gilbert layout](doc/plots/enf_gilbert_layout.png)
 
-`signoff/enf_gilbert.toml` signs the cell off alone: DRC, LVS, capacitance
-extraction, the planted fault (one quad emitter strap left out, caught by
-LVS) and one row, the cell's conversion gain at 9.2 GHz from
-`benches/blocks/gilbert_tb.sp`. That bench drives the extracted cell from the
-filter's high-range branch impedance through its 0.5 pF coupling caps and
-from latch-like LO sources (VCC - 0.35 V high, 0.23 V swing, 93 ohm, 0.40 pF),
-into enf_mixload shared with a second, quiet cell, with enf_bias supplying vbn
-and vb_gm. The figures of `signoff run signoff/enf_gilbert.toml` (SIGNOFF
-PASS) are listed below; all come from the extracted layout.
+![enf_ppf layout](doc/plots/enf_ppf_layout.png)
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| conversion gain, fout over fin, dB (row: at least -1.0) | 0.27 | 0.80 | -0.47 |
-| RF at RFP-RFN, V pk | 0.132 | 0.119 | 0.146 |
+The pictures are generated from the built GDS by `layout/plot_layout.py`
+(`make plots`).
 
-The cell measures 2561 um2 and carries 95.2 fF of extracted wiring
-capacitance. signoff/ennfrac.toml simulates this extracted netlist in place of
-the schematic; the function bench at tt then reads a ratio error of
-0.000114 %, 26.45 mA and lock after 38.6 ns.
+The whole-divider configuration simulates both extractions in place of the
+schematics. Magic's extraction of the filter holds 1160 capacitors, 847 of
+them couplings under 0.3 fF (about 5 % of its capacitance), which made each
+transient about three times slower. The whole-circuit benches therefore use
+the filter's extraction with those couplings tied to ground at both ends
+(`layout/ground_coupling.py`, so each node keeps its capacitance); signoff
+checks that this netlist matches the schematic. The filter's own
+configuration keeps Magic's full extraction (doc/notes/ppf-extraction-runtime.md).
 
 ## 7. Open items
 
 Everything not met or not built yet is listed, with its reason, in
-`signoff/pending`, which `make test` prints: the model and its agreement row,
-fin/3 under mismatch, the drawn core of enf_ppf, the planted circuit
-faults, the datasheet and the block runs at the crossings of the ranges. One
-pytest case is a known miss, marked xfail: a cycle lost with the phase running
-backwards is not seen by the ratio counter (doc/notes/ratio-harmonics.md). The design review and the test
-that covers each finding are in `doc/design_review.rst`; design failures met
-on the way, with cause and fix, are in `doc/notes/`; the Vce of every npn13G2
-is tabulated in `doc/levels.md`.
+`signoff/pending`, which `make test` prints: the real-number model and its
+agreement row, the two planted circuit faults and the datasheet. One row is a
+'tool:' row: signoff writes a row's text conditions into the header as
+`.param` lines, which ngspice rejects, so the benches include a copy of the
+header without them (doc/notes/header-text-parameters.md).
+
+The design contains no logic: each code bit switches its own group of filter
+units directly, so there is no decoder, register or sequencer. The
+specification's logic fault, its Icarus reset test and its OpenROAD flow
+therefore do not apply to this release, and no pending row stands for them.
+They come with the tuning-search sequencer, the first logic of the product.
+
+The trim search chose codes at the ends of the banks in some runs (CQ = 0 at
+tt and ss_cold, CI = 7 at ff_hot in the low range), so the bank has no span
+left in that direction there; every trim row is met. At the crossings of the
+ranges (doc/crossings.md, outside CI) every row is met, and five Vbc figures
+of the block benches lie between 0.306 and 0.361 V, over the level budget of
++0.3 V that no row holds.
+
+One pytest case is a known miss, marked xfail: a cycle lost with the phase
+running backwards is not seen by the ratio counter
+(doc/notes/ratio-harmonics.md). The design review and the test that covers
+each finding are in `doc/design_review.rst`; design failures met on the way,
+with cause and fix, are in `doc/notes/`; the Vce of every npn13G2 is
+tabulated in `doc/levels.md`.
 
 ## 8. Layout of the repository
 
@@ -196,10 +261,10 @@ The folders are described below.
 | folder | contents |
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
-| benches/ | whole-circuit decks and command benches; blocks/ holds the block benches |
+| benches/ | whole-circuit decks and command benches, the shared bench list (whole.toml) and the crossings configuration; blocks/ holds the block benches |
 | enfmeas/ | Python measurements (ratio, spectrum, trim choice, stress) with their tests |
-| layout/ | Magic scripts of the drawn blocks, the GDS marker step and the layout plot |
-| signoff/ | the configurations (whole divider, drawn Gilbert cell), the locked limits copy and the pending list |
-| doc/ | design review, levels table, design notes and plots |
+| layout/ | Magic scripts of the drawn blocks, the GDS marker step, the coupling reduction and the layout plot, with tests |
+| signoff/ | the configurations (whole divider, drawn Gilbert cell, drawn filter), the locked limits copy and the pending list |
+| doc/ | design review, crossings, levels table, design notes and plots |
 | tests/cases/ | test inputs written for this project |
 | tests/faults/ | planted faults, each a patch that sign-off applies to a copy |

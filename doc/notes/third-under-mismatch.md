@@ -25,3 +25,6 @@ Attempt 4 is the fix at that cause and meets the row with 14 dB to spare.
 Its six samples are new draws, since the added instances move every later
 draw of the deck. Over 30 samples the worst reads -25.9 dBc and the median
 -34.4 dBc. Its other figures are in third-mismatch-source.md, section 5.
+
+With the drawn core extracted (CI run at ef881e6), the row's six samples read
+-32.1 dBc at worst (sample 4) and -38.6 dBc at best.
