@@ -14,3 +14,6 @@ the operating point). Stress at 3.3 V after the change, schematic
 (`signoff sim signoff/ennfrac.toml stress --corner tt,ss_cold,ff_hot --at vdd=3.3`):
 largest Vce 1.265 V (tt), 1.375 V (ss_cold), 1.161 V (ff_hot), each at the
 input pair as before; lv terminal voltage 1.177, 1.061 and 1.293 V.
+
+With the gm devices as eight Nx=1 instances each, the same AC measurement
+gives 1.52 ns at tt (schematic).
