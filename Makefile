@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 DRAWN   := enf_gilbert enf_ppf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test pytest signoff layout crossings plots clean
+.PHONY: all function test pytest signoff layout crossings sweep plots clean
 
 # function bench at the typical corner
 all: function
@@ -52,6 +52,12 @@ crossings: layout
 	signoff sim $(CROSS) blk_frontend blk_mixer blk_divider blk_outbuf function --out build/crossings/blocks
 	signoff sim $(CROSS) stress --out build/crossings/stress
 	$(PYTHON) benches/crossings_table.py build/crossings $$(git rev-parse --short HEAD) > doc/crossings.md
+
+# the model over both ranges in 50 MHz steps, outside CI
+sweep: layout
+	rm -rf build/sweep
+	signoff sim benches/sweep.toml sweep --out build/sweep
+	$(PYTHON) benches/sweep_table.py build/sweep $$(git rev-parse --short HEAD)
 
 # layout views for the docs
 plots: $(DRAWN:%=doc/plots/%_layout.png)

@@ -29,6 +29,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import enfbench as bench  # noqa: E402
+import model_blocks  # noqa: E402
+from mismatch import KINDS, block_devices, draws, nominal, reference  # noqa: E402
 from enfmeas.ratio import settle_time  # noqa: E402
 from enfmeas.spectrum import SAMPLES_PER_PERIOD, dbc, power_dbm  # noqa: E402
 from enfmeas.waves import column, read_table  # noqa: E402
@@ -37,9 +39,6 @@ STOP_NS = 40
 WINDOW_PERIODS = 48
 BLOCKS = ("xbias", "xirm", "xdiv", "xout")
 
-# filter branch at the gm side, high range: 150 ohm branch R, C to the low-impedance input
-SOURCE_OHM = 150
-SOURCE_F = 120e-15
 # EMF that puts 36.7 mV peak on each gm base at 9.2 GHz, the nominal whole
 # circuit's figure (spurs deck at tt, high9.2, code 4/0); --at emf=... scales it
 SOURCE_EMF_V = float(os.environ.get("SIGNOFF_EMF", "0.070"))
@@ -88,148 +87,11 @@ def members(devices, block, plus, minus):
 
 
 # ---------------------------------------------------------------------------
-# kit devices and the parameters their mismatch draws
-# ---------------------------------------------------------------------------
-KINDS = {
-    "npn13g2": ("q", "qnpn13g2", ("area",)),
-    "sg13_hv_nmos": ("n", "nsg13_hv_nmos", ("delvto", "factuo", "w", "l")),
-    "sg13_lv_nmos": ("n", "nsg13_lv_nmos", ("delvto", "factuo", "w", "l")),
-    "rppd": ("n", "nr1", ("nsmm_rsh", "nsmm_w", "nsmm_l")),
-    "cap_cmim": ("c", "c1", ("scale",)),
-}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise bench.BenchError(f"cannot read {text!r} as a number")
-    return float(match[1]) * SCALE.get(match[2][:1].lower(), 1.0)
-
-
-def subcircuits(text):
-    """{name: (ports, [(instance, nets, model, {param: text})])} from a SPICE text."""
-    lines = []
-    for raw in text.split("\n"):
-        line = re.split(r"\s;|\s\$\s", raw.rstrip(), maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current and words[0].lower().startswith("x"):
-            plain = [w for w in words if "=" not in w]
-            params = dict(w.lower().split("=", 1) for w in words if "=" in w)
-            found[current][1].append((plain[0].lower(), plain[1:-1], plain[-1].lower(), params))
-    return found
-
-
-def kit_devices(text, cell, path):
-    """[(path, kind, {param: text})] of every kit device under an instance of cell."""
-    circuits, found = subcircuits(text), []
-
-    def walk(name, where):
-        for instance, _, model, params in circuits[name][1]:
-            if model in KINDS:
-                found.append((f"{where}.{instance}", model, params))
-            elif model in circuits:
-                walk(model, f"{where}.{instance}")
-
-    walk(cell, path)
-    return found
-
-
-def reference(path, kind, param):
-    letter, inner, _ = KINDS[kind]
-    return f"@{letter}.{path}.{inner}[{param}]"
-
-
-def nominal(kind, params, param):
-    if param in ("area", "factuo", "scale"):
-        return 1.0
-    if param in ("w", "l"):
-        return number(params[param])
-    return 0.0
-
-
-# ---------------------------------------------------------------------------
-# draws of the whole circuit
-# ---------------------------------------------------------------------------
-def block_devices():
-    """[(block-deck path, kind, params)] of every kit device of the blocks in the block deck."""
-    text = bench.netlist_text()
-    devices = []
-    top = subcircuits(text)["enf_top"][1]
-    for instance, _, model, _ in top:
-        if instance in BLOCKS:
-            devices += kit_devices(text, model, instance)
-    return devices
-
-
-def draws(devices, fin, range_pin):
-    """What the header's seed drew for each device, read from the whole circuit of the spurs bench."""
-    lines = bench.circuit(fin, range_pin, 4, 0, start="op")
-    commands = ["op"]
-    for path, kind, _ in devices:
-        for param in KINDS[kind][2]:
-            commands += [f"let value = {reference('xdut.' + path, kind, param)}",
-                         f"echo draw {path} {param} $&value"]
-    text = bench.run("draws", lines + bench.control(commands))
-    found = {}
-    for path, param, value in re.findall(r"(?m)^draw (\S+) (\S+) (\S+)\s*$", text):
-        found[(path, param)] = float(value)
-    wanted = sum(len(KINDS[kind][2]) for _, kind, _ in devices)
-    if len(found) != wanted:
-        raise bench.BenchError(f"read {len(found)} drawn values of {wanted}")
-    return found
-
-
-# ---------------------------------------------------------------------------
 # block deck
 # ---------------------------------------------------------------------------
 def block_lines(fin):
-    vdd = float(bench.setting("vdd"))
-    period = 1 / fin
-    lines = [
-        f".include {bench.header_file()}",
-        f".include {bench.setting('netlist')}",
-        f".include {bench.ROOT / 'spice/enf_irm.spice'}",
-        f".include {bench.ROOT / 'spice/enf_div2.spice'}",
-        "",
-        "* supply and bias",
-        f"vcc vcc 0 dc {vdd}",
-        "iib 0 ibias dc 100u",
-        "cib ibias 0 1p",
-        "xbias vcc 0 ibias vbn vb_in vb_gm vppf enf_bias",
-        "",
-        "* RF quadrature (V_Q = +j V_I), each from its zero crossing, behind the filter branch",
-    ]
-    for name, sign, delay in (("ip", 1, 0), ("in", -1, 0), ("qp", 1, 0.75), ("qn", -1, 0.75)):
-        lines += [f"vrf{name} e{name} 0 dc 0 sin(0 {sign * SOURCE_EMF_V} {fin:.6g} {delay * period:.6g})",
-                  f"rrf{name} e{name} f{name} {SOURCE_OHM}",
-                  f"crf{name} f{name} 0 {SOURCE_F:.4g}",
-                  f"xco{name} f{name} i{name} cap_cmim w=18.3u l=18.3u",
-                  f"cbo{name} i{name} 0 50f"]
-    lines += [
-        "",
-        "* mixer, divider clocked from the mixer load, output buffer on the clock lines",
-        "xirm vcc 0 vb_gm vbn iip iin iqp iqn loip loin loqp loqn ckp ckn enf_irm",
-        "xdiv vcc 0 vbn ckp ckn loip loin loqp loqn enf_div2",
-        "xout vcc 0 vbn ckp ckn rfout enf_outbuf",
-        "cblk rfout load 20p",
-        "rload load 0 50",
-        "",
-    ]
-    return lines
+    """The model's loop block deck, V_Q = +j V_I at the sources."""
+    return model_blocks.loop_lines(fin, {"i": -1j * SOURCE_EMF_V, "q": SOURCE_EMF_V})
 
 
 SAVES = ["v(load)", "v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)", "v(ckn)", "v(iip)", "v(iin)"]
@@ -288,7 +150,7 @@ def body():
     fin, range_pin = bench.point(bench.setting("point"))
     header = Path(bench.setting("header")).read_text()
     seed = re.search(r"(?m)^\.option seed=(\d+)", header)
-    devices = block_devices()
+    devices = block_devices(BLOCKS)
     nominals = {(path, param): nominal(kind, params, param)
                 for path, kind, params in devices for param in KINDS[kind][2]}
     groups = [(name, members(devices, block, plus, minus)) for name, block, plus, minus in GROUPS]
