@@ -9,7 +9,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 DRAWN   := enf_gilbert enf_ppf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all function test pytest signoff layout crossings plots clean
+.PHONY: all function test pytest signoff layout crossings plots datasheet-benches datasheet-runs datasheet-plots clean
 
 # function bench at the typical corner
 all: function
@@ -52,6 +52,26 @@ crossings: layout
 	signoff sim $(CROSS) blk_frontend blk_mixer blk_divider blk_outbuf function --out build/crossings/blocks
 	signoff sim $(CROSS) stress --out build/crossings/stress
 	$(PYTHON) benches/crossings_table.py build/crossings $$(git rev-parse --short HEAD) > doc/crossings.md
+
+# datasheet curves, outside CI: return loss and noise at the three corners,
+# then the typical spurs and startup runs whose tables the plots read
+DATASHEET := benches/datasheet.toml
+JOBS      ?= 2
+datasheet-benches: layout
+	signoff sim $(DATASHEET) return_loss noise --out build/datasheet -j $(JOBS)
+
+datasheet-runs: layout
+	signoff sim $(CONFIG) spurs --corner tt --at point=low4.5 --samples 0 --out build/datasheet-runs/spurs_low -j 1
+	signoff sim $(CONFIG) spurs --corner tt --at point=high9.2 --samples 0 --out build/datasheet-runs/spurs_high -j 1
+	signoff sim $(CONFIG) startup --corner tt --at setting=low4.5_i0q7 --out build/datasheet-runs/startup -j 1
+
+# doc/sweep.csv comes from the tuning sweep, values.csv from `make signoff`
+datasheet-plots:
+	$(PYTHON) benches/datasheet_plots.py --out doc/plots \
+	    --return-loss build/datasheet \
+	    --spurs build/datasheet-runs/spurs_low build/datasheet-runs/spurs_high \
+	    --startup build/datasheet-runs/startup \
+	    --sweep doc/sweep.csv --values build/signoff/ennfrac/spec/values.csv
 
 # layout views for the docs
 plots: $(DRAWN:%=doc/plots/%_layout.png)

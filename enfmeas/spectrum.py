@@ -65,6 +65,13 @@ def power_dbm(amplitude, load=LOAD_OHM):
     return 10 * np.log10(amplitude ** 2 / (2 * load) / 1e-3)
 
 
+def density_dbm_hz(power_density, load=LOAD_OHM):
+    """Noise power density into the load, in dBm/Hz, from the voltage density across it (V^2/Hz)."""
+    if not np.isfinite(power_density) or power_density <= 0:
+        raise MeasurementError(f"noise density {power_density} V^2/Hz is not a positive number")
+    return float(10 * np.log10(power_density / load / 1e-3))
+
+
 def tones_at(time, signal, start, length, frequencies, samples=8192):
     """Peak amplitudes at frequencies that each fit a whole number of times in the window."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
