@@ -23,12 +23,15 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+plt.rcParams.update({"axes.titlesize": 10, "font.size": 9})
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from enfmeas import MeasurementError  # noqa: E402
+from enfmeas.ratio import HYSTERESIS, rising_crossings  # noqa: E402
 from enfmeas.trim import choose, iq_error  # noqa: E402
 from enfmeas.waves import column, read_table  # noqa: E402
 
@@ -147,7 +150,7 @@ def plot_s11(folder, out):
             s11 = [number(row, "s11_db", path) for row in chosen]
             axes.plot(frequency, s11, STYLES[corner], color="tab:blue" if range_pin == 0 else "tab:red",
                       label=f"{label}, {corner}")
-    axes.set(xlabel="input frequency (GHz)", ylabel="S11 (dB)", title="Input return loss at RFIN, trim code")
+    axes.set(xlabel="input frequency (GHz)", ylabel="S11 (dB)", title="Input return loss at RFIN with the 50 fF pad estimate, trim code")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     caption(figure, f"{folder} (return_loss, 3 corners; {netlist_note(runs['tt'])})")
@@ -200,7 +203,6 @@ def plot_iq(folders, out):
         axis.plot(code[1], code[0], "s", markerfacecolor="none", markeredgecolor="red", markersize=11)
         axis.set(title=f"{label} ({start}-{stop} GHz)\nchosen {code[0]}/{code[1]}: {grid[code]:.3f}",
                  xlabel="CQ code", xticks=range(8), yticks=range(8))
-        axis.title.set_fontsize(9)
     axes[0].set_ylabel("CI code")
     figure.colorbar(image, ax=axes, shrink=0.9).set_label("I/Q error")
     figure.suptitle(f"Worst I/Q error over the band against code, tt (white line: {TRIM_LIMIT})", fontsize=10)
@@ -212,12 +214,14 @@ def plot_iq(folders, out):
 # ---------------------------------------------------------------------------
 # lock from power-up
 # ---------------------------------------------------------------------------
-def supply_ramp(deck):
-    """(ramp end in ns, supply in V) of the deck's VCC source."""
-    found = re.findall(r"(?m)^vcc vcc 0 pwl\(0 0 (\S+)n (\S+)\)$", deck.read_text())
-    if len(found) != 1:
-        raise PlotError(f"{deck}: no single ramped VCC source")
-    return float(found[0][0]), float(found[0][1])
+def deck_sources(deck):
+    """(ramp end in ns, supply in V, fin in Hz) from the deck's VCC and RF sources."""
+    text = deck.read_text()
+    supply = re.findall(r"(?m)^vcc vcc 0 pwl\(0 0 (\S+)n (\S+)\)$", text)
+    source = re.findall(r"(?m)^vrf rfsrc 0 dc 0 sin\(0 \S+ (\S+)\)", text)
+    if len(supply) != 1 or len(source) != 1:
+        raise PlotError(f"{deck}: no single ramped VCC source and RF source")
+    return float(supply[0][0]), float(supply[0][1]), float(source[0])
 
 
 def plot_lock(folder, out):
@@ -226,25 +230,37 @@ def plot_lock(folder, out):
         raise PlotError(f"startup: expected one typical run in {folder}, found {sorted(runs) or 'none'}")
     name, run = next(iter(runs.items()))
     table = read_table(need(run / "startup.txt", "startup waveforms"))
-    ramp_ns, vdd = supply_ramp(need(run / "startup.sp", "startup deck"))
+    ramp_ns, vdd, fin = deck_sources(need(run / "startup.sp", "startup deck"))
     lock_ns = printed(run, "lock_ns")
     ratio = printed(run, "ratio_error_pct")
-    time = column(table, "time") * 1e9
-    divided = column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)")
-
-    figure, axes = figure_with()
-    axes.plot(time, divided, color="tab:blue", linewidth=0.4, label="divider output LOI (V, differential)")
-    axes.plot(time, np.clip(time / ramp_ns, 0, 1) * vdd, color="tab:red", label=f"VCC ramp to {vdd:g} V")
     if not math.isfinite(lock_ns):
         raise PlotError(f"{run}: lock_ns is not a number, the divider did not settle")
-    axes.axvline(lock_ns, color="black", linestyle="--", linewidth=1)
-    axes.annotate(f"lock {lock_ns:.1f} ns", (lock_ns, vdd * 0.9), xytext=(4, 0), textcoords="offset points", fontsize=8)
+    time = column(table, "time")
+    divided = column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)")
+
+    # each period of the divider against fin/3, so the walk to lock shows
+    crossings = rising_crossings(time, divided, hysteresis=HYSTERESIS)
+    if len(crossings) < 2:
+        raise PlotError(f"{run}: the divider output has fewer than two rising crossings")
+    periods = np.diff(crossings)
+
+    figure, (wave_axis, ratio_axis) = figure_with(2, 1, sharex=True)
+    wave_axis.plot(time * 1e9, divided, color="tab:blue", linewidth=0.4, label="LOI (differential)")
+    supply_axis = wave_axis.twinx()
+    supply_axis.plot(time * 1e9, np.clip(time * 1e9 / ramp_ns, 0, 1) * vdd, color="tab:red", label="VCC")
+    supply_axis.set_ylabel("VCC (V)", color="tab:red")
+    wave_axis.set_ylabel("LOI (V)", color="tab:blue")
+    ratio_axis.plot(crossings[1:] * 1e9, 3 / (fin * periods), ".", color="tab:blue", markersize=2)
+    ratio_axis.axhline(1, color="0.5", linewidth=0.6)
+    ratio_axis.set(xlabel="time (ns)", ylabel="f(LOI) / (fin/3)", ylim=(0.5, 2))
+    for axis in (wave_axis, ratio_axis):
+        axis.axvline(lock_ns, color="black", linestyle="--", linewidth=1)
+        axis.grid(alpha=0.3)
+    ratio_axis.annotate(f"lock {lock_ns:.1f} ns", (lock_ns, 1.7), xytext=(4, 0), textcoords="offset points",
+                        fontsize=8)
     setting = name.removeprefix("tt_setting_")
-    axes.set(xlabel="time (ns)", ylabel="V",
-             title=f"Lock from power-up, tt, {setting} (ratio error {ratio:.2g} %)")
-    axes.title.set_fontsize(10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+    figure.suptitle(f"Lock from power-up, tt, {setting}, fin {fin / 1e9:g} GHz (ratio error {ratio:.2g} %)",
+                    fontsize=10)
     caption(figure, f"{folder} (startup, tt; {netlist_note(run)})")
     save(figure, out, "lock.png")
 

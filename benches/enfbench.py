@@ -170,8 +170,11 @@ def transient(name, lines, stop_ns, saves, max_step_ps=2):
     return read_table(folder() / table_file)
 
 
-def trim_search(range_pin):
-    """AC sweep of the whole circuit at its operating point over all 64 codes; returns (codes, worst e, table)."""
+def trim_search(range_pin, name="trim"):
+    """AC sweep of the whole circuit at its operating point over all 64 codes; returns (codes, worst e, table).
+
+    A bench that searches more than once gives each search its own name, so no log or table is overwritten.
+    """
     low, high = BANDS[range_pin]
     count = int(round((high - low) / 0.1e9)) + 1
     lines = circuit((low + high) / 2, range_pin, 0, 0, start="op", ac=True)
@@ -184,12 +187,12 @@ def trim_search(range_pin):
             commands += [f"ac lin {count} {low:.6g} {high:.6g}",
                          "let vi = v(xdut.iip) - v(xdut.iin)", "let vq = v(xdut.iqp) - v(xdut.iqn)",
                          "let ir = real(vi)", "let ii = imag(vi)", "let qr = real(vq)", "let qi = imag(vq)",
-                         f"wrdata trim_{code_i}{code_q}.txt ir ii qr qi"]
-    run("trim", lines + control(commands))
+                         f"wrdata {name}_{code_i}{code_q}.txt ir ii qr qi"]
+    run(name, lines + control(commands))
     errors = {}
     for code_i in range(8):
         for code_q in range(8):
-            table = read_table(folder() / f"trim_{code_i}{code_q}.txt")
+            table = read_table(folder() / f"{name}_{code_i}{code_q}.txt")
             v_i = column(table, "ir") + 1j * column(table, "ii")
             v_q = column(table, "qr") + 1j * column(table, "qi")
             if len(v_i) != count:

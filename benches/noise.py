@@ -54,7 +54,7 @@ def body():
     print("estimate: small-signal .noise of the DC operating point; no periodic noise, no phase noise")
     rows = ["range,frequency_ghz,code_i,code_q,noise_dbm_hz"]
     for range_pin, label in NAMES.items():
-        (code_i, code_q), _, _ = bench.trim_search(range_pin)
+        (code_i, code_q), _, _ = bench.trim_search(range_pin, f"trim_{label}")
         frequency, total, devices = sweep(range_pin, code_i, code_q)
         bench.report({f"code_i_{label}": code_i, f"code_q_{label}": code_q})
         rows += [f"{range_pin},{f / 1e9:.4f},{code_i},{code_q},{density_dbm_hz(value):.3f}"

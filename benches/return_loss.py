@@ -31,7 +31,7 @@ def sweep(range_pin, code_i, code_q):
 def body():
     rows = ["range,frequency_ghz,code_i,code_q,zin_real_ohm,zin_imag_ohm,s11_db"]
     for range_pin, label in NAMES.items():
-        (code_i, code_q), _, _ = bench.trim_search(range_pin)
+        (code_i, code_q), _, _ = bench.trim_search(range_pin, f"trim_{label}")
         frequency, impedance, s11 = sweep(range_pin, code_i, code_q)
         rows += [f"{range_pin},{f / 1e9:.4f},{code_i},{code_q},{z.real:.4f},{z.imag:.4f},{s:.4f}"
                  for f, z, s in zip(frequency, impedance, s11)]

@@ -97,6 +97,9 @@ tests import and calls `make test`. The other targets are listed below.
 | `make layout` | builds build/layout/enf_gilbert.gds and enf_ppf.gds from the Magic scripts, and the filter's grounded extraction |
 | `make plots` | writes the layout pictures in doc/plots/ from the built GDS |
 | `make crossings` | runs the block benches, the function bench and stress at the crossings of the ranges and writes doc/crossings.md (outside CI) |
+| `make datasheet-benches` | runs the input return loss and output noise benches of benches/datasheet.toml at the three corners into build/datasheet (outside CI) |
+| `make datasheet-runs` | runs the spurs bench at tt (low4.5 and high9.2, no samples) and one startup at tt (low4.5_i0q7), whose tables the plots read |
+| `make datasheet-plots` | writes s11.png, iq_error_vs_code.png, lock.png and sweep.png in doc/plots/ from those runs, doc/sweep.csv and the sign-off's values.csv |
 
 The project needs `signoff`, the sign-off command of this machine, with
 ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python
@@ -261,7 +264,7 @@ The folders are described below.
 | folder | contents |
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
-| benches/ | whole-circuit decks and command benches, the shared bench list (whole.toml) and the crossings configuration; blocks/ holds the block benches |
+| benches/ | whole-circuit decks and command benches, the shared bench list (whole.toml), the crossings and datasheet configurations and the datasheet plot script; blocks/ holds the block benches |
 | enfmeas/ | Python measurements (ratio, spectrum, trim choice, stress) with their tests |
 | layout/ | Magic scripts of the drawn blocks, the GDS marker step, the coupling reduction and the layout plot, with tests |
 | signoff/ | the configurations (whole divider, drawn Gilbert cell, drawn filter), the locked limits copy and the pending list |
