@@ -23,8 +23,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-
-plt.rcParams.update({"axes.titlesize": 10, "font.size": 9})
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,6 +41,8 @@ STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 SIZE_IN = (6, 4)
 DPI = 100
 TRIM_LIMIT = 0.25
+
+plt.rcParams.update({"axes.titlesize": 10, "font.size": 9})
 
 
 class PlotError(RuntimeError):
