@@ -99,7 +99,7 @@ tests import and calls `make test`. The other targets are listed below.
 | `make crossings` | runs the block benches, the function bench and stress at the crossings of the ranges and writes doc/crossings.md (outside CI) |
 | `make datasheet-benches` | runs the input return loss and output noise benches of benches/datasheet.toml at the three corners into build/datasheet (outside CI) |
 | `make datasheet-runs` | runs the spurs bench at tt (low4.5 and high9.2, no samples) and one startup at tt (low4.5_i0q7), whose tables the plots read |
-| `make datasheet-plots` | writes s11.png, iq_error_vs_code.png, lock.png and sweep.png in doc/plots/ from those runs, doc/sweep.csv and the sign-off's values.csv |
+| `make datasheet-plots` | writes s11.png, iq_error_vs_code.png, lock.png and sweep.png in doc/plots/ from those runs, doc/sweep.csv and the sign-off's values.csv (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command of this machine, with
 ngspice, Magic and the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python
