@@ -112,7 +112,8 @@ def save(figure, out, name):
 def read_csv(path, columns):
     path = need(path, "table")
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        # a generated table opens with a comment line that names its generator
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
             raise PlotError(f"{path}: columns {reader.fieldnames} lack some of {columns}")
         rows = list(reader)

@@ -9,17 +9,20 @@ in the whole circuit (benches/mismatch.py). The runs are:
 
   filter   AC of the whole circuit at its operating point over all 64 codes
            (the trim search): I and Q at the gm bases per volt of RF EMF
-  loop     enf_irm, enf_div2 clocked from the mixer load, enf_outbuf into
-           50 ohm, driven at the gm bases by sources behind the filter's branch
-           impedance at the level that the filter table gives; also with the
-           I drive and the Q drive each raised by a quarter, and with a supply
-           ripple at fin/36 (whole periods of it and of fin/3 in the window)
+  front    enf_s2d and enf_ppf into both Gilbert cells at the input level:
+           how far the input buffer's limiting takes the bases below the
+           table, and the buffer's large-signal output
+  loop     enf_ppf driven at that output, enf_irm, enf_div2 clocked from the
+           mixer load, enf_outbuf into 50 ohm; also with the I drive and the
+           Q drive each raised by a quarter, and with a supply ripple at
+           fin/36 (whole periods of it and of fin/3 in the window)
   buffer   DC transfer of enf_outbuf into its AC load
 
-The cell gains and delays, the clock-line pole, both feedthroughs and the
-output pole are fitted so that the model, driven as the loop runs were, gives
-their clock-line and output tones. Latch delays, the quad switching time, the
-clock-line offset and the output limiter are read directly.
+The cell gains and delays, the clock-line pole and both feedthroughs are
+fitted so that the model, driven at the gm bases as the loop runs were, gives
+their clock-line tones; then the output buffer's parameters so that it gives
+their output tones. Latch delays, the quad switching time and the clock-line
+offset are read from the nominal loop run directly.
 """
 
 import cmath
@@ -40,20 +43,19 @@ from enfmeas.waves import column, read_table
 
 ROOT = bench.ROOT
 MODEL_SOURCES = [ROOT / "model/enf_model.sv", ROOT / "model/enf_model_tb.sv"]
-LOOP_BLOCKS = ("xbias", "xirm", "xdiv", "xout")
+LOOP_BLOCKS = ("xbias", "xs2d", "xppf", "xirm", "xdiv", "xout")
+FRONT_BLOCKS = ("xbias", "xs2d", "xppf", "xirm.xgi", "xirm.xgq")
 
 LOOP_STOP_NS = 40
+FRONT_SETTLE_NS = 4            # 2.4 coupling time constants of the gm bases
+FRONT_PERIODS = 6
 WINDOW_PERIODS = 48
-RAISE = 1.25                    # drive step of the gain runs
+RAISE = 1.25                    # drive of the gain runs against the nominal
 RIPPLE_PEAK = 0.015             # 30 mVpp
 RIPPLE_DIVISOR = 36             # ripple at fin/36: 4 periods in the 48-period window
 
-# filter branch seen from the gm side, high range: 150 ohm, 120 fF, 0.5 pF coupling
-SOURCE_OHM = 150
-SOURCE_F = 120e-15
-
 BOLTZMANN_OVER_Q = 8.617333e-5
-MODEL_STEPS_PER_RF = 128
+MODEL_STEPS_PER_RF = 64
 MODEL_SETTLE_NS = 4
 
 
@@ -99,10 +101,10 @@ def unit(value):
 # ---------------------------------------------------------------------------
 # filter table
 # ---------------------------------------------------------------------------
-def filter_table(range_pin):
+def filter_table(range_pin, name="trim"):
     """Trim search; the chosen code, its worst I/Q error and its table (f, H_I, H_Q per volt of EMF)."""
-    code, worst, _ = bench.trim_search(range_pin)
-    table = read_table(bench.folder() / f"trim_{code[0]}{code[1]}.txt")
+    code, worst, _ = bench.trim_search(range_pin, name)
+    table = read_table(bench.folder() / f"{name}_{code[0]}{code[1]}.txt")
     frequency = column(table, "frequency")
     gain_i = column(table, "ir") + 1j * column(table, "ii")
     gain_q = column(table, "qr") + 1j * column(table, "qi")
@@ -123,49 +125,85 @@ def filter_at(table, fin):
 SIDES = (("ip", "i", 1), ("in", "i", -1), ("qp", "q", 1), ("qn", "q", -1))
 
 
-def loop_lines(fin, emf, ripple=0.0, ac=False):
-    """emf = {"i": E_I, "q": E_Q}, each the complex EMF of the p side (n side opposite)."""
+def supply_lines(supply=None, includes=()):
+    """Header, netlist, parent levels, supply and enf_bias: the head of every block deck."""
     vdd = float(bench.setting("vdd"))
+    return [f".include {bench.header_file()}", f".include {bench.setting('netlist')}",
+            *[f".include {ROOT / path}" for path in includes],
+            "", "* supply and bias", f"vcc vcc 0 {supply or f'dc {vdd}'}", "iib 0 ibias dc 100u", "cib ibias 0 1p",
+            "xbias vcc 0 ibias vbn vb_in vb_gm vppf enf_bias", ""]
+
+
+def rf_lines(fin, on=True, ac=False):
+    """The RF input as in the whole-circuit benches: 50 ohm source and pad estimate."""
+    source = "vrf rfsrc 0 dc 0" + (f" sin(0 {bench.SOURCE_EMF_V} {fin:.9g})" if on else "") + (" ac 1" if ac else "")
+    return [source, "rrf rfsrc rfin 50", "cpad rfin 0 50f"]
+
+
+LOOP_CORE = [
+    "* mixer, divider clocked from the mixer load, output buffer on the clock lines",
+    "xirm vcc 0 vb_gm vbn iip iin iqp iqn loip loin loqp loqn ckp ckn enf_irm",
+    "xdiv vcc 0 vbn ckp ckn loip loin loqp loqn enf_div2",
+    "xout vcc 0 vbn ckp ckn rfout enf_outbuf",
+    "cblk rfout load 20p",
+    "rload load 0 50",
+    "",
+]
+
+
+def complex_from(text, name, run):
+    """A complex value that ngspice printed as real(name) and imag(name)."""
+    parts = [re.search(rf"{part}\({name}\)\s*=\s*(\S+)", text) for part in ("real", "imag")]
+    if not all(parts):
+        raise bench.BenchError(f"{run}: no {name} in the log")
+    return complex(float(parts[0][1]), float(parts[1][1]))
+
+
+def sine(name, plus, minus, value, fin, level=0.0):
+    """A source of phasor value (x = Re(value exp(j w t))) on a DC level."""
+    # ngspice sin() takes the phase of a sine, so a cosine phasor needs 90 degrees more
+    phase = math.degrees(cmath.phase(value)) + 90 if value else 0.0
+    return f"{name} {plus} {minus} dc {level:.6g} sin({level:.6g} {abs(value):.6g} {fin:.9g} 0 0 {phase:.6f})"
+
+
+def loop_lines(fin, pins, drive, step=None, ripple=0.0, ac=False, ac_phase_on=180):
+    """enf_ppf, enf_irm, enf_div2 and enf_outbuf as in enf_top, the filter driven at its
+    inputs from sources behind enf_s2d's output impedance (drive: EMF phasors at fin, 2 fin
+    and 3 fin and DC level of each input, and the impedance as "ohm" and "henry"). enf_s2d runs beside them from the RF input into a stand-in for the
+    filter's input, so that the input tone reaches the bias lines that it shares with
+    them. step = {"i": dB, "q": dB}: sources in series between the filter's outputs and
+    the gm bases, p side (n side opposite), which raise one cell's drive."""
+    vdd = float(bench.setting("vdd"))
+    vlogic = float(bench.setting("vlogic"))
     supply = f"dc {vdd}"
     if ripple:
         supply += f" sin({vdd} {ripple} {fin / RIPPLE_DIVISOR:.9g})"
-    lines = [
-        f".include {bench.header_file()}",
-        f".include {bench.setting('netlist')}",
-        f".include {ROOT / 'spice/enf_irm.spice'}",
-        f".include {ROOT / 'spice/enf_div2.spice'}",
+    lines = supply_lines(supply, ("spice/enf_irm.spice", "spice/enf_div2.spice")) + [
+        "* input buffer on the shared bias lines, into the filter's input coupling and branch R",
+        *rf_lines(fin),
+        "xs2d vcc 0 rfin vb_in vbn sp sn enf_s2d",
+        "csp sp sp1 1.5p", "rsp sp1 0 150",
+        "csn sn sn1 1.5p", "rsn sn1 0 150",
         "",
-        "* supply and bias",
-        f"vcc vcc 0 {supply}",
-        "iib 0 ibias dc 100u",
-        "cib ibias 0 1p",
-        "xbias vcc 0 ibias vbn vb_in vb_gm vppf enf_bias",
-        "",
-        "* RF at the gm bases, from sources behind the filter branch",
+        "* filter from sources behind the input buffer's output impedance",
     ]
+    for node, phase in (("op", 0), ("on", ac_phase_on)):
+        # fin, 2 fin and 3 fin in series: the buffer limits, and its even harmonic,
+        # through the quads' fifth and seventh, lands on fin/3
+        tones = drive[node]
+        lines.append(sine(f"v{node}1", f"d{node}", f"h{node}1", tones[0], fin, drive[f"{node}_dc"])
+                     + (f" ac 1 {phase}" if ac else ""))
+        lines.append(sine(f"v{node}2", f"h{node}1", f"h{node}2", tones[1], 2 * fin))
+        lines.append(sine(f"v{node}3", f"h{node}2", "0", tones[2], 3 * fin))
+        lines += [f"r{node} d{node} l{node} {drive['ohm']:.6g}",
+                  f"l{node} l{node} {node} {drive['henry']:.6g}"]
+    for pin, value in bench.pin_levels(*pins):
+        lines += [f"v{pin} {pin}_s 0 dc {vlogic if value else 0}", f"r{pin} {pin} {pin}_s 1k"]
+    lines += ["xppf 0 op on vppf range ci0 ci1 ci2 cq0 cq1 cq2 fip fin fqp fqn enf_ppf", ""]
+    lines += ["* drive steps between the filter and the gm bases (0 V in the nominal run)"]
     for name, side, sign in SIDES:
-        value = sign * emf[side]
-        # ngspice sin() phase is that of a sine: a cosine phasor needs 90 degrees more
-        phase = math.degrees(cmath.phase(value)) + 90
-        source = f"vrf{name} e{name} 0 dc 0 sin(0 {abs(value):.6g} {fin:.9g} 0 0 {phase:.6f})"
-        if ac:
-            source += f" ac {1 if side == 'i' else 0} {0 if sign > 0 else 180}"
-        lines += [source,
-                  f"rrf{name} e{name} f{name} {SOURCE_OHM}",
-                  f"crf{name} f{name} 0 {SOURCE_F:.4g}",
-                  f"xco{name} f{name} i{name} cap_cmim w=18.3u l=18.3u",
-                  f"cbo{name} i{name} 0 50f"]
-    lines += [
-        "",
-        "* mixer, divider clocked from the mixer load, output buffer on the clock lines",
-        "xirm vcc 0 vb_gm vbn iip iin iqp iqn loip loin loqp loqn ckp ckn enf_irm",
-        "xdiv vcc 0 vbn ckp ckn loip loin loqp loqn enf_div2",
-        "xout vcc 0 vbn ckp ckn rfout enf_outbuf",
-        "cblk rfout load 20p",
-        "rload load 0 50",
-        "",
-    ]
-    return lines
+        lines.append(sine(f"vstep{name}", f"i{name}", f"f{name}", sign * (step or {}).get(side, 0) / 2, fin))
+    return lines + [""] + LOOP_CORE
 
 
 LOOP_SAVES = ["v(load)", "v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)", "v(ckn)",
@@ -176,66 +214,134 @@ class Blocks:
     """The block decks of one corner and sample."""
 
     def __init__(self, fin, range_pin):
-        self.fin = fin
-        self.devices = mismatch.block_devices(LOOP_BLOCKS)
+        self.fin, self.range_pin = fin, range_pin
+        self.pins = None
+        self.devices = mismatch.block_devices(("xbias", "xs2d", "xppf", "xirm", "xdiv", "xout"))
         self.values = mismatch.sample_values(self.devices, fin, range_pin)
         self.sample = "_mismatch" in Path(bench.setting("header")).read_text()
 
-    def settings(self, devices=None, couplings=True):
-        """alter lines that give the deck's devices the sample's values."""
+    def settings(self, blocks=LOOP_BLOCKS):
+        """alter lines that give the devices of the deck's blocks the sample's values."""
         if not self.sample:
             return []
-        commands = mismatch.alters(devices or self.devices, self.values)
-        if couplings:
-            # the deck's own coupling caps are no part of the sample
-            commands += [f"alter @c.xco{name}.c1[scale] = 1" for name, _, _ in SIDES]
-        return commands
+        devices = [device for device in self.devices if any(device[0].startswith(block + ".") for block in blocks)]
+        return mismatch.alters(devices, self.values)
 
-    def transfer(self):
-        """EMF-to-gm-base gain at fin of the loop deck, I side (the Q side is built the same)."""
-        lines = loop_lines(self.fin, {"i": 0.0, "q": 0.0}, ac=True)
-        commands = self.settings() + [f"ac lin 1 {self.fin:.9g} {self.fin:.9g}",
-                                      "let base = v(iip) - v(iin)",
-                                      "print real(base) imag(base)"]
-        text = bench.run("loop_transfer", lines + bench.control(commands))
-        real = re.search(r"real\(base\)\s*=\s*(\S+)", text)
-        imag = re.search(r"imag\(base\)\s*=\s*(\S+)", text)
-        if not real or not imag:
-            raise bench.BenchError("loop_transfer: no base gain in the log")
-        # sources on both sides, in opposite phase: twice the EMF reaches the pair
-        return complex(float(real[1]), float(imag[1])) / 2
+    def front(self, code):
+        self.pins = (self.range_pin, *code)
+        """Large-signal I and Q at the gm bases against the filter table (the input buffer limits).
 
-    def loop(self, name, emf, ripple=0.0):
-        lines = loop_lines(self.fin, emf, ripple)
+        enf_s2d and enf_ppf with both Gilbert cells as their load, quads held
+        balanced, at the row's input level; returns the complex factors that
+        take the small-signal gains (AC of the same deck) to the bases' amplitudes."""
+        vdd = float(bench.setting("vdd"))
+        vlogic = float(bench.setting("vlogic"))
+        lines = supply_lines() + rf_lines(self.fin, ac=True)
+        for pin, value in bench.pin_levels(self.range_pin, *code):
+            lines += [f"v{pin} {pin}_s 0 dc {vlogic if value else 0}", f"r{pin} {pin} {pin}_s 1k"]
+        lines += [
+            "xs2d vcc 0 rfin vb_in vbn op on enf_s2d",
+            "xppf 0 op on vppf range ci0 ci1 ci2 cq0 cq1 cq2 iip iin iqp iqn enf_ppf",
+            "* both Gilbert cells as the filter's load, named as in enf_irm so that the",
+            "* sample's draws reach them; quads held balanced, collectors at VCC (with the",
+            "* mixer load in place the operating point does not converge)",
+            ".subckt front_load VCC GND vb_gm vbn IIP IIN IQP IQN LO",
+            "xgi GND vb_gm vbn IIP IIN LO LO VCC VCC enf_gilbert",
+            "xgq GND vb_gm vbn IQP IQN LO LO VCC VCC enf_gilbert",
+            ".ends front_load",
+            f"vlo lo 0 dc {vdd - 0.5}",
+            "xirm vcc 0 vb_gm vbn iip iin iqp iqn lo front_load",
+        ]
+        saves = ["v(iip)", "v(iin)", "v(iqp)", "v(iqn)", "v(op)", "v(on)"]
+        stop = FRONT_SETTLE_NS * 1e-9 + FRONT_PERIODS * 3 / self.fin
+        commands = self.settings(FRONT_BLOCKS) + [
+            f"ac lin 1 {self.fin:.9g} {self.fin:.9g}",
+            "let small_i = v(iip) - v(iin)", "let small_q = v(iqp) - v(iqn)",
+            "print real(small_i) imag(small_i) real(small_q) imag(small_q)",
+            f"tran 0.5p {stop * 1e9:.6g}n 0 1p", "wrdata front.txt " + " ".join(saves)]
+        text = bench.run("front", lines + [".save " + " ".join(saves)] + bench.control(commands))
+        small = {name: complex_from(text, name, "front") for name in ("small_i", "small_q")}
+        found = read_table(bench.folder() / "front.txt")
+        time = column(found, "time")
+        start = time[-1] - FRONT_PERIODS * 3 / self.fin * (1 + 1e-9)
+        base_i = phasors(time, column(found, "v(iip)") - column(found, "v(iin)"), self.fin, start, FRONT_PERIODS, [3])[0]
+        base_q = phasors(time, column(found, "v(iqp)") - column(found, "v(iqn)"), self.fin, start, FRONT_PERIODS, [3])[0]
+        self.drive = {}
+        for node in ("op", "on"):
+            level, *tones = phasors(time, column(found, f"v({node})"), self.fin, start, FRONT_PERIODS, [0, 3, 6, 9])
+            self.drive.update({node: tones, f"{node}_dc": level.real})
+        second_i = phasors(time, column(found, "v(iip)") - column(found, "v(iin)"), self.fin, start, FRONT_PERIODS, [6])[0]
+        second_q = phasors(time, column(found, "v(iqp)") - column(found, "v(iqn)"), self.fin, start, FRONT_PERIODS, [6])[0]
+        # 2 fin against the fundamental, its phase referred to twice the fundamental's
+        self.second = {"i": second_i / base_i ** 2 * abs(base_i), "q": second_q / base_q ** 2 * abs(base_q)}
+        return base_i / (bench.SOURCE_EMF_V * small["small_i"]), base_q / (bench.SOURCE_EMF_V * small["small_q"])
+
+    def source(self):
+        """enf_s2d's output impedance at fin (AC at its operating point, the RF source idle),
+        and the EMFs behind it that put the front run's voltages, differential and common
+        mode, on the filter's inputs."""
+        lines = supply_lines() + rf_lines(self.fin, on=False) + [
+            "xs2d vcc 0 rfin vb_in vbn op on enf_s2d",
+            "iprobe 0 op dc 0 ac 1",
+        ]
+        commands = self.settings(("xbias", "xs2d")) + [
+            f"ac lin 1 {self.fin:.9g} {self.fin:.9g}", "let zout = v(op)", "print real(zout) imag(zout)"]
+        impedance = complex_from(bench.run("s2d_out", lines + bench.control(commands)), "zout", "s2d_out")
+        omega = 2 * np.pi * self.fin
+        # a capacitive part, where there is one, is left out: the follower is inductive at fin
+        self.drive.update({"ohm": impedance.real, "henry": max(impedance.imag / omega, 1e-12)})
+
+        # the filter's inputs against the EMFs at fin, 2 fin and 3 fin, differential and
+        # common mode apart, since the input buffer's output carries both
+        gains = {}
+        for mode, phase in (("differential", 180), ("common", 0)):
+            lines = loop_lines(self.fin, self.pins, dict(self.drive, op=[0, 0, 0], on=[0, 0, 0]), ac=True, ac_phase_on=phase)
+            commands = self.settings() + [f"ac lin 3 {self.fin:.9g} {3 * self.fin:.9g}",
+                                          "let sign = " + ("-1" if mode == "differential" else "1"),
+                                          "let part = (v(op) + sign * v(on)) / 2",
+                                          "let part_re = real(part)", "let part_im = imag(part)",
+                                          f"wrdata s2d_{mode}.txt part_re part_im"]
+            bench.run(f"s2d_{mode}", lines + bench.control(commands))
+            table = read_table(bench.folder() / f"s2d_{mode}.txt")
+            gains[mode] = column(table, "part_re") + 1j * column(table, "part_im")
+            if len(gains[mode]) != 3:
+                raise bench.BenchError(f"s2d_{mode}: {len(gains[mode])} AC points, not 3")
+        plus, minus = [], []
+        for harmonic in range(3):
+            differential = (self.drive["op"][harmonic] - self.drive["on"][harmonic]) / 2 / gains["differential"][harmonic]
+            common = (self.drive["op"][harmonic] + self.drive["on"][harmonic]) / 2 / gains["common"][harmonic]
+            plus.append(common + differential)
+            minus.append(common - differential)
+        self.drive["op"], self.drive["on"] = plus, minus
+        return impedance
+
+    def loop(self, name, step=None, ripple=0.0):
+        lines = loop_lines(self.fin, self.pins, self.drive, step, ripple)
         commands = self.settings() + [f"tran 1p {LOOP_STOP_NS}n 0 2p", f"wrdata {name}.txt " + " ".join(LOOP_SAVES)]
         bench.run(name, lines + [".save " + " ".join(LOOP_SAVES)] + bench.control(commands))
         return measure_loop(read_table(bench.folder() / f"{name}.txt"), self.fin, ripple)
 
     def buffer(self, common):
         """Limiter of enf_outbuf: half its swing and its linear input range, from a DC sweep."""
-        vdd = float(bench.setting("vdd"))
-        lines = [
-            f".include {bench.header_file()}",
-            f".include {bench.setting('netlist')}",
-            f"vcc vcc 0 dc {vdd}",
-            "iib 0 ibias dc 100u",
-            "xbias vcc 0 ibias vbn vb_in vb_gm vppf enf_bias",
+        lines = supply_lines() + [
             f"vcm cm 0 dc {common:.6g}",
-            "vdiff dp cm dc 0",
-            "ediff dn cm dp cm -1",
+            "vdiff drive 0 dc 0",
+            "eplus dp cm drive 0 1",
+            "eminus dn cm drive 0 -1",
             "xout vcc 0 vbn dp dn rfout enf_outbuf",
             "* the 50 ohm load through its DC block, as seen at fout",
             "rload rfout vcc 50",
         ]
-        devices = [device for device in self.devices if device[0].split(".")[0] in ("xbias", "xout")]
-        # two sweeps out from the balanced point, which converges where a start at full drive need not
-        commands = self.settings(devices, couplings=False) + [
+        # two sweeps out from the balanced point, which converges where a start at full
+        # drive need not; the second with the inputs' signs exchanged
+        commands = self.settings(("xbias", "xout")) + [
             "dc vdiff 0 0.4 0.005", "let out = v(rfout)", "wrdata buffer_up.txt out",
-            "dc vdiff 0 -0.4 -0.005", "let out = v(rfout)", "wrdata buffer_down.txt out"]
+            "alter eplus gain = -1", "alter eminus gain = 1",
+            "dc vdiff 0 0.4 0.005", "let out = v(rfout)", "wrdata buffer_down.txt out"]
         bench.run("buffer", lines + bench.control(commands))
         up = read_table(bench.folder() / "buffer_up.txt")
         down = read_table(bench.folder() / "buffer_down.txt")
-        drive = np.concatenate([column(down, "v-sweep")[::-1], column(up, "v-sweep")[1:]])
+        drive = np.concatenate([-column(down, "v-sweep")[::-1], column(up, "v-sweep")[1:]])
         out = np.concatenate([column(down, "out")[::-1], column(up, "out")[1:]])
         out = out - np.interp(0.0, drive, out)
         swing = (out[-1] - out[0]) / 2
@@ -265,6 +371,8 @@ def measure_loop(table, fin, ripple=0.0):
         "lo_q": edge_phasor(time, lo_q, fin, start, time[-1]),
         "base_i": phasors(time, base_i, fin, start, WINDOW_PERIODS, [3])[0],
         "base_q": phasors(time, base_q, fin, start, WINDOW_PERIODS, [3])[0],
+        "base_i2": phasors(time, base_i, fin, start, WINDOW_PERIODS, [6])[0],
+        "base_q2": phasors(time, base_q, fin, start, WINDOW_PERIODS, [6])[0],
         "out_dbc": spurs(time, out, fin, start, WINDOW_PERIODS),
     }
     stop = time[-1]
@@ -374,121 +482,184 @@ def measure_model(run, fin):
 # ---------------------------------------------------------------------------
 # fit
 # ---------------------------------------------------------------------------
-FITTED = ["gain_i", "gain_q", "delay_i", "delay_q", "load_pole", "lo_feed_i", "lo_feed_q",
-          "rf_feed_i", "rf_feed_q", "out_pole", "out_tail"]
-# steps of the finite differences, and which are fitted on a log scale
+CLOCK_FITTED = ["gain_i", "gain_q", "delay_i", "delay_q", "load_pole", "lo_feed_i", "lo_feed_q", "rf_feed_i", "rf_feed_q"]
+OUT_FITTED = ["out_swing", "out_linear", "out_pole", "out_tail", "out_rf_re", "out_rf_im"]
+FITTED = CLOCK_FITTED + OUT_FITTED
+FEEDS = ["lo_feed_i", "lo_feed_q", "rf_feed_i", "rf_feed_q"]
+# steps of the finite differences, relative for the log-scaled ones
 STEPS = {"gain_i": 0.02, "gain_q": 0.02, "delay_i": 0.2e-12, "delay_q": 0.2e-12, "load_pole": 0.02,
          "lo_feed_i": 1e-4, "lo_feed_q": 1e-4, "rf_feed_i": 1e-3, "rf_feed_q": 1e-3, "out_pole": 0.02,
-         "out_tail": 1e-14}
-LOGARITHMIC = {"gain_i", "gain_q", "load_pole", "out_pole"}
+         "out_tail": 1e-14, "out_linear": 0.02, "out_swing": 0.02, "out_rf_re": 1e-3, "out_rf_im": 1e-3}
+LOGARITHMIC = {"gain_i", "gain_q", "load_pole", "out_pole", "out_linear", "out_swing"}
+NO_POLE = 1e13
 
 
-def normalised(found):
+def normalised(found, key):
     """Tones k = 1..4 referred to the LO I phase (the loop may lock in any of its states)."""
     reference = unit(found["lo_i"])
-    return [found["clock"][k] / reference ** k for k in range(1, 5)], [found["out"][k] / reference ** k for k in range(1, 5)]
+    return [found[key][k] / reference ** k for k in range(1, 5)]
 
 
-def residuals(model, block):
-    """Relative misfit of the clock-line tones (complex), output tones (magnitude) and LO phase to the RF."""
-    clock_m, out_m = normalised(model)
-    clock_b, out_b = normalised(block)
+def clock_residuals(model, block):
+    """Relative misfit of the clock-line tones (complex) and of the LO phase against the RF."""
     found = []
-    for m, b in zip(clock_m, clock_b):
+    for m, b in zip(normalised(model, "clock"), normalised(block, "clock")):
         error = (m - b) / abs(b)
         found += [error.real, error.imag]
-    for m, b in zip(out_m, out_b):
-        found.append(math.log(abs(m) / abs(b)))
-    phase_m = unit(model["lo_i"]) ** 3 / unit(block["base_i"])
-    phase_b = unit(block["lo_i"]) ** 3 / unit(block["base_i"])
-    error = phase_m - phase_b
+    error = (unit(model["lo_i"]) ** 3 - unit(block["lo_i"]) ** 3) / unit(block["base_i"])
     return found + [error.real, error.imag]
 
 
+def out_residuals(model, block):
+    """Misfit of the output carrier and of each other tone against it, in nepers (the tones'
+    phases hold the buffer's delay, so only magnitudes count).
+
+    A tone more than 50 dB under the carrier counts a tenth: there it moves by
+    several dB from one loop run to the next."""
+    model_tones, block_tones = normalised(model, "out"), normalised(block, "out")
+    found = [math.log(abs(model_tones[1]) / abs(block_tones[1]))]
+    for k in (0, 2, 3):
+        weight = 1.0 if abs(block_tones[k]) > abs(block_tones[1]) * 10 ** (-50 / 20) else 0.1
+        found.append(weight * (math.log(abs(model_tones[k]) / abs(model_tones[1]))
+                               - math.log(abs(block_tones[k]) / abs(block_tones[1]))))
+    return found
+
+
 class Fit:
+    """Fits the model, driven at the gm bases as each loop run was, to the runs' tones."""
+
     def __init__(self, binary, fixed, runs, fin):
         self.binary, self.fixed, self.runs, self.fin = binary, fixed, runs, fin
         self.count = 0
 
     def parameters(self, values, block):
         parameters = dict(self.fixed)
-        parameters.update(zip(FITTED, values))
+        parameters.update(values)
         parameters.update({"drive": 1,
                            "drive_i_re": block["base_i"].real, "drive_i_im": block["base_i"].imag,
-                           "drive_q_re": block["base_q"].real, "drive_q_im": block["base_q"].imag})
+                           "drive_q_re": block["base_q"].real, "drive_q_im": block["base_q"].imag,
+                           "drive_i2_re": block["base_i2"].real, "drive_i2_im": block["base_i2"].imag,
+                           "drive_q2_re": block["base_q2"].real, "drive_q2_im": block["base_q2"].imag})
         return parameters
 
-    def misfit(self, values):
+    def model(self, values, block, name="fit"):
+        self.count += 1
+        return measure_model(run_model(self.binary, name, self.parameters(values, block)), self.fin)
+
+    def misfit(self, values, residuals):
         found = []
-        for index, block in enumerate(self.runs):
-            self.count += 1
-            run = run_model(self.binary, f"fit_{index}", self.parameters(values, block))
-            found += residuals(measure_model(run, self.fin), block)
+        for block in self.runs:
+            found += residuals(self.model(values, block), block)
         return np.array(found)
 
     def align(self, values):
         """Gains to the nominal run's carrier, and the gm delays to its LO phase against the RF."""
-        values = np.array(values, float)
         block = self.runs[0]
         for _ in range(2):
-            model = measure_model(run_model(self.binary, "align", self.parameters(values, block)), self.fin)
-            values[0:2] *= abs(block["clock"][2]) / abs(model["clock"][2])
+            model = self.model(values, block, "align")
+            for name in ("gain_i", "gain_q"):
+                values[name] *= abs(block["clock"][2]) / abs(model["clock"][2])
             turn = cmath.phase((unit(block["lo_i"]) / unit(model["lo_i"])) ** 3)
-            values[2:4] -= turn / (2 * np.pi * self.fin)
+            for name in ("delay_i", "delay_q"):
+                values[name] -= turn / (2 * np.pi * self.fin)
         return values
 
-    def solve(self, start, iterations=8):
-        values = self.align(start)
-        error = self.misfit(values)
+    def feeds(self, values):
+        """Both feedthroughs from the nominal run's fin/3 and fin at the clock lines, which are linear in them."""
+        block = self.runs[0]
+
+        def tones(trial):
+            found = normalised(self.model(trial, block, "feeds"), "clock")
+            return np.array([found[0].real, found[0].imag, found[2].real, found[2].imag])
+
+        base = tones(values)
+        target = np.array([part for k in (0, 2) for part in (normalised(block, "clock")[k].real, normalised(block, "clock")[k].imag)])
+        jacobian = np.zeros((4, len(FEEDS)))
+        for index, name in enumerate(FEEDS):
+            trial = dict(values)
+            trial[name] += STEPS[name] * 10
+            jacobian[:, index] = (tones(trial) - base) / (STEPS[name] * 10)
+        step = np.linalg.lstsq(jacobian, target - base, rcond=None)[0]
+        for index, name in enumerate(FEEDS):
+            values[name] += step[index]
+        return values
+
+    def output(self, values):
+        """Output pole from the nominal run's carrier, with no pole as the start."""
+        block = self.runs[0]
+        values["out_pole"] = NO_POLE
+        model = self.model(values, block, "output")
+        ratio = abs(block["out"][2]) / abs(model["out"][2])
+        fout = 2 * self.fin / 3
+        values["out_pole"] = fout * ratio / math.sqrt(1 - ratio ** 2) if ratio < 0.99 else NO_POLE
+        return values
+
+    def solve(self, values, names, residuals, iterations=6):
+        """Levenberg-Marquardt on the named parameters, by finite differences."""
+        vector = np.array([values[name] for name in names], float)
+
+        def misfit(vector):
+            return self.misfit(dict(values, **dict(zip(names, vector))), residuals)
+
+        error = misfit(vector)
         damping = 1e-2
         for _ in range(iterations):
-            jacobian = np.zeros((len(error), len(values)))
-            for index, name in enumerate(FITTED):
-                moved = values.copy()
-                step = STEPS[name] * (values[index] if name in LOGARITHMIC else 1)
+            jacobian = np.zeros((len(error), len(vector)))
+            for index, name in enumerate(names):
+                moved = vector.copy()
+                step = STEPS[name] * (vector[index] if name in LOGARITHMIC else 1)
                 moved[index] += step
-                jacobian[:, index] = (self.misfit(moved) - error) / step
+                jacobian[:, index] = (misfit(moved) - error) / step
             scale = np.sqrt(np.sum(jacobian ** 2, axis=0)) + 1e-30
             normal = (jacobian / scale).T @ (jacobian / scale)
             gradient = (jacobian / scale).T @ error
             improved = False
             for _ in range(4):
-                step = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-9), gradient) / scale
-                trial = values + step
-                for index, name in enumerate(FITTED):
+                trial = vector - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-9), gradient) / scale
+                for index, name in enumerate(names):
                     if name in LOGARITHMIC:
-                        trial[index] = max(trial[index], values[index] / 3)
+                        trial[index] = min(max(trial[index], vector[index] / 3), vector[index] * 3)
                 try:
-                    trial_error = self.misfit(trial)
+                    trial_error = misfit(trial)
                 except MeasurementError:
                     damping *= 10
                     continue
                 if np.sum(trial_error ** 2) < np.sum(error ** 2):
-                    values, error, damping, improved = trial, trial_error, damping / 3, True
+                    vector, error, damping, improved = trial, trial_error, damping / 3, True
                     break
                 damping *= 10
             if not improved or np.sqrt(np.mean(error ** 2)) < 0.01:
                 break
+        values.update(zip(names, vector))
         return values, error
+
+    def run(self, start):
+        """Clock-line parameters first, then the output buffer's, which do not act back on the clock."""
+        values = self.align(dict(start))
+        values = self.feeds(values)
+        values, clock_error = self.solve(values, CLOCK_FITTED, clock_residuals)
+        values = self.output(values)
+        values, out_error = self.solve(values, OUT_FITTED, out_residuals)
+        return values, clock_error, out_error
 
 
 # ---------------------------------------------------------------------------
 # parameters of one corner and sample
 # ---------------------------------------------------------------------------
-def extract(fin, range_pin, report):
-    """Every block run at fin; returns (parameters, filter table, code, block figures)."""
-    code, worst, table = filter_table(range_pin)
+def extract(fin, range_pin, report, trim_name="trim"):
+    """Every block run at fin; returns (parameters, filter table, code, compiled model)."""
+    code, worst, table = filter_table(range_pin, trim_name)
     report({"code_i": code[0], "code_q": code[1], "trim_error": worst})
     gain_i, gain_q = filter_at(table, fin)
     emf_level = bench.SOURCE_EMF_V
 
     blocks = Blocks(fin, range_pin)
-    transfer = blocks.transfer()
-    target = {"i": emf_level * gain_i / 2 / transfer, "q": emf_level * gain_q / 2 / transfer}
-    nominal = blocks.loop("loop", target)
-    raised_i = blocks.loop("loop_i", {"i": target["i"] * RAISE, "q": target["q"]})
-    raised_q = blocks.loop("loop_q", {"i": target["i"], "q": target["q"] * RAISE})
-    rippled = blocks.loop("loop_ripple", target, ripple=RIPPLE_PEAK)
+    front_i, front_q = blocks.front(code)
+    source = blocks.source()
+    nominal = blocks.loop("loop")
+    raised_i = blocks.loop("loop_i", {"i": (RAISE - 1) * emf_level * gain_i * front_i})
+    raised_q = blocks.loop("loop_q", {"q": (RAISE - 1) * emf_level * gain_q * front_q})
+    rippled = blocks.loop("loop_ripple", ripple=RIPPLE_PEAK)
     common = float(np.mean(column(read_table(bench.folder() / "loop.txt"), "v(ckp)")
                            + column(read_table(bench.folder() / "loop.txt"), "v(ckn)")) / 2)
     out_swing, out_linear = blocks.buffer(common)
@@ -497,11 +668,13 @@ def extract(fin, range_pin, report):
     thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
     fixed = {
         "fin": fin, "source_emf": emf_level, "step": 1 / (fin * MODEL_STEPS_PER_RF),
+        "front_i_re": front_i.real, "front_i_im": front_i.imag, "front_q_re": front_q.real, "front_q_im": front_q.imag,
+        "second_i_re": blocks.second["i"].real, "second_i_im": blocks.second["i"].imag,
+        "second_q_re": blocks.second["q"].real, "second_q_im": blocks.second["q"].imag,
         "ck_offset": nominal["clock"][0].real,
         "latch_i_rise": nominal["latch_i_rise"], "latch_i_fall": nominal["latch_i_fall"],
         "latch_q_rise": nominal["latch_q_rise"], "latch_q_fall": nominal["latch_q_fall"],
         "switch_edge": 2 * thermal / nominal["lo_slope"],
-        "out_swing": out_swing, "out_linear": out_linear,
         "supply_nominal": float(bench.setting("vdd")),
         "supply_gain": 0.0, "supply_delay": 0.0,
     }
@@ -509,12 +682,14 @@ def extract(fin, range_pin, report):
     # first estimates: square-wave conversion, no feedthrough
     carrier = abs(nominal["clock"][2])
     gain = carrier / (2 / math.pi * (abs(nominal["base_i"]) + abs(nominal["base_q"])))
-    start = [gain, gain, 0.0, 0.0, 20e9, 0.0, 0.0, 0.0, 0.0, 20e9, 0.0]
+    start = {"gain_i": gain, "gain_q": gain, "delay_i": 0.0, "delay_q": 0.0, "load_pole": 20e9,
+             "lo_feed_i": 0.0, "lo_feed_q": 0.0, "rf_feed_i": 0.0, "rf_feed_q": 0.0,
+             "out_swing": out_swing, "out_linear": out_linear,
+             "out_pole": NO_POLE, "out_tail": 0.0, "out_rf_re": 0.0, "out_rf_im": 0.0}
     binary = compile_model()
     fit = Fit(binary, fixed, [nominal, raised_i, raised_q], fin)
-    values, error = fit.solve(start)
-    parameters = dict(fixed)
-    parameters.update(zip(FITTED, values))
+    values, clock_error, out_error = fit.run(start)
+    parameters = dict(fixed, **values)
 
     # supply: amplitude and delay per volt from the ripple run's sidebands
     carrier_out, upper, lower = rippled["sidebands"]
@@ -523,7 +698,8 @@ def extract(fin, range_pin, report):
     parameters["supply_gain"] = kappa.real
     parameters["supply_delay"] = -kappa.imag / (2 * math.pi * 2 * fin / 3)
 
-    figures = {"fit_runs": fit.count, "fit_rms": float(np.sqrt(np.mean(error ** 2)))}
+    figures = {"s2d_out_ohm": source.real, "s2d_out_reactance_ohm": source.imag, "fit_runs": fit.count, "fit_clock_rms": float(np.sqrt(np.mean(clock_error ** 2))),
+               "fit_out_rms_np": float(np.sqrt(np.mean(out_error ** 2)))}
     figures.update({f"model_{name}": value for name, value in parameters.items() if name not in ("fin", "step", "source_emf")})
     for label, found in (("loop", nominal), ("loop_i", raised_i), ("loop_q", raised_q)):
         figures.update({f"{label}_{key}": found["out_dbc"][key] for key in ("third_dbc", "fin_dbc", "image_dbc")})
@@ -532,7 +708,7 @@ def extract(fin, range_pin, report):
     figures["loop_clock_image_dbc"] = dbc(abs(nominal["clock"][4]), abs(nominal["clock"][2]))
 
     # the model driven as the nominal loop run was, against it
-    check = measure_model(run_model(binary, "check", fit.parameters(values, nominal)), fin)
+    check = fit.model(values, nominal, "check")
     figures["check_clock_third_dbc"] = dbc(abs(check["clock"][1]), abs(check["clock"][2]))
     figures["check_clock_image_dbc"] = dbc(abs(check["clock"][4]), abs(check["clock"][2]))
     figures["check_third_dbc"] = check["out_dbc"]["third_dbc"]
@@ -542,7 +718,8 @@ def extract(fin, range_pin, report):
 
 def model_figures(binary, parameters, table, name="model"):
     """The model through the filter table at its fin: output tones, floor and power."""
-    parameters = dict(parameters, drive=0, drive_i_re=0, drive_i_im=0, drive_q_re=0, drive_q_im=0)
+    parameters = dict(parameters, drive=0, drive_i_re=0, drive_i_im=0, drive_q_re=0, drive_q_im=0,
+                      drive_i2_re=0, drive_i2_im=0, drive_q2_re=0, drive_q2_im=0)
     found = measure_model(run_model(binary, name, parameters, table), parameters["fin"])["out_dbc"]
     return {"third_dbc": found["third_dbc"], "fin_dbc": found["fin_dbc"], "image_dbc": found["image_dbc"],
             "floor_dbc": found["floor_dbc"], "pout_dbm": power_dbm(found["fout_v"])}

@@ -29,7 +29,8 @@ RATIO_MAX = 0.01
 
 def point(binary, parameters, table, fin):
     parameters = dict(parameters, fin=fin, step=1 / (fin * model_blocks.MODEL_STEPS_PER_RF),
-                      drive=0, drive_i_re=0, drive_i_im=0, drive_q_re=0, drive_q_im=0)
+                      drive=0, drive_i_re=0, drive_i_im=0, drive_q_re=0, drive_q_im=0,
+                      drive_i2_re=0, drive_i2_im=0, drive_q2_re=0, drive_q2_im=0)
     run = model_blocks.run_model(binary, f"sweep_{fin / 1e6:.0f}", parameters, table)
     time, rfout, _, lo_i, _ = run
     found = model_blocks.measure_model(run, fin)["out_dbc"]
@@ -44,7 +45,7 @@ def body():
     rows, failures = [], 0
     for range_pin, (low, high) in bench.BANDS.items():
         centre = (low + high) / 2
-        parameters, table, code, binary = model_blocks.extract(centre, range_pin, lambda figures: None)
+        parameters, table, code, binary = model_blocks.extract(centre, range_pin, lambda figures: None, f"trim{range_pin}")
         model_blocks.write_parameters(bench.folder() / f"enf_model_range{range_pin}.par", parameters, table)
         for fin in np.arange(low, high + STEP / 2, STEP):
             row = {"corner": corner, "range": range_pin, "fin_ghz": round(fin / 1e9, 3),

@@ -22,10 +22,16 @@ module enf_model (
   // parameters
   // ---------------------------------------------------------------------------
   real fin, source_emf;                 // input tone, Hz and V of EMF
+  real front_i_re, front_i_im;          // input buffer's limiting: bases over the table's
+  real front_q_re, front_q_im;          //   small-signal gains, I and Q
   real step;                            // time step, s
   real drive_i_re, drive_i_im;          // block-run drive at the gm bases (drive = 1)
   real drive_q_re, drive_q_im;
+  real drive_i2_re, drive_i2_im;        //   and at 2 fin
+  real drive_q2_re, drive_q2_im;
   real drive;
+  real second_i_re, second_i_im;        // input buffer's 2 fin at the bases against the
+  real second_q_re, second_q_im;        //   fundamental (phase against twice its phase)
   real gain_i, gain_q;                  // clock-line volts per gm-base volt, before the pole
   real delay_i, delay_q;                // gm stage delays, s
   real lo_feed_i, lo_feed_q;            // LO feedthrough at the clock lines, V
@@ -38,6 +44,8 @@ module enf_model (
   real out_swing, out_linear;           // output buffer limiter, V
   real out_pole;                        // output buffer pole, Hz
   real out_tail;                        // tail-node charging current at RFOUT, V s
+  real out_rf_re, out_rf_im;            // output modulation by the input tone on the shared
+                                        //   gate line, against the I side's RF phase
   real supply_nominal;                  // V
   real supply_gain;                     // output amplitude per volt of supply, 1/V
   real supply_delay;                    // output delay per volt of supply, s/V
@@ -85,12 +93,24 @@ module enf_model (
   task automatic set(input string name, input real value);
     if      (name == "fin")            fin            = value;
     else if (name == "source_emf")     source_emf     = value;
+    else if (name == "front_i_re")     front_i_re     = value;
+    else if (name == "front_i_im")     front_i_im     = value;
+    else if (name == "front_q_re")     front_q_re     = value;
+    else if (name == "front_q_im")     front_q_im     = value;
     else if (name == "step")           step           = value;
     else if (name == "drive")          drive          = value;
     else if (name == "drive_i_re")     drive_i_re     = value;
     else if (name == "drive_i_im")     drive_i_im     = value;
     else if (name == "drive_q_re")     drive_q_re     = value;
     else if (name == "drive_q_im")     drive_q_im     = value;
+    else if (name == "drive_i2_re")    drive_i2_re    = value;
+    else if (name == "drive_i2_im")    drive_i2_im    = value;
+    else if (name == "drive_q2_re")    drive_q2_re    = value;
+    else if (name == "drive_q2_im")    drive_q2_im    = value;
+    else if (name == "second_i_re")    second_i_re    = value;
+    else if (name == "second_i_im")    second_i_im    = value;
+    else if (name == "second_q_re")    second_q_re    = value;
+    else if (name == "second_q_im")    second_q_im    = value;
     else if (name == "gain_i")         gain_i         = value;
     else if (name == "gain_q")         gain_q         = value;
     else if (name == "delay_i")        delay_i        = value;
@@ -110,6 +130,8 @@ module enf_model (
     else if (name == "out_linear")     out_linear     = value;
     else if (name == "out_pole")       out_pole       = value;
     else if (name == "out_tail")       out_tail       = value;
+    else if (name == "out_rf_re")      out_rf_re      = value;
+    else if (name == "out_rf_im")      out_rf_im      = value;
     else if (name == "supply_nominal") supply_nominal = value;
     else if (name == "supply_gain")    supply_gain    = value;
     else if (name == "supply_delay")   supply_delay   = value;
@@ -120,10 +142,11 @@ module enf_model (
   // filter: I and Q gain at fin, linear in frequency between table points
   // ---------------------------------------------------------------------------
   real amplitude_i, phase_i, amplitude_q, phase_q;
+  real amplitude_i2, phase_i2, amplitude_q2, phase_q2;
 
   task automatic tune();
     int  k;
-    real x, i_re, i_im, q_re, q_im;
+    real x, i_re, i_im, q_re, q_im, re, im;
     if (drive != 0) begin
       i_re = drive_i_re;  i_im = drive_i_im;
       q_re = drive_q_re;  q_im = drive_q_im;
@@ -138,11 +161,32 @@ module enf_model (
       i_im = source_emf * ((1 - x) * table_i_im[k] + x * table_i_im[k + 1]);
       q_re = source_emf * ((1 - x) * table_q_re[k] + x * table_q_re[k + 1]);
       q_im = source_emf * ((1 - x) * table_q_im[k] + x * table_q_im[k + 1]);
+
+      // input buffer's limiting
+      re = i_re * front_i_re - i_im * front_i_im;
+      im = i_re * front_i_im + i_im * front_i_re;
+      i_re = re;  i_im = im;
+      re = q_re * front_q_re - q_im * front_q_im;
+      im = q_re * front_q_im + q_im * front_q_re;
+      q_re = re;  q_im = im;
     end
     amplitude_i = $sqrt(i_re * i_re + i_im * i_im);
     phase_i     = $atan2(i_im, i_re);
     amplitude_q = $sqrt(q_re * q_re + q_im * q_im);
     phase_q     = $atan2(q_im, q_re);
+
+    // 2 fin at the gm bases
+    if (drive != 0) begin
+      amplitude_i2 = $sqrt(drive_i2_re * drive_i2_re + drive_i2_im * drive_i2_im);
+      phase_i2     = $atan2(drive_i2_im, drive_i2_re);
+      amplitude_q2 = $sqrt(drive_q2_re * drive_q2_re + drive_q2_im * drive_q2_im);
+      phase_q2     = $atan2(drive_q2_im, drive_q2_re);
+    end else begin
+      amplitude_i2 = amplitude_i * $sqrt(second_i_re * second_i_re + second_i_im * second_i_im);
+      phase_i2     = 2 * phase_i + $atan2(second_i_im, second_i_re);
+      amplitude_q2 = amplitude_q * $sqrt(second_q_re * second_q_re + second_q_im * second_q_im);
+      phase_q2     = 2 * phase_q + $atan2(second_q_im, second_q_re);
+    end
   endtask
 
   // ---------------------------------------------------------------------------
@@ -153,7 +197,7 @@ module enf_model (
   real level_q, from_q, edge_q;
   real switch_i, switch_q;              // quad switching functions, -1 .. 1
   real rf_i, rf_q, mixer, buffer;
-  real drive_out, rectified, rectified_before;
+  real drive_out, rectified, rectified_before, modulation;
   real history [HISTORY];
   int  head;
   real crossing, late, position;
@@ -189,8 +233,8 @@ module enf_model (
       t = t + step;
 
       // gm stages and quads
-      rf_i     = amplitude_i * $cos(w * (t - delay_i) + phase_i);
-      rf_q     = amplitude_q * $cos(w * (t - delay_q) + phase_q);
+      rf_i     = amplitude_i * $cos(w * (t - delay_i) + phase_i) + amplitude_i2 * $cos(2 * w * (t - delay_i) + phase_i2);
+      rf_q     = amplitude_q * $cos(w * (t - delay_q) + phase_q) + amplitude_q2 * $cos(2 * w * (t - delay_q) + phase_q2);
       switch_i = smooth(from_i, level_i, edge_i, t);
       switch_q = smooth(from_q, level_q, edge_q, t);
 
@@ -223,11 +267,15 @@ module enf_model (
 
       // output buffer: limiter, pole, and the tail node's charging current
       // (the tail follows the higher base, so it moves at twice fout and
-      // reaches the single-ended output as an even-order term)
+      // reaches the single-ended output as an even-order term); the input
+      // tone on the gate line modulates its tail, which puts fin/3 and fin
+      // on the output as sidebands of fout
       drive_out        = ck_line / out_linear;
       rectified_before = rectified;
       rectified        = drive_out * $tanh(drive_out);
-      buffer = buffer + (out_swing * $tanh(drive_out) + out_tail * (rectified - rectified_before) / step - buffer) * alpha_out;
+      modulation       = out_rf_re * $cos(w * t + phase_i) - out_rf_im * $sin(w * t + phase_i);
+      buffer = buffer + ((out_swing * $tanh(drive_out) + out_tail * (rectified - rectified_before) / step)
+                         * (1 + modulation) - buffer) * alpha_out;
 
       // supply: amplitude and delay per volt, around a fixed delay of HISTORY/2 steps
       head          = (head + 1) % HISTORY;

@@ -39,6 +39,9 @@ STOP_NS = 40
 WINDOW_PERIODS = 48
 BLOCKS = ("xbias", "xirm", "xdiv", "xout")
 
+# filter branch at the gm side, high range: 150 ohm branch R, C to the low-impedance input
+SOURCE_OHM = 150
+SOURCE_F = 120e-15
 # EMF that puts 36.7 mV peak on each gm base at 9.2 GHz, the nominal whole
 # circuit's figure (spurs deck at tt, high9.2, code 4/0); --at emf=... scales it
 SOURCE_EMF_V = float(os.environ.get("SIGNOFF_EMF", "0.070"))
@@ -90,8 +93,29 @@ def members(devices, block, plus, minus):
 # block deck
 # ---------------------------------------------------------------------------
 def block_lines(fin):
-    """The model's loop block deck, V_Q = +j V_I at the sources."""
-    return model_blocks.loop_lines(fin, {"i": -1j * SOURCE_EMF_V, "q": SOURCE_EMF_V})
+    vdd = float(bench.setting("vdd"))
+    period = 1 / fin
+    lines = [
+        f".include {bench.header_file()}",
+        f".include {bench.setting('netlist')}",
+        f".include {bench.ROOT / 'spice/enf_irm.spice'}",
+        f".include {bench.ROOT / 'spice/enf_div2.spice'}",
+        "",
+        "* supply and bias",
+        f"vcc vcc 0 dc {vdd}",
+        "iib 0 ibias dc 100u",
+        "cib ibias 0 1p",
+        "xbias vcc 0 ibias vbn vb_in vb_gm vppf enf_bias",
+        "",
+        "* RF quadrature (V_Q = +j V_I), each from its zero crossing, behind the filter branch",
+    ]
+    for name, sign, delay in (("ip", 1, 0), ("in", -1, 0), ("qp", 1, 0.75), ("qn", -1, 0.75)):
+        lines += [f"vrf{name} e{name} 0 dc 0 sin(0 {sign * SOURCE_EMF_V} {fin:.6g} {delay * period:.6g})",
+                  f"rrf{name} e{name} f{name} {SOURCE_OHM}",
+                  f"crf{name} f{name} 0 {SOURCE_F:.4g}",
+                  f"xco{name} f{name} i{name} cap_cmim w=18.3u l=18.3u",
+                  f"cbo{name} i{name} 0 50f"]
+    return lines + [""] + model_blocks.LOOP_CORE
 
 
 SAVES = ["v(load)", "v(loip)", "v(loin)", "v(loqp)", "v(loqn)", "v(ckp)", "v(ckn)", "v(iip)", "v(iin)"]
