@@ -454,7 +454,7 @@ def run_model(binary, name, parameters, table=None, ripple=0.0, ripple_frequency
     arguments = ["vvp", "-n", str(binary), f"+parameters={name}.par", f"+waveform={name}.txt", f"+stop={stop:.9g}",
                  f"+ripple={ripple:.9g}", f"+ripple_frequency={ripple_frequency:.9g}", "+every=2"]
     done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
+    if done.returncode != 0 or re.search(r"FATAL|ERROR|WARNING", done.stdout + done.stderr):
         raise bench.BenchError(f"model run {name} failed: {done.stdout.strip()[-400:]}")
     try:
         data = np.loadtxt(folder / f"{name}.txt", skiprows=1)

@@ -45,7 +45,10 @@ def body():
     rows, failures = [], 0
     for range_pin, (low, high) in bench.BANDS.items():
         centre = (low + high) / 2
-        parameters, table, code, binary = model_blocks.extract(centre, range_pin, lambda figures: None, f"trim{range_pin}")
+        def report(figures, prefix=f"range{range_pin}_"):
+            bench.report({prefix + name: value for name, value in figures.items()})
+
+        parameters, table, code, binary = model_blocks.extract(centre, range_pin, report, f"trim{range_pin}")
         model_blocks.write_parameters(bench.folder() / f"enf_model_range{range_pin}.par", parameters, table)
         for fin in np.arange(low, high + STEP / 2, STEP):
             row = {"corner": corner, "range": range_pin, "fin_ghz": round(fin / 1e9, 3),

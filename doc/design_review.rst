@@ -42,8 +42,11 @@ covered yet says so and is listed in ``signoff/pending``.
      - serious
      - Agreement on two fixed mismatch samples a corner, both tones at least
        20 dB above the printed FFT floor.
-     - Row ``agree``. Not built yet: the model comes later, and the row stands
-       in ``signoff/pending``. The spurs bench already prints ``floor_dbc``.
+     - Row ``agree``: the agree bench (``benches/agree.py``) runs, for each
+       corner and sample, the model's block runs with that sample's draws
+       (``benches/mismatch.py``), the model in Icarus and the whole circuit
+       at 9.2 GHz after trim, prints both fin/3 figures and both FFT floors,
+       and fails when either tone stands less than 20 dB above its floor.
    * - R3
      - A range switch in series with the whole filter R cannot be sized:
        (Ron/R)(Cside/C) is at least 0.10 for any width.
@@ -120,8 +123,11 @@ covered yet says so and is listed in ``signoff/pending``.
      - minor
      - The image budget includes it; the model's block run is clocked from
        the mixer output.
-     - Rows ``image`` and ``image_mismatch``; the agree bench (not built
-       yet).
+     - Rows ``image`` and ``image_mismatch``. The model's divider is clocked
+       from the model's own clock-line crossings (``model/enf_model.sv``),
+       and its loop block runs clock ``enf_div2`` from the mixer load, so the
+       image-to-duty path is in its parameters and its figures (agree bench,
+       row ``model_image``).
    * - S1
      - RANGE drove the NMOS gates directly, so the planned range capacitor
        was on in the high range and off in the low range.

@@ -17,6 +17,7 @@ module enf_model (
   localparam int TABLE_SIZE = 128;
   localparam int HISTORY    = 256;
   localparam real PI        = 3.14159265358979;
+  localparam int PARAMETERS = 44;       // names that set() knows
 
   // ---------------------------------------------------------------------------
   // parameters
@@ -56,6 +57,7 @@ module enf_model (
   real table_q_re [TABLE_SIZE];
   real table_q_im [TABLE_SIZE];
   int  table_size;
+  int  loaded;
 
   task automatic load(input string file);
     int    fd, count;
@@ -64,7 +66,7 @@ module enf_model (
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "enf_model: cannot open %s", file);
     table_size = 0;
-    drive = 0;
+    loaded     = 0;
     while (!$feof(fd)) begin
       count = $fscanf(fd, "%s", name);
       if (count != 1) break;
@@ -87,6 +89,10 @@ module enf_model (
       end
     end
     $fclose(fd);
+
+    // a parameter left out would silently stay at zero
+    if (loaded != PARAMETERS)
+      $fatal(1, "enf_model: %s sets %0d parameters, the model has %0d", file, loaded, PARAMETERS);
   endtask
 
   // Icarus compiles a case on a string wrongly, so this is an if chain
@@ -136,6 +142,7 @@ module enf_model (
     else if (name == "supply_gain")    supply_gain    = value;
     else if (name == "supply_delay")   supply_delay   = value;
     else $fatal(1, "enf_model: unknown parameter %s", name);
+    loaded++;
   endtask
 
   // ---------------------------------------------------------------------------

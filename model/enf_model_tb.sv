@@ -36,6 +36,7 @@ module enf_model_tb;
     if (fd == 0) $fatal(1, "enf_model_tb: cannot write %s", waveform);
     $fdisplay(fd, "time rfout ck lo_i lo_q");
     model.run(stop);
+    #1;                                   // lets the last sample be written
     $fclose(fd);
     $finish;
   end
