@@ -21,7 +21,7 @@ function:
 test: pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q enfmeas layout/tests
+	$(PYTHON) -m pytest -q enfmeas layout/tests benches/tests
 
 # every configuration in signoff/, on the layouts that they name
 signoff: layout

@@ -424,6 +424,17 @@ def sideband_phasors(time, out, fin, start):
     return at(fout), at(fout + ripple), at(fout - ripple)
 
 
+def supply_sensitivity(carrier, upper, lower, ripple, fout):
+    """Output amplitude per volt (1/V) and delay per volt (s/V) of the supply, from the
+    sidebands at fout +- the ripple frequency: out = (1 + a dv) c(t - d dv), with carrier C
+    and ripple phasor R, puts (a - j w d) C R / 2 on the upper and (a - j w d) C R* / 2
+    on the lower."""
+    if not abs(carrier) > 0 or not abs(ripple) > 0:
+        raise MeasurementError("no carrier or no ripple for the supply sensitivity")
+    kappa = upper / (carrier * ripple) + lower / (carrier * ripple.conjugate())
+    return kappa.real, -kappa.imag / (2 * math.pi * fout)
+
+
 # ---------------------------------------------------------------------------
 # model runs
 # ---------------------------------------------------------------------------
@@ -692,11 +703,9 @@ def extract(fin, range_pin, report, trim_name="trim"):
     parameters = dict(fixed, **values)
 
     # supply: amplitude and delay per volt from the ripple run's sidebands
-    carrier_out, upper, lower = rippled["sidebands"]
-    ripple_phasor = -1j * RIPPLE_PEAK          # sin() on VCC
-    kappa = (2 * upper / (carrier_out * ripple_phasor) + 2 * lower / (carrier_out * ripple_phasor.conjugate())) / 2
-    parameters["supply_gain"] = kappa.real
-    parameters["supply_delay"] = -kappa.imag / (2 * math.pi * 2 * fin / 3)
+    # sin() on VCC: the ripple's phasor is -j times its peak
+    parameters["supply_gain"], parameters["supply_delay"] = supply_sensitivity(
+        *rippled["sidebands"], -1j * RIPPLE_PEAK, 2 * fin / 3)
 
     figures = {"s2d_out_ohm": source.real, "s2d_out_reactance_ohm": source.imag, "fit_runs": fit.count, "fit_clock_rms": float(np.sqrt(np.mean(clock_error ** 2))),
                "fit_out_rms_np": float(np.sqrt(np.mean(out_error ** 2)))}
@@ -716,10 +725,15 @@ def extract(fin, range_pin, report, trim_name="trim"):
     return parameters, table, code, binary
 
 
+def through_table(parameters):
+    """The parameters of a run through the filter table, with no block-run drive."""
+    return dict(parameters, drive=0, drive_i_re=0, drive_i_im=0, drive_q_re=0, drive_q_im=0,
+                drive_i2_re=0, drive_i2_im=0, drive_q2_re=0, drive_q2_im=0)
+
+
 def model_figures(binary, parameters, table, name="model"):
     """The model through the filter table at its fin: output tones, floor and power."""
-    parameters = dict(parameters, drive=0, drive_i_re=0, drive_i_im=0, drive_q_re=0, drive_q_im=0,
-                      drive_i2_re=0, drive_i2_im=0, drive_q2_re=0, drive_q2_im=0)
+    parameters = through_table(parameters)
     found = measure_model(run_model(binary, name, parameters, table), parameters["fin"])["out_dbc"]
     return {"third_dbc": found["third_dbc"], "fin_dbc": found["fin_dbc"], "image_dbc": found["image_dbc"],
             "floor_dbc": found["floor_dbc"], "pout_dbm": power_dbm(found["fout_v"])}
@@ -728,7 +742,7 @@ def model_figures(binary, parameters, table, name="model"):
 def write_parameters(path, parameters, table):
     with open(path, "w") as handle:
         handle.write("# model/enf_model.sv parameters, written by benches/model_blocks.py\n")
-        for key, value in parameters.items():
+        for key, value in through_table(parameters).items():
             handle.write(f"{key} {value:.12g}\n")
         for frequency, gain_i, gain_q in zip(*table):
             handle.write(f"filter {frequency:.9g} {gain_i.real:.9g} {gain_i.imag:.9g} {gain_q.real:.9g} {gain_q.imag:.9g}\n")

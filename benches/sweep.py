@@ -28,9 +28,7 @@ RATIO_MAX = 0.01
 
 
 def point(binary, parameters, table, fin):
-    parameters = dict(parameters, fin=fin, step=1 / (fin * model_blocks.MODEL_STEPS_PER_RF),
-                      drive=0, drive_i_re=0, drive_i_im=0, drive_q_re=0, drive_q_im=0,
-                      drive_i2_re=0, drive_i2_im=0, drive_q2_re=0, drive_q2_im=0)
+    parameters = model_blocks.through_table(dict(parameters, fin=fin, step=1 / (fin * model_blocks.MODEL_STEPS_PER_RF)))
     run = model_blocks.run_model(binary, f"sweep_{fin / 1e6:.0f}", parameters, table)
     time, rfout, _, lo_i, _ = run
     found = model_blocks.measure_model(run, fin)["out_dbc"]

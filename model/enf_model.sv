@@ -60,18 +60,21 @@ module enf_model (
   int  loaded;
 
   task automatic load(input string file);
-    int    fd, count;
+    int    fd, count, more, character;
     string name;
     real   value, f, a, b, c, d;
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "enf_model: cannot open %s", file);
     table_size = 0;
     loaded     = 0;
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, "%s", name);
-      if (count != 1) break;
-      if (name.substr(0, 0) == "#") begin
-        count = $fgets(name, fd);
+    more = 1;
+    while (more) begin
+      more = !$feof(fd) && $fscanf(fd, "%s", name) == 1;
+      if (!more) begin
+        // end of file
+      end else if (name.substr(0, 0) == "#") begin
+        character = $fgetc(fd);
+        while (character != 10 && character != -1) character = $fgetc(fd);
       end else if (name == "filter") begin
         count = $fscanf(fd, "%f %f %f %f %f\n", f, a, b, c, d);
         if (count != 5) $fatal(1, "enf_model: short filter line in %s", file);

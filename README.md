@@ -97,6 +97,7 @@ tests import and calls `make test`. The other targets are listed below.
 | `make layout` | builds build/layout/enf_gilbert.gds and enf_ppf.gds from the Magic scripts, and the filter's grounded extraction |
 | `make plots` | writes the layout pictures in doc/plots/ from the built GDS |
 | `make crossings` | runs the block benches, the function bench and stress at the crossings of the ranges and writes doc/crossings.md (outside CI) |
+| `make sweep` | runs the real-number model over both ranges in 50 MHz steps at the three corners, each with its own block runs and trim code, and writes doc/sweep.csv and doc/sweep.md (outside CI) |
 | `make datasheet-benches` | runs the input return loss and output noise benches of benches/datasheet.toml at the three corners into build/datasheet (outside CI) |
 | `make datasheet-runs` | runs the spurs bench at tt (low4.5 and high9.2, no samples) and one startup at tt (low4.5_i0q7), whose tables the plots read |
 | `make datasheet-plots` | writes s11.png, iq_error_vs_code.png, lock.png and sweep.png in doc/plots/ from those runs, doc/sweep.csv and the sign-off's values.csv (needs matplotlib) |
@@ -146,6 +147,8 @@ through 1 kohm. The benches are listed below.
 | gilbert | deck (enf_gilbert.toml) | one extracted cell driven through the filter's branch impedance and latch-like LO sources into enf_mixload, 9.2 GHz | conv_gain_db |
 | ppf_trim | command (enf_ppf.toml) | the extracted filter between enf_s2d and both Gilbert cells, AC search over the 64 codes in each range | trim_error, code_i, code_q |
 | bias_loop | deck | closed-loop AC response of the gate-line follower loop | peaking_db |
+| model | command | the model's block runs at the row's point (trim search, front end, four loop runs, output buffer DC), the fit, and the model in Icarus through the filter table | image_dbc, third_dbc, fin_dbc, pout_dbm of the model, the loop runs' own transistor figures, every parameter |
+| agree | command | for one corner and mismatch sample: the model bench's runs and the model, then the whole circuit at 9.2 GHz after the same trim | third_delta_db, both fin/3 figures and both FFT floors |
 
 The ratio is taken from interpolated zero crossings a whole number of fin/3
 periods apart (2M periods of fout, M of the LO), after a settle test that
@@ -264,7 +267,8 @@ The folders are described below.
 | folder | contents |
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
-| benches/ | whole-circuit decks and command benches, the shared bench list (whole.toml), the crossings and datasheet configurations and the datasheet plot script; blocks/ holds the block benches |
+| benches/ | whole-circuit decks and command benches, the model's block runs and fit, the shared bench list (whole.toml), the crossings, sweep and datasheet configurations and the datasheet plot script; blocks/ holds the block benches |
+| model/ | the real-number SystemVerilog model and its Icarus testbench |
 | enfmeas/ | Python measurements (ratio, spectrum, trim choice, stress) with their tests |
 | layout/ | Magic scripts of the drawn blocks, the GDS marker step, the coupling reduction and the layout plot, with tests |
 | signoff/ | the configurations (whole divider, drawn Gilbert cell, drawn filter), the locked limits copy and the pending list |
