@@ -27,7 +27,6 @@ offset are read from the nominal loop run directly.
 
 import cmath
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -671,9 +670,8 @@ def extract(fin, range_pin, report, trim_name="trim"):
     raised_i = blocks.loop("loop_i", {"i": (RAISE - 1) * emf_level * gain_i * front_i})
     raised_q = blocks.loop("loop_q", {"q": (RAISE - 1) * emf_level * gain_q * front_q})
     rippled = blocks.loop("loop_ripple", ripple=RIPPLE_PEAK)
-    common = float(np.mean(column(read_table(bench.folder() / "loop.txt"), "v(ckp)")
-                           + column(read_table(bench.folder() / "loop.txt"), "v(ckn)")) / 2)
-    out_swing, out_linear = blocks.buffer(common)
+    clock_lines = read_table(bench.folder() / "loop.txt")
+    out_swing, out_linear = blocks.buffer(float(np.mean(column(clock_lines, "v(ckp)") + column(clock_lines, "v(ckn)")) / 2))
 
     temperature = float(bench.setting("temp"))
     thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
@@ -702,12 +700,13 @@ def extract(fin, range_pin, report, trim_name="trim"):
     values, clock_error, out_error = fit.run(start)
     parameters = dict(fixed, **values)
 
-    # supply: amplitude and delay per volt from the ripple run's sidebands
-    # sin() on VCC: the ripple's phasor is -j times its peak
+    # supply: amplitude and delay per volt from the ripple run's sidebands (sin() on
+    # VCC, so the ripple's phasor is -j times its peak)
     parameters["supply_gain"], parameters["supply_delay"] = supply_sensitivity(
         *rippled["sidebands"], -1j * RIPPLE_PEAK, 2 * fin / 3)
 
-    figures = {"s2d_out_ohm": source.real, "s2d_out_reactance_ohm": source.imag, "fit_runs": fit.count, "fit_clock_rms": float(np.sqrt(np.mean(clock_error ** 2))),
+    figures = {"s2d_out_ohm": source.real, "s2d_out_reactance_ohm": source.imag, "fit_runs": fit.count,
+               "fit_clock_rms": float(np.sqrt(np.mean(clock_error ** 2))),
                "fit_out_rms_np": float(np.sqrt(np.mean(out_error ** 2)))}
     figures.update({f"model_{name}": value for name, value in parameters.items() if name not in ("fin", "step", "source_emf")})
     for label, found in (("loop", nominal), ("loop_i", raised_i), ("loop_q", raised_q)):
@@ -747,10 +746,3 @@ def write_parameters(path, parameters, table):
         for frequency, gain_i, gain_q in zip(*table):
             handle.write(f"filter {frequency:.9g} {gain_i.real:.9g} {gain_i.imag:.9g} {gain_q.real:.9g} {gain_q.imag:.9g}\n")
     return path
-
-
-def environment_point():
-    text = os.environ.get("SIGNOFF_POINT")
-    if not text:
-        raise bench.BenchError("SIGNOFF_POINT is not set: the row names the point")
-    return bench.point(text)
