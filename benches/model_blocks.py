@@ -16,13 +16,14 @@ in the whole circuit (benches/mismatch.py). The runs are:
            mixer load, enf_outbuf into 50 ohm; also with the I drive and the
            Q drive each raised by a quarter, and with a supply ripple at
            fin/36 (whole periods of it and of fin/3 in the window)
-  buffer   DC transfer of enf_outbuf into its AC load
 
 The cell gains and delays, the clock-line pole and both feedthroughs are
 fitted so that the model, driven at the gm bases as the loop runs were, gives
 their clock-line tones; then the output buffer's parameters so that it gives
 their output tones. Latch delays, the quad switching time and the clock-line
-offset are read from the nominal loop run directly.
+offset are read from the nominal loop run directly. (A DC sweep of enf_outbuf
+alone was dropped: its operating point does not converge at ff_hot, and the
+buffer is far softer at 6 GHz than at DC, so the fit moved its limiter anyway.)
 """
 
 import cmath
@@ -319,35 +320,6 @@ class Blocks:
         commands = self.settings() + [f"tran 1p {LOOP_STOP_NS}n 0 2p", f"wrdata {name}.txt " + " ".join(LOOP_SAVES)]
         bench.run(name, lines + [".save " + " ".join(LOOP_SAVES)] + bench.control(commands))
         return measure_loop(read_table(bench.folder() / f"{name}.txt"), self.fin, ripple)
-
-    def buffer(self, common):
-        """Limiter of enf_outbuf: half its swing and its linear input range, from a DC sweep."""
-        lines = supply_lines() + [
-            f"vcm cm 0 dc {common:.6g}",
-            "vdiff drive 0 dc 0",
-            "eplus dp cm drive 0 1",
-            "eminus dn cm drive 0 -1",
-            "xout vcc 0 vbn dp dn rfout enf_outbuf",
-            "* the 50 ohm load through its DC block, as seen at fout",
-            "rload rfout vcc 50",
-        ]
-        # two sweeps out from the balanced point, which converges where a start at full
-        # drive need not; the second with the inputs' signs exchanged
-        commands = self.settings(("xbias", "xout")) + [
-            "dc vdiff 0 0.4 0.005", "let out = v(rfout)", "wrdata buffer_up.txt out",
-            "alter eplus gain = -1", "alter eminus gain = 1",
-            "dc vdiff 0 0.4 0.005", "let out = v(rfout)", "wrdata buffer_down.txt out"]
-        bench.run("buffer", lines + bench.control(commands))
-        up = read_table(bench.folder() / "buffer_up.txt")
-        down = read_table(bench.folder() / "buffer_down.txt")
-        drive = np.concatenate([-column(down, "v-sweep")[::-1], column(up, "v-sweep")[1:]])
-        out = np.concatenate([column(down, "out")[::-1], column(up, "out")[1:]])
-        out = out - np.interp(0.0, drive, out)
-        swing = (out[-1] - out[0]) / 2
-        slope = np.gradient(out, drive)[np.argmin(np.abs(drive))]
-        if swing <= 0 or slope <= 0:
-            raise bench.BenchError(f"buffer DC sweep: swing {swing:.4g} V, slope {slope:.4g}: RFOUT does not follow INP")
-        return swing, swing / slope
 
 
 def measure_loop(table, fin, ripple=0.0):
@@ -670,8 +642,6 @@ def extract(fin, range_pin, report, trim_name="trim"):
     raised_i = blocks.loop("loop_i", {"i": (RAISE - 1) * emf_level * gain_i * front_i})
     raised_q = blocks.loop("loop_q", {"q": (RAISE - 1) * emf_level * gain_q * front_q})
     rippled = blocks.loop("loop_ripple", ripple=RIPPLE_PEAK)
-    clock_lines = read_table(bench.folder() / "loop.txt")
-    out_swing, out_linear = blocks.buffer(float(np.mean(column(clock_lines, "v(ckp)") + column(clock_lines, "v(ckn)")) / 2))
 
     temperature = float(bench.setting("temp"))
     thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
@@ -688,9 +658,11 @@ def extract(fin, range_pin, report, trim_name="trim"):
         "supply_gain": 0.0, "supply_delay": 0.0,
     }
 
-    # first estimates: square-wave conversion, no feedthrough
+    # first estimates: square-wave conversion, no feedthrough, an output buffer that
+    # limits at its own carrier with half the clock lines' swing as its linear range
     carrier = abs(nominal["clock"][2])
     gain = carrier / (2 / math.pi * (abs(nominal["base_i"]) + abs(nominal["base_q"])))
+    out_swing, out_linear = abs(nominal["out"][2]), carrier / 2
     start = {"gain_i": gain, "gain_q": gain, "delay_i": 0.0, "delay_q": 0.0, "load_pole": 20e9,
              "lo_feed_i": 0.0, "lo_feed_q": 0.0, "rf_feed_i": 0.0, "rf_feed_q": 0.0,
              "out_swing": out_swing, "out_linear": out_linear,

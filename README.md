@@ -147,7 +147,7 @@ through 1 kohm. The benches are listed below.
 | gilbert | deck (enf_gilbert.toml) | one extracted cell driven through the filter's branch impedance and latch-like LO sources into enf_mixload, 9.2 GHz | conv_gain_db |
 | ppf_trim | command (enf_ppf.toml) | the extracted filter between enf_s2d and both Gilbert cells, AC search over the 64 codes in each range | trim_error, code_i, code_q |
 | bias_loop | deck | closed-loop AC response of the gate-line follower loop | peaking_db |
-| model | command | the model's block runs at the row's point (trim search, front end, four loop runs, output buffer DC), the fit, and the model in Icarus through the filter table | image_dbc, third_dbc, fin_dbc, pout_dbm of the model, the loop runs' own transistor figures, every parameter |
+| model | command | the model's block runs at the row's point (trim search, front end, input buffer output impedance, four loop runs), the fit, and the model in Icarus through the filter table | image_dbc, third_dbc, fin_dbc, pout_dbm of the model, the loop runs' own transistor figures, every parameter |
 | agree | command | for one corner and mismatch sample: the model bench's runs and the model, then the whole circuit at 9.2 GHz after the same trim | third_delta_db, both fin/3 figures and both FFT floors |
 
 The ratio is taken from interpolated zero crossings a whole number of fin/3
