@@ -21,10 +21,13 @@ high9.2, schematic loop decks). Four causes were found and mended.
    them, on its own tones. A hard limiter with the DC transfer's linear range
    (44 mV) turned the clock-line fin/3 over at the output, where the loop run
    passes it with its phase kept: at 6 GHz the buffer is far softer than at
-   DC. Its swing and linear range are now fitted too (the DC sweep gives the
-   start), and its tones are weighed against the carrier, a tone more than
-   50 dB under it counting a tenth, since there it moves by several dB from
-   one loop run to the next.
+   DC. Its swing and linear range are now fitted too, starting from the
+   nominal loop run's output carrier and half its clock-line swing, and its
+   tones are weighed against the carrier, a tone more than 50 dB under it
+   counting a tenth, since there it moves by several dB from one loop run to
+   the next. The DC sweep of enf_outbuf alone that first gave the limiter was
+   dropped, since its operating point did not converge at ff_hot (make sweep,
+   first run) and the fit moved the limiter anyway.
 
 After the changes the clock-line tones of the three loop runs are met within
 about 1 dB (RMS misfit 0.05 to 0.08) and the output's fin/3 within 1 to 2 dB.
