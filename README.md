@@ -30,45 +30,48 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 ## 2. Results
 
 The table below is signoff's `spec/table.md` from the CI run (`.ci/run` on a
-clean clone of commit ef881e6, 2026-12-22, verdict SIGNOFF OPEN). Every row
-simulates the drawn core extracted (enf_ppf and enf_gilbert, capacitance
-only) with the other blocks as schematics. signoff writes "on the schematic"
-in the status column because those other blocks have no layout; the core in
-every run is the extracted one. The filter's extraction is simulated with its
-coupling capacitors under 0.3 fF tied to ground (section 6). No figure comes
-from the model, which is not built, so the agreement row is the one open row.
-The supply current is 27.9 mA at 3.0 V, typical.
+clean clone of commit 22167fb, 2026-12-23, verdict SIGNOFF PASS for all three
+configurations). Every transistor row simulates the drawn core extracted
+(enf_ppf and enf_gilbert, capacitance only) with the other blocks as
+schematics. signoff writes "on the schematic" in the status column because
+those other blocks have no layout; the core in every run is the extracted one,
+as the last column says. The filter's extraction is simulated with its
+coupling capacitors under 0.3 fF tied to ground (section 6). The model rows
+come from the real-number model with its parameters from block runs on the
+same netlists. The supply current is 27.9 mA at 3.0 V, typical. The datasheet
+(doc/datasheet.md) is written from the same run.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 9.3537e-05 | % | tt | 9.3537e-05 | 9.3537e-05 | met on the schematic |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00037695 | % | ss_cold | 6.5776e-06 | 0.00037695 | met on the schematic |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 27.908 | mA | tt | 27.908 | 27.908 | met on the schematic |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 4.2359e-05 | % | tt point=low4.5 | 9.6221e-06 | 4.2359e-05 | met on the schematic |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -38.919 | dBc | ss_cold point=high9.2 | -58.41 | -38.919 | met on the schematic |
-| fin tone at the output (extracted core) | at most -20 | -41.731 | dBc | ss_cold point=high9.2 | -50.082 | -41.731 | met on the schematic |
-| 4/3 fin image at the output | at most -10 | -25.773 | dBc | ss_cold point=high6.5 | -34.377 | -25.773 | met on the schematic |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.434 | dBm | ff_hot point=high9.2 | -14.434 | -14.032 | met on the schematic |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.344 | dBc | ss_cold | -47.523 | -46.344 | met on the schematic |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 |  | dB |  |  |  | not measured |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0018554 | % | ss_cold setting=low4.5_i0q7 | 6.2943e-06 | 0.0018554 | met on the schematic |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3738 | V | ss_cold vdd=3.3 | 1.1601 | 1.3738 | met on the schematic |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00010826 | % | tt point=high9.2 sample 5 | 7.049e-06 | 0.00010826 | met on the schematic |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.092 | dBc | tt point=high9.2 sample 4 | -38.572 | -32.092 | met on the schematic |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.005 | dBc | tt point=high9.2 sample 6 | -58.392 | -34.005 | met on the schematic |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -19.936 | dBc | tt point=high9.2 sample 5 | -46.855 | -19.936 | met on the schematic |
-| 1/3 fin tone, typical (stretch) | at most -30 | -42.39 | dBc | tt point=high9.2 | -52.09 | -42.39 | met on the schematic (stretch) |
-| fin tone, typical (stretch) | at most -30 | -44.93 | dBc | tt point=high9.2 | -49.966 | -44.93 | met on the schematic (stretch) |
-| 4/3 fin image, typical (stretch) | at most -20 | -28.884 | dBc | tt point=high6.5 | -34.377 | -28.884 | met on the schematic (stretch) |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic |
-| Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.17276 |  | ff_hot point=low4.5 | 0.15941 | 0.17276 | met on the schematic |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3782 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1647 | 1.3782 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1791 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1791 | 1.1791 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0627 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0627 | 1.0627 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2945 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2945 | 1.2945 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 9.3537e-05 | % | tt | 9.3537e-05 | 9.3537e-05 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00037695 | % | ss_cold | 6.5776e-06 | 0.00037695 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 27.908 | mA | tt | 27.908 | 27.908 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 4.2359e-05 | % | tt point=low4.5 | 9.6221e-06 | 4.2359e-05 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -38.919 | dBc | ss_cold point=high9.2 | -58.41 | -38.919 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -41.731 | dBc | ss_cold point=high9.2 | -50.082 | -41.731 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.773 | dBc | ss_cold point=high6.5 | -34.377 | -25.773 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.434 | dBm | ff_hot point=high9.2 | -14.434 | -14.032 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.344 | dBc | ss_cold | -47.523 | -46.344 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 0.58759 | dB | tt point=high9.2 sample 2 | 0.24035 | 0.58759 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0018554 | % | ss_cold setting=low4.5_i0q7 | 6.2943e-06 | 0.0018554 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3738 | V | ss_cold vdd=3.3 | 1.1601 | 1.3738 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00010826 | % | tt point=high9.2 sample 5 | 7.049e-06 | 0.00010826 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.092 | dBc | tt point=high9.2 sample 4 | -38.572 | -32.092 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.005 | dBc | tt point=high9.2 sample 6 | -58.392 | -34.005 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -19.936 | dBc | tt point=high9.2 sample 5 | -46.855 | -19.936 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -42.39 | dBc | tt point=high9.2 | -52.09 | -42.39 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -44.93 | dBc | tt point=high9.2 | -49.966 | -44.93 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -28.884 | dBc | tt point=high6.5 | -34.377 | -28.884 | met on the schematic (stretch) | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
+| Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.17276 |  | ff_hot point=low4.5 | 0.15941 | 0.17276 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3782 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1647 | 1.3782 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1791 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1791 | 1.1791 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0627 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0627 | 1.0627 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2945 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2945 | 1.2945 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -28.163 | dBc | tt point=high9.2 | -28.163 | -28.163 | met on the schematic | model (block runs on the extracted core) |
 
 The trim codes that the AC search picked on the extracted filter in the same
 run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
@@ -158,28 +161,59 @@ come from a transform over the same window of whole fin/3 periods, and only
 from a divider that settled before that window: otherwise the spurs and
 ripple benches stop with the reason, and no spur figure is printed.
 
+The real-number model, model/enf_model.sv, runs in Icarus (iverilog -g2012,
+no warning) and reads its parameters from a file that the model and agree
+benches write from their own block runs at the same corner and mismatch
+sample (benches/model_blocks.py). Those runs are the trim search's AC sweep,
+a front-end run of enf_s2d and enf_ppf into both Gilbert cells at the input
+level, an AC run for the input buffer's output impedance, and four loop runs
+of enf_ppf, enf_irm, enf_div2 (clocked from the mixer load) and enf_outbuf:
+nominal, the I drive raised a quarter, the Q drive raised a quarter, and a
+ripple of fin/36 on VCC. The model is then fitted to the loop runs' tones.
+doc/notes/model-fit.md and doc/notes/model-agreement.md give the fit and the
+attempts that closed the agreement row; `make sweep` runs the model over both
+ranges (doc/sweep.md).
+
+The planted faults are listed below. Each is a patch in tests/faults/ that
+signoff applies to a copy of the project, and each must turn its row from met
+to missed.
+
+| fault | what it plants | row that must fail |
+|---|---|---|
+| lo_swap.patch | LO I and Q exchanged at the divider instance in enf_top | function_tt (the mixer keeps the upper sideband and the ratio is lost) |
+| q_tail.patch | the Q Gilbert cell's tail sink at a quarter of its width | model_image (the model's fitted Q gain falls and its 4/3 fin rises over -10 dBc; the loop runs' own transistor image moves with it) |
+| gilbert_emitter_strap.patch | one quad emitter strap left out of layout/enf_gilbert.tcl | lvs of the enf_gilbert configuration |
+
 The CPU time of each bench at the typical corner, read from the ngspice logs
 of the CI run above by `benches/cpu_table.py`, is listed below. A spurs run
 holds its AC trim search (64 codes) and five 40 ns transients, and its figure
-per ns includes the search. The figures were taken with eight runs sharing
-the machine.
+per ns includes the search. A model run holds the trim search, the front-end
+and output-impedance runs and four 40 ns loop runs; its fit adds about a
+minute of Icarus time, which the table does not count. The agree bench runs
+only on mismatch samples, so the table leaves it out: its six runs took 39
+CPU-minutes of ngspice (6.5 a run). The figures were taken with eight runs
+sharing the machine.
 
 | bench | runs at tt | CPU s a run | CPU s a simulated ns |
 |---|---|---|---|
 | bias_loop | 1 | 0 | AC only |
-| function | 1 | 173 | 1.57 |
-| ripple | 1 | 98 | 2.22 |
-| spurs | 4 | 322 | 1.79 |
-| startup | 8 | 174 | 1.74 |
-| stress | 2 | 176 | 1.76 |
+| function | 1 | 193 | 1.75 |
+| model | 1 | 319 | 1.92 |
+| ripple | 1 | 88 | 2.00 |
+| spurs | 4 | 360 | 2.00 |
+| startup | 8 | 148 | 1.48 |
+| stress | 2 | 164 | 1.64 |
 
-The whole CI run took 28.5 minutes of wall time on 8 cores (1707 s from
-`.ci/run` to its exit). The ennfrac configuration took 27 minutes and 206
-CPU-minutes of ngspice analysis; its 18 spurs runs cost most (104 CPU-minutes),
-then the 24 startup runs (71) and the 6 stress runs (17). enf_gilbert and
-enf_ppf, with DRC, LVS, extraction, their rows and the planted fault, took
-under two minutes together. With the drawn core extracted, a whole-circuit
-transient costs about 1.7 times its cost on the schematic alone.
+The whole CI run took 43.3 minutes of wall time on 8 cores (`.ci/run` to its
+exit), over the 30 minutes that CI aims at and within the 120-minute limit.
+The ennfrac configuration took 36 minutes for its rows, 243 CPU-minutes of
+ngspice analysis: the 18 spurs runs cost most (104 CPU-minutes), then the 24
+startup runs (64), the six agree runs (39) and the six stress runs (17).
+Its two planted faults, each rerunning its row, took another 6 minutes after
+the rows. enf_gilbert and enf_ppf, with DRC, LVS, extraction, their rows and
+the layout fault, took under two minutes together. With the drawn core
+extracted, a whole-circuit transient costs about 1.7 times its cost on the
+schematic alone.
 
 ## 6. Drawn core
 
@@ -234,11 +268,10 @@ configuration keeps Magic's full extraction (doc/notes/ppf-extraction-runtime.md
 ## 7. Open items
 
 Everything not met or not built yet is listed, with its reason, in
-`signoff/pending`, which `make test` prints: the real-number model and its
-agreement row, the two planted circuit faults and the datasheet. One row is a
-'tool:' row: signoff writes a row's text conditions into the header as
-`.param` lines, which ngspice rejects, so the benches include a copy of the
-header without them (doc/notes/header-text-parameters.md).
+`signoff/pending`, which `make test` prints. One row is a 'tool:' row: signoff
+writes a row's text conditions into the header as `.param` lines, which
+ngspice rejects, so the benches include a copy of the header without them
+(doc/notes/header-text-parameters.md).
 
 The design contains no logic: each code bit switches its own group of filter
 units directly, so there is no decoder, register or sequencer. The

@@ -1,0 +1,313 @@
+# ennfrac: divide-by-1.5 LO generator, IHP SG13G2
+
+## 1. Description
+
+ennfrac takes a synthesizer output between 4.5 and 9.2 GHz and delivers exactly
+2/3 of its frequency at a 50 ohm output. It is a semidynamic (regenerative)
+fractional divider. An RC polyphase filter splits the input into I and Q, two
+Gilbert cells of an image-rejection mixer multiply them by fout/2 in
+quadrature, and the mixer's load drives a static divide-by-2 that makes that
+fout/2. The mixer keeps the lower sideband, fin - fout/2 = fout, so
+fout = 2 fin/3 and fout/2 = fin/3. The filter covers the band in two ranges,
+switched by the RANGE pin, and its I and Q capacitors are trimmed by two 3-bit
+codes so that its I/Q error stays small at every corner.
+
+The block diagram below shows the signal path and the bias.
+
+```
+ RFIN ──50Ω──► enf_s2d ──AC──► enf_ppf (0.3 V island) ──AC──► enf_gilbert I ─┐
+ single-ended   diff pair       R: range (switched)            enf_gilbert Q ─┤ summed in
+                + followers     C: I/Q trim (CI, CQ)              ▲ LO I ▲ LO Q ▼ enf_mixload
+                                                                  │      │   (loads, followers)
+                                              enf_latch M ──► enf_latch S ◄──┤ clock = fout
+                                              └───── enf_div2 (fin/3) ◄──────┘
+                                                                             ▼
+ IBIAS ─► enf_bias: gate line vbn, vb_in, vb_gm, vppf                 enf_outbuf ─► RFOUT
+```
+
+All blocks are hand-written SPICE on the kit's npn13G2, sg13_hv_nmos,
+sg13_lv_nmos, rppd and cap_cmim devices. The filter (enf_ppf) and the Gilbert
+cell (enf_gilbert) are drawn and extracted; the other blocks are schematics
+with estimated wire loads. A real-number model in SystemVerilog
+(model/enf_model.sv) carries the design's figures across the band.
+
+## 2. Pins
+
+The pins are listed below.
+
+| pin | direction | function | level |
+|---|---|---|---|
+| VCC, GND | supply | supply | 2.7 to 3.3 V |
+| RFIN | input | RF input, 50 ohm on chip | -4 dBm from 50 ohm, 0 V DC |
+| RFOUT | output | 50 ohm back-terminated open collector | into 50 ohm through a DC block |
+| IBIAS | input | bias current | 100 uA into the pin |
+| RANGE | input | 1 = high range (6.5 to 9.2 GHz), 0 = low range (4.5 to 6.5 GHz) | 0 or vlogic, 50 kohm pull-down |
+| CI2..CI0 | input | I trim code, binary 0 to 7 | 0 or vlogic, 50 kohm pull-down |
+| CQ2..CQ0 | input | Q trim code, binary 0 to 7 | 0 or vlogic, 50 kohm pull-down |
+
+## 3. Operating conditions
+
+The design is specified and verified at the three corners below. vlogic is
+the level of the range and code pins.
+
+| corner | MOS process | supply | temperature | passives and HBT | vlogic |
+|---|---|---|---|---|---|
+| tt | typical | 3.0 V | 27 C | typical | 1.2 V |
+| ss_cold | slow | 2.7 V | -40 C | worst case | 1.08 V |
+| ff_hot | fast | 3.3 V | 85 C | best case | 1.32 V |
+
+Every testbench drives RFIN from a 50 ohm source (0.4 V EMF, -4 dBm available)
+with a 50 fF pad estimate, loads RFOUT with 50 ohm through 20 pF, feeds IBIAS
+from a current source with 1 pF and each logic pin from its level through
+1 kohm. Four further crossings of the ranges (slow and hot, fast and cold, fast
+and hot at 2.7 V, and slow MOS with best-case passives at 2.7 V) were run once
+outside CI (doc/crossings.md).
+
+## 4. Electrical characteristics
+
+The table below is signoff's spec/table.md of the CI run named in section 13.
+Every transistor row simulates the drawn core extracted (enf_ppf and
+enf_gilbert, capacitance only) with the other blocks as schematics; signoff
+writes "on the schematic" in its status column because those other blocks
+have no layout. The last column says where each figure comes from.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 9.3537e-05 | % | tt | 9.3537e-05 | 9.3537e-05 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00037695 | % | ss_cold | 6.5776e-06 | 0.00037695 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 27.908 | mA | tt | 27.908 | 27.908 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 4.2359e-05 | % | tt point=low4.5 | 9.6221e-06 | 4.2359e-05 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -38.919 | dBc | ss_cold point=high9.2 | -58.41 | -38.919 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -41.731 | dBc | ss_cold point=high9.2 | -50.082 | -41.731 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.773 | dBc | ss_cold point=high6.5 | -34.377 | -25.773 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.434 | dBm | ff_hot point=high9.2 | -14.434 | -14.032 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.344 | dBc | ss_cold | -47.523 | -46.344 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 0.58759 | dB | tt point=high9.2 sample 2 | 0.24035 | 0.58759 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0018554 | % | ss_cold setting=low4.5_i0q7 | 6.2943e-06 | 0.0018554 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3738 | V | ss_cold vdd=3.3 | 1.1601 | 1.3738 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00010826 | % | tt point=high9.2 sample 5 | 7.049e-06 | 0.00010826 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.092 | dBc | tt point=high9.2 sample 4 | -38.572 | -32.092 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.005 | dBc | tt point=high9.2 sample 6 | -58.392 | -34.005 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -19.936 | dBc | tt point=high9.2 sample 5 | -46.855 | -19.936 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -42.39 | dBc | tt point=high9.2 | -52.09 | -42.39 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -44.93 | dBc | tt point=high9.2 | -49.966 | -44.93 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -28.884 | dBc | tt point=high6.5 | -34.377 | -28.884 | met on the schematic (stretch) | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
+| Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.17276 |  | ff_hot point=low4.5 | 0.15941 | 0.17276 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3782 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1647 | 1.3782 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1791 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1791 | 1.1791 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0627 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0627 | 1.0627 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2945 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2945 | 1.2945 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -28.163 | dBc | tt point=high9.2 | -28.163 | -28.163 | met on the schematic | model (block runs on the extracted core) |
+
+## 5. Trim codes
+
+At each corner and range the code pair is the one that minimises the worst I/Q
+error over the range in an AC sweep of the whole circuit at its operating
+point over all 64 codes (the extracted filter). The codes (CI/CQ) that the CI
+run's spurs bench chose are listed below, with the worst I/Q error in
+brackets.
+
+| corner | low range (4.5 to 6.5 GHz) | high range (6.5 to 9.2 GHz) |
+|---|---|---|
+| tt | 4/1 (0.170) | 4/0 (0.163) |
+| ss_cold | 2/0 (0.169) | 1/0 (0.170) |
+| ff_hot | 7/1 (0.173) | 6/2 (0.159) |
+
+The codes at the ends of the banks (CQ = 0 at tt and ss_cold, CI = 7 at
+ff_hot in the low range) leave the trim no span in that direction at those
+corners; every trim row is met. A production part takes its code from a
+tuning search, which is not part of this release.
+
+Under mismatch the chosen code moves by a step or so (3/1 at tt in the high
+range for samples 1 and 2 of the agreement runs, against 4/0 nominal). The I/Q
+error against code at tt is plotted below (generated by
+benches/datasheet_plots.py from spurs runs at tt, make datasheet-runs).
+
+![I/Q error against code, tt](plots/iq_error_vs_code.png)
+
+## 6. Power-up and lock
+
+The divider starts and locks from power-up with the input present. The startup
+rows ramp VCC and the logic levels from 0 in 50 ns with the band-edge inputs
+and the extreme codes applied, and hold the ratio to 2/3 within 0.01 %. In the
+CI run the worst ratio error of the 24 startup runs was 0.0019 % (ss_cold, 4.5
+GHz, code 0/7), and the divider settled between 34.8 ns (ff_hot) and 40.8 ns
+(ss_cold) after the start of the ramp, before the supply had reached its final
+value. The plot below shows one such run at tt (4.5 GHz, code 0/7; generated
+by benches/datasheet_plots.py from make datasheet-runs): the divider starts
+toggling near 37 ns, with VCC at about 2.2 V, and is locked within a few
+periods.
+
+![Lock from power-up, tt](plots/lock.png)
+
+## 7. Supply current and power
+
+The supply current of the function bench of the CI run, averaged over 90 to
+110 ns with the divider locked at 6.0 GHz, is listed below. The
+specification holds it to 40 mA at 3.0 V, typical; the other two corners are
+printed and not held by a row.
+
+| corner | supply | current | power |
+|---|---|---|---|
+| tt | 3.0 V | 27.9 mA | 83.7 mW |
+| ss_cold | 2.7 V | 26.2 mA | 70.8 mW |
+| ff_hot | 3.3 V | 29.3 mA | 96.6 mW |
+
+## 8. Device stress
+
+At 3.3 V, from power-up through lock, the largest collector-emitter voltage
+of any npn13G2 and the largest voltage between any two terminals of any
+sg13_lv_nmos are held by rows at every corner. The worst figures of the CI run
+are listed below.
+
+| corner | conditions | largest Vce (device) | largest lv terminal voltage | limit (Vce / lv) |
+|---|---|---|---|---|
+| tt | 3.3 V, 6.0 GHz, code 4/4 | 1.264 V | 1.178 V | 1.5 V / 1.2 V |
+| ss_cold | 3.3 V, 6.0 GHz, code 4/4 | 1.374 V (xs2d.xq1, during power-up) | 1.061 V (a filter switch, gate to body) | 1.5 V / 1.08 V |
+| ff_hot | 3.3 V, 6.0 GHz, code 4/4 | 1.160 V | 1.293 V | 1.5 V / 1.32 V |
+| tt | 3.3 V, 9.2 GHz, code 0/0 | 1.269 V | 1.179 V | 1.5 V / 1.2 V |
+| ss_cold | 3.3 V, 9.2 GHz, code 0/0 | 1.378 V | 1.063 V | 1.5 V / 1.08 V |
+| ff_hot | 3.3 V, 9.2 GHz, code 0/0 | 1.165 V | 1.295 V | 1.5 V / 1.32 V |
+
+The Vce of every npn13G2 at each corner is tabulated in doc/levels.md.
+
+## 9. Input return loss
+
+S11 at the RFIN pad is taken from an AC analysis of the whole circuit at its
+operating point, with the pad estimate, at each range's trim code, in 50 MHz
+steps (`make datasheet-benches`, benches/return_loss.py, run at commit bbf005c
+on the same circuits and layouts as the CI run). No row holds it. The worst
+figures are listed below; both lie at the top of their range.
+
+| corner | low range, worst S11 | high range, worst S11 |
+|---|---|---|
+| tt | -15.5 dB at 6.5 GHz | -12.8 dB at 9.2 GHz |
+| ss_cold | -15.3 dB at 6.5 GHz | -12.5 dB at 9.2 GHz |
+| ff_hot | -15.2 dB at 6.5 GHz | -12.8 dB at 9.2 GHz |
+
+![S11 over both ranges](plots/s11.png)
+
+## 10. Output noise floor (estimate)
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the output noise of this clocked circuit cannot be simulated.
+The figures below are an estimate: the small-signal noise density at RFOUT
+from `.noise` at the operating point (benches/noise.py, make
+datasheet-benches at commit bbf005c), at each range's trim code, referred to
+the -14.0 dBm carrier of the spurs bench at tt and 9.2 GHz. They leave out the
+noise that the switching folds down and the divider's phase noise.
+
+| corner | at fout = 3.0 GHz (4.5 GHz in) | at fout = 6.13 GHz (9.2 GHz in) |
+|---|---|---|
+| tt | -154.9 dBm/Hz, -140.9 dBc/Hz | -155.2 dBm/Hz, -141.2 dBc/Hz |
+| ss_cold | -154.2 dBm/Hz, -140.1 dBc/Hz | -154.6 dBm/Hz, -140.5 dBc/Hz |
+| ff_hot | -155.9 dBm/Hz, -141.8 dBc/Hz | -156.1 dBm/Hz, -142.1 dBc/Hz |
+
+At the operating point the two Gilbert cells give 75 to 84 % of this noise,
+the mixer load 11 to 17 % and the output buffer 4 to 7 %.
+
+## 11. Real-number model
+
+model/enf_model.sv models the divider from the filter's gain per code and
+frequency to RFOUT. Its parameters come from block runs that the bench makes
+at its own corner and mismatch sample (benches/model_blocks.py): the trim
+search's AC sweep of the extracted filter, a front-end run for the input
+buffer's limiting and harmonics, an AC run for its output impedance, and four
+loop runs of enf_ppf, enf_irm, enf_div2 (clocked from the mixer load) and
+enf_outbuf (nominal, I drive up a quarter, Q drive up a quarter, supply
+ripple). The model's equations and the fit are described in
+benches/model_blocks.py and doc/notes/model-fit.md.
+The model's divider is clocked from the model's own clock-line crossings, so
+the image rides into the LO timing as it does on transistors.
+
+The model and the transistors agree on fin/3 at 9.2 GHz on two mismatch
+samples at each corner, as the table below shows (agree bench of the CI run;
+each tone stands more than 70 dB above its FFT floor).
+
+| corner | sample | code | model fin/3 | transistor fin/3 | model floor | transistor floor | difference |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 3/1 | -39.06 dBc | -38.57 dBc | -124.2 dBc | -113.4 dBc | 0.49 dB |
+| tt | 2 | 3/1 | -35.72 dBc | -35.13 dBc | -122.6 dBc | -111.0 dBc | 0.59 dB |
+| ss_cold | 1 | 1/0 | -35.70 dBc | -35.45 dBc | -124.2 dBc | -111.2 dBc | 0.25 dB |
+| ss_cold | 2 | 1/0 | -40.99 dBc | -40.44 dBc | -121.2 dBc | -109.6 dBc | 0.55 dB |
+| ff_hot | 1 | 5/3 | -42.37 dBc | -42.05 dBc | -123.9 dBc | -115.6 dBc | 0.32 dB |
+| ff_hot | 2 | 5/3 | -31.75 dBc | -31.51 dBc | -124.3 dBc | -113.4 dBc | 0.24 dB |
+
+The row allows 3 dB. On the nominal circuit at tt and 9.2 GHz (model bench
+of the same run) the model gives fin/3 -43.0 dBc, fin -45.0 dBc, 4/3 fin
+-28.2 dBc and -14.1 dBm, where the spurs bench's transistors give -42.4 dBc,
+-44.9 dBc, -29.2 dBc and -14.0 dBm.
+
+The model's 4/3 fin at 9.2 GHz, tt, is held by its own row (model_image,
+at most -10 dBc), which the planted Q-tail fault drives over the limit.
+
+`make sweep` runs the model over both ranges in 50 MHz steps at each corner,
+with block runs at each range's centre and the code that the trim search
+picked there. In the run at commit 7405099 (the code of the CI run, with one
+note added) none of the 288 points misses a limit of the specification in
+the model, and the divider divides by 1.5 at every one. The worst fin/3 is
+-41.8 dBc, the worst fin -44.3 dBc and the worst 4/3 fin -23.8 dBc (all at
+ss_cold), and the least output power is -14.5 dBm (ff_hot and ss_cold, low
+range). doc/sweep.md gives the figures of each corner and range, and
+doc/sweep.csv holds every point. The plot shows the sweep's spurs and output
+power (lines, model) with the transistor rows of the CI run (markers); it is
+generated by benches/datasheet_plots.py from doc/sweep.csv and the run's
+values.csv.
+
+![Spurs and output power over the band](plots/sweep.png)
+
+## 12. Layout
+
+The filter and the Gilbert cell are drawn by Magic Tcl scripts
+(layout/enf_ppf.tcl, layout/enf_gilbert.tcl) on the kit's device generators
+and its fixed npn13G2 cell, and each passes DRC and LVS in its own
+configuration. Their areas and wiring capacitance from the CI run are listed
+below.
+
+| block | area | wiring capacitance | row on the block alone (worst of three corners) |
+|---|---|---|---|
+| enf_gilbert | 4762 um2 | 155.4 fF | conversion gain at 9.2 GHz, 0.78 dB (at least -1 dB) |
+| enf_ppf | 32345 um2 | 974.1 fF | I/Q error after the 64-code search, 0.182 (at most 0.25) |
+
+In enf_gilbert each gm device is eight Nx=1 instances in four A B B A groups,
+the quad halves sit in a second row with each LO pair on its own centroid,
+and the tail sink lies on the axis. In enf_ppf the I and Q arrays are mirror
+images, the banks' bits share centroids, and dummy units fill the arrays. The
+pictures are generated from the built GDS by layout/plot_layout.py.
+
+![enf_gilbert](plots/enf_gilbert_layout.png)
+
+![enf_ppf](plots/enf_ppf_layout.png)
+
+## 13. Verification
+
+Every figure of sections 4 to 8, 11 and 12 comes from one CI run: `.ci/run`
+on a clean clone of commit 22167fb (2026-12-23, HOME unset), which ran the
+Python tests (103 passed, one listed miss) and `signoff run` on each
+configuration in signoff/. All three gave SIGNOFF PASS: enf_gilbert (DRC,
+LVS, extraction, its row and its layout fault), enf_ppf (DRC, LVS,
+extraction and its row) and ennfrac (26 rows at their corners and samples,
+and both planted circuit faults caught: the LO swap turns the ratio error of
+function_tt to 154 %, and the Q-tail fault lifts the model's 4/3 fin to
+-8.5 dBc while the loop runs' own transistor image reads -8.7 dBc). The
+figures of sections 9 and 10 come from `make datasheet-benches`, and the
+sweep of section 11 from `make sweep`, both outside CI.
+
+## 14. Not covered
+
+- Phase noise and the noise that the switching folds down: ngspice has no
+  periodic noise analysis (section 10 is a small-signal estimate).
+- Layout of enf_s2d, enf_mixload, enf_latch, enf_outbuf and enf_bias: they
+  are simulated as schematics with estimated wire loads, and the pad, its ESD
+  and the package are a 50 fF estimate.
+- Corners beyond the three of section 3: the four crossings were run once
+  outside CI (doc/crossings.md), and five block Vbc figures there lie 6 to
+  61 mV over the +0.3 V level budget that no row holds.
+- A tuning-search sequencer and a second ratio: they come in a later release,
+  so the trim code is set from outside and the design holds no logic.
+- Supply ripple at frequencies other than 250 MHz, and inputs other than a
+  single tone at -4 dBm.
