@@ -171,8 +171,9 @@ of enf_ppf, enf_irm, enf_div2 (clocked from the mixer load) and enf_outbuf:
 nominal, the I drive raised a quarter, the Q drive raised a quarter, and a
 ripple of fin/36 on VCC. The model is then fitted to the loop runs' tones.
 doc/notes/model-fit.md and doc/notes/model-agreement.md give the fit and the
-attempts that closed the agreement row; `make sweep` runs the model over both
-ranges (doc/sweep.md).
+attempts that closed the agreement row. `make sweep` runs the model over both
+ranges; the committed doc/sweep.md and doc/sweep.csv come from its run at
+commit 7405099, in which no point misses a limit of the specification.
 
 The planted faults are listed below. Each is a patch in tests/faults/ that
 signoff applies to a copy of the project, and each must turn its row from met
