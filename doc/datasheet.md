@@ -140,9 +140,8 @@ GHz, code 0/7), and the divider settled between 34.8 ns (ff_hot) and 40.8 ns
 (ss_cold) after the start of the ramp, before the supply had reached its final
 value. The plot below shows one such run at tt (4.5 GHz, code 0/7; generated
 by benches/datasheet_plots.py from make datasheet-runs at commit bbf005c): the
-divider starts
-toggling near 37 ns, with VCC at about 2.2 V, and is locked within a few
-periods.
+divider starts toggling near 37 ns, with VCC at about 2.2 V, and is locked
+within a few periods.
 
 ![Lock from power-up, tt](plots/lock.png)
 
