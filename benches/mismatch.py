@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 import enfbench as bench
+from enfmeas.netlist import logical_lines
 
 # ---------------------------------------------------------------------------
 # kit devices and the parameters their mismatch draws
@@ -33,17 +34,8 @@ def number(text):
 
 def subcircuits(text):
     """{name: (ports, [(instance, nets, model, {param: text})])} from a SPICE text."""
-    lines = []
-    for raw in text.split("\n"):
-        line = re.split(r"\s;|\s\$\s", raw.rstrip(), maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found, current = {}, None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             current = words[1].lower()

@@ -17,8 +17,8 @@ DEVICE_PINS = {
 GROUND = {"0", "gnd!"}
 
 
-def parse(text):
-    """Return {subckt name (lower case): (ports, [instance word lists])}."""
+def logical_lines(text):
+    """The netlist's lines with comments dropped and continuations joined."""
     lines = []
     for raw in text.split("\n"):
         line = re.split(r"\s;|\s\$\s", raw.rstrip(), maxsplit=1)[0].strip()
@@ -30,8 +30,13 @@ def parse(text):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def parse(text):
+    """Return {subckt name (lower case): (ports, [instance word lists])}."""
     circuits, current = {}, None
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         first = words[0].lower()
         if first == ".subckt":

@@ -31,3 +31,11 @@ high9.2, schematic loop decks). Four causes were found and mended.
 
 After the changes the clock-line tones of the three loop runs are met within
 about 1 dB (RMS misfit 0.05 to 0.08) and the output's fin/3 within 1 to 2 dB.
+
+A bench failure met on the way: the front-end run (enf_s2d and enf_ppf into
+the mixer) found no operating point with enf_mixload in place, at tt on
+mismatch sample 1, although the whole circuit converges (the trouble sat at
+enf_s2d's input pair). The run now loads the filter with both Gilbert cells
+alone, their collectors at VCC and their quads held balanced, which
+converges; the mixer load does not reach the filter's output, so the bases'
+figures do not depend on it beyond the gm pairs' own load.
