@@ -206,7 +206,10 @@ sharing the machine.
 | stress | 2 | 164 | 1.64 |
 
 The whole CI run took 43.3 minutes of wall time on 8 cores (`.ci/run` to its
-exit), over the 30 minutes that CI aims at and within the 120-minute limit.
+exit), over the 30 minutes that CI aims at and within the 120-minute limit. A
+second run on a clean clone of 73b0dc4 (a refactor of the netlist reader and
+notes after it) gave the same table, figure for figure, and took 51.8
+minutes.
 The ennfrac configuration took 36 minutes for its rows, 243 CPU-minutes of
 ngspice analysis: the 18 spurs runs cost most (104 CPU-minutes), then the 24
 startup runs (64), the six agree runs (39) and the six stress runs (17).
