@@ -5,16 +5,18 @@
 #
 # Floor plan (um, origin at the centre):
 #   I array (branches 1, 3) centred at y = +Y, Q array (2, 4) at y = -Y, the
-#   Q array drawn as the mirror image of the I array across y = 0.
+#   Q array drawn as the mirror image of the I array across y = 0, with its
+#   own fixed cap and resistor sizes.
 #   In each array the left half is the mirror image of the right half with
 #   the two branches exchanged, so branch 1 mirrors branch 3 (and 2 mirrors
 #   4) in every device and wire, na feeds from the left and nb from the right.
 #   Cap rows: outer row holds branch A on the left and B on the right, inner
 #   row the reverse, so each weighted bit (2 and 4 units) of A and B shares
-#   its centroid. The two fixed caps sit either side of the axis, where the
-#   A and B top-plate buses cross over, with bit 0 of the same branch at the
-#   far side: the Q branches then share a centroid within 0.1 um, the I
-#   branches (larger fixed cap) lie 4.8 um apart along x.
+#   its centroid. The two fixed caps sit either side of the axis, with bit 0
+#   of the same branch at the far side. The Q fixed caps are placed so that
+#   the Q branches share a centroid with every unit on; the I fixed caps,
+#   larger, sit next to the crossover of the A and B top-plate buses, and
+#   the I branches' centroids lie 3.7 um apart along x.
 #   Each unit's switch and 20 k bias resistor sit in the device row beside
 #   its cap, outer units outward, inner units toward y = 0.
 
@@ -129,8 +131,8 @@ proc lplace {frame cell x y} {
 set SWITCH  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 6 l 0.13 nf 1 guard 0 botc 0]
 set RSWITCH [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 4 guard 0 botc 0 conn_gates 1]
 set UNITCAP [magic::gencell_makecell sg13g2::cap_cmim w 3.0 l 3.0 guard 0]
-set FIXED_I [magic::gencell_makecell sg13g2::cap_cmim w 8.8 l 8.8 guard 0]
-set FIXED_Q [magic::gencell_makecell sg13g2::cap_cmim w 6.5 l 6.5 guard 0]
+set FIXED_I [magic::gencell_makecell sg13g2::cap_cmim w 8.0 l 8.0 guard 0]
+set FIXED_Q [magic::gencell_makecell sg13g2::cap_cmim w 5.2 l 5.2 guard 0]
 set OUTCAP  [magic::gencell_makecell sg13g2::cap_cmim w 18.3 l 18.3 guard 0]
 set DECAP   [magic::gencell_makecell sg13g2::cap_cmim w 25.8 l 25.8 guard 0]
 # the generator stops at 30 um a side; the rules allow 5625 um2 a device
@@ -140,6 +142,9 @@ set RBIAS   [magic::gencell_makecell sg13g2::rppd w 0.5 l 19 bar 0 guard 0]
 set RPULL   [magic::gencell_makecell sg13g2::rppd w 0.5 l 24.25 bar 0 guard 0]
 set RFIXED  [magic::gencell_makecell sg13g2::rppd w 2 l 1.38 bar 0 guard 0]
 set RSEG    [magic::gencell_makecell sg13g2::rppd w 1 l 1.54 bar 0 guard 0]
+# Q branches: same lengths at 3/4 width, 4/3 of the I branches' R
+set RFIXEDQ [magic::gencell_makecell sg13g2::rppd w 1.5 l 1.38 bar 0 guard 0]
+set RSEGQ   [magic::gencell_makecell sg13g2::rppd w 0.75 l 1.54 bar 0 guard 0]
 set RISLAND [magic::gencell_makecell sg13g2::rppd w 2 l 4.55 bar 0 guard 0]
 
 load enf_ppf
@@ -212,8 +217,9 @@ proc row_lines {y0 sy codes} {
 # ---------------------------------------------------------------------------
 # g = +1 draws the I array at y0 > 0, g = -1 its mirror image (Q) below.
 # A: branch whose units fill the outer row on the left (I: 1, Q: 2);
-# loA, loB: LO line of each branch's units and fixed cap.
-proc cap_array {y0 g fixed side codes loA loB} {
+# loA, loB: LO line of each branch's units and fixed cap; xf: distance of
+# the fixed caps from the axis, next to it unless given.
+proc cap_array {y0 g fixed side codes loA loB {xf {}}} {
     global UNITCAP PITCH COL1 CHAN XGND XOUT
     set outer [expr {$y0 + $g * 2.7}]
     set inner [expr {$y0 - $g * 2.7}]
@@ -272,7 +278,7 @@ proc cap_array {y0 g fixed side codes loA loB} {
 
     # fixed caps: B left of the axis, A right, both strapped to the inner bus;
     # bottom plate down to the LO line of the inner row
-    set xf [expr {$CHAN + $side / 2.0}]
+    if {$xf eq {}} { set xf [expr {$CHAN + $side / 2.0}] }
     foreach sx {-1 1} lo [list $loB $loA] {
         set x [expr {$sx * $xf}]
         place $fixed $x $y0
@@ -314,16 +320,16 @@ proc dummies {y0 g sx} {
 }
 
 # ---------------------------------------------------------------------------
-# range part of one branch: switch, 470 ohm segment, 215 ohm fixed R
+# range part of one branch: switch, segment, fixed R (I 470 and 215 ohm, Q 4/3 of those)
 # ---------------------------------------------------------------------------
 # Drawn with the array on the +x side; sx = -1 mirrors it for nb branches.
-proc range_part {x0 y0 sx sy xtrunk fbus} {
-    global RSWITCH RSEG RFIXED XGND
+proc range_part {x0 y0 sx sy xtrunk fbus rseg rfixed} {
+    global RSWITCH XGND
     set frame [list $x0 $y0 $sx $sy]
     set trunk [expr {($xtrunk - $x0) * $sx}]
     lplace $frame $RSWITCH 0 0
-    lplace $frame $RSEG    3.2 0
-    lplace $frame $RFIXED  6.4 0
+    lplace $frame $rseg    3.2 0
+    lplace $frame $rfixed  6.4 0
 
     # drains (input side) joined below, to the trunk and the fixed R
     foreach xd {-1.02 0 1.02} {
@@ -363,14 +369,17 @@ proc range_part {x0 y0 sx sy xtrunk fbus} {
 # ---------------------------------------------------------------------------
 # the block
 # ---------------------------------------------------------------------------
-cap_array  $Y  1 $FIXED_I 10.0 {CI0 CI1 CI2} 2 1
-cap_array -$Y -1 $FIXED_Q  7.7 {CQ0 CQ1 CQ2} 1 2
+# The Q fixed caps sit where their moment about the axis equals that of
+# the bit-0 unit on the other side (41.4 fF x 11.28 um = 14.0 fF x 33.4 um),
+# so both Q branches share their centroid with every unit on.
+cap_array  $Y  1 $FIXED_I 9.2 {CI0 CI1 CI2} 2 1
+cap_array -$Y -1 $FIXED_Q 6.4 {CQ0 CQ1 CQ2} 1 2 11.28
 
 # range parts: branch 1 and 2 from na (left), 3 and 4 from nb (right)
-range_part -$XRPART  $Y  1  1 $XNA [expr {$Y + 7.0}]
-range_part -$XRPART -$Y  1 -1 $XNA [expr {-$Y - 7.0}]
-range_part  $XRPART  $Y -1  1 $XNB [expr {$Y + 7.0}]
-range_part  $XRPART -$Y -1 -1 $XNB [expr {-$Y - 7.0}]
+range_part -$XRPART  $Y  1  1 $XNA [expr {$Y + 7.0}] $RSEG  $RFIXED
+range_part -$XRPART -$Y  1 -1 $XNA [expr {-$Y - 7.0}] $RSEGQ $RFIXEDQ
+range_part  $XRPART  $Y -1  1 $XNB [expr {$Y + 7.0}] $RSEG  $RFIXED
+range_part  $XRPART -$Y -1 -1 $XNB [expr {-$Y - 7.0}] $RSEGQ $RFIXEDQ
 
 # na and nb trunks
 foreach x [list $XNA $XNB] {

@@ -6,8 +6,8 @@
 * f2,f4 copy the input (Q), f1,f3 are all-pass rotated by
 * -2 atan(wRC) (I), so V(OQP,OQN) = +j V(OIP,OIN) at the pole.
 * Pole 1/(2 pi R C): R 215 ohm (RANGE=0, 5.41 GHz) or 150 ohm
-* (RANGE=1, 7.73 GHz); C of the I branches set by the trim search
-* (loaded pole, code 3 at tt).
+* (RANGE=1, 7.73 GHz) in the I branches; C set by the trim search
+* (loaded pole).
 * Island {na,f1,f2} and {nb,f3,f4} at vppf (0.3 V DC).
 
 * trim unit: switch at the low-Z (input) side, unit C to the filter node
@@ -18,11 +18,12 @@ Xry    y    LO   GND rppd  w=0.5u l=38u b=0          ; 20 kohm: biases y when of
 .ends enf_ppf_unit
 
 * one branch: fixed R, range segment, fixed C, 3-bit unit bank (1,2,4)
-* wcf: side of the fixed C (I: 8.8u, ~120 fF; Q: 6.5u, ~66 fF)
-.subckt enf_ppf_branch RIN CIN F RANGE B0 B1 B2 GND wcf=8.8u
-Xrf    RIN  F    GND rppd     w=2u  l=1.38u b=0      ; 215 ohm: low-range pole with C
+* wcf: side of the fixed C (I: 8.0u, 97 fF; Q: 5.2u, 41 fF)
+* wrf, wrs: widths of the fixed R and the range segment
+.subckt enf_ppf_branch RIN CIN F RANGE B0 B1 B2 GND wcf=8.0u wrf=2u wrs=1u
+Xrf    RIN  F    GND rppd     w={wrf} l=1.38u b=0    ; 215 ohm (I): low-range pole with C
 Xms    RIN  RANGE x  GND sg13_lv_nmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=98u pd=98u ; Ron 30 ohm tt, 64 ss_cold; input side
-Xrs    x    F    GND rppd     w=1u  l=1.54u b=0      ; 470 ohm: (470+Ron) || 215 = 150 ohm
+Xrs    x    F    GND rppd     w={wrs} l=1.54u b=0    ; 470 ohm (I): (470+Ron) || 215 = 150 ohm
 Xcf    F    CIN      cap_cmim w={wcf} l={wcf}        ; fixed part of C
 * bank
 Xu1    CIN  F    B0 GND enf_ppf_unit                 ; bit 0: 1 unit
@@ -64,15 +65,17 @@ Xpq0   CQ0  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
 Xpq1   CQ1  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
 Xpq2   CQ2  GND  GND     rppd w=0.5u l=97u b=0       ; 50 k pull-down
 * ring: I branches 1,3 (rotated) on CI, Q branches 2,4 (copy) on CQ.
-* I fixed C 8.8u: tt best CI near 3 of 0-7, ss_cold 2, ff_hot 5.
-* Q fixed C 6.5u: the copy's C acts only through the load; the
-* smaller C takes back the I/Q amplitude error that the unit
-* switches' Ron leaves in the I branches (1.07 -> 1.00 at tt)
-* and centres CQ (tt 3, ss_cold 1, ff_hot 5).
-Xb1    na   nb   f1   RANGE CI0 CI1 CI2 GND enf_ppf_branch wcf=8.8u
-Xb2    na   na   f2   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch wcf=6.5u
-Xb3    nb   na   f3   RANGE CI0 CI1 CI2 GND enf_ppf_branch wcf=8.8u
-Xb4    nb   nb   f4   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch wcf=6.5u
+* The copy's C acts only through the load, so the Q pair's amplitude
+* follows its impedance level: Q branches at 4/3 of the I branches'
+* R (287 || 627 ohm, same l, 3/4 width) and 0.43 of their fixed
+* C. That takes out the I/Q amplitude error that the unit switches'
+* Ron leaves in the I branches, so the valley of the search lies
+* inside both banks. Codes on the extracted filter (ppf_trim, CI/CQ,
+* low / high range): tt 5/2 4/3, ss_cold 3/2 2/3, ff_hot 7/4 6/5.
+Xb1    na   nb   f1   RANGE CI0 CI1 CI2 GND enf_ppf_branch wcf=8.0u
+Xb2    na   na   f2   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch wcf=5.2u wrf=1.5u wrs=0.75u
+Xb3    nb   na   f3   RANGE CI0 CI1 CI2 GND enf_ppf_branch wcf=8.0u
+Xb4    nb   nb   f4   RANGE CQ0 CQ1 CQ2 GND enf_ppf_branch wcf=5.2u wrf=1.5u wrs=0.75u
 * output coupling to the gm bases, biased there through 3.3 kohm
 * (3.3k x 0.5p = 1.65 ns). 0.5 pF passes about 85 % to the gm base
 * and loads the filter node far less than 1.5 pF with its plate.
