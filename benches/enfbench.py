@@ -140,20 +140,50 @@ def circuit(fin, range_pin, code_i, code_q, start="ramp", ripple=False, ac=False
     return lines
 
 
-def run(name, lines):
-    """Run a deck in the bench's folder; return the log text. Any ngspice error raises."""
+def start(name, lines):
+    """Start a deck in the bench's folder as its own ngspice process; finish() waits for it."""
     deck = folder() / f"{name}.sp"
     log = folder() / f"{name}.log"
     deck.write_text(f"* {name}\n" + "\n".join(lines) + "\n.end\n")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
+    stream = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder(), stdout=stream, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL)
+    return name, process, stream, log
+
+
+def finish(job):
+    """Wait for a started deck; return its log text. Any ngspice error raises."""
+    name, process, stream, log = job
+    code = process.wait()
+    stream.close()
     text = log.read_text(errors="replace")
     found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        why = found.group(0) if found else f"exit code {done.returncode}"
+    if code != 0 or found:
+        why = found.group(0) if found else f"exit code {code}"
         raise BenchError(f"ngspice failed in {name}: {why}; see {log}")
     return text
+
+
+def run(name, lines):
+    """Run a deck in the bench's folder; return the log text. Any ngspice error raises."""
+    return finish(start(name, lines))
+
+
+def run_all(decks):
+    """Run independent decks {name: lines} as parallel processes, one thread each; return {name: log text}.
+
+    Every process is waited for before the first error is raised, so none is left running.
+    """
+    jobs = [start(name, lines) for name, lines in decks.items()]
+    texts, failure = {}, None
+    for job in jobs:
+        try:
+            texts[job[0]] = finish(job)
+        except BenchError as error:
+            failure = failure or error
+    if failure:
+        raise failure
+    return texts
 
 
 def control(commands):
@@ -161,13 +191,16 @@ def control(commands):
     return [".control", "set wr_singlescale", "set wr_vecnames", *commands, "rusage everything", ".endc"]
 
 
+def transient_deck(name, lines, stop_ns, saves, max_step_ps=2):
+    """A transient deck of the testbench that writes the saved nodes to NAME.txt."""
+    return lines + [".save " + " ".join(saves),
+                    *control([f"tran 1p {stop_ns}n 0 {max_step_ps}p", f"wrdata {name}.txt " + " ".join(saves)])]
+
+
 def transient(name, lines, stop_ns, saves, max_step_ps=2):
     """A transient of the testbench, returning the table of the saved nodes."""
-    table_file = f"{name}.txt"
-    deck = lines + [".save " + " ".join(saves),
-                    *control([f"tran 1p {stop_ns}n 0 {max_step_ps}p", f"wrdata {table_file} " + " ".join(saves)])]
-    run(name, deck)
-    return read_table(folder() / table_file)
+    run(name, transient_deck(name, lines, stop_ns, saves, max_step_ps))
+    return read_table(folder() / f"{name}.txt")
 
 
 def trim_search(range_pin, name="trim"):

@@ -131,5 +131,6 @@ echo "out_fout_pk_v = $&a_out"
 echo "ck_fout_pk_v = $&a_ck"
 echo "lo_leak_dbc = $&lo_rel"
 echo "conv_gain_db = $&gain"
+rusage everything
 .endc
 .end
