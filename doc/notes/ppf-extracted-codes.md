@@ -27,3 +27,6 @@ Not changed: every corner meets the row with 0.05 or more to spare, so no
 fixed capacitor was resized; a smaller I fixed cap would move the I bank's
 centre back. The Q code stays at 0 to 2 in both
 views, as in ppf-iq-amplitude-and-code-centre.md.
+
+The Q bank was re-centred later by the Q branches' impedance level
+(q-bank-centre.md).
