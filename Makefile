@@ -7,7 +7,6 @@ PYTHON  ?= python3
 KPYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := enf_gilbert enf_ppf
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all function test pytest signoff layout crossings sweep plots datasheet-benches datasheet-runs datasheet-plots clean
 
@@ -28,6 +27,8 @@ signoff: layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
+	echo "---- ngspice CPU time (benches/cpu_table.py) ----"; \
+	$(PYTHON) benches/cpu_table.py build/signoff || status=1; \
 	exit $$status
 
 # drawn blocks: Magic writes the GDS, gds_post.py adds the rppd markers;

@@ -3,25 +3,26 @@
 # agree.py   Model against transistors on fin/3 at one point
 # ---------------------------------------------------------------------------
 """For one corner and mismatch sample: the model's block runs and the model,
-then the whole circuit after the same trim from its operating point. Both
+and beside them the whole circuit after the same trim from its operating point. Both
 fin/3 figures must stand at least 20 dB above their own FFT floor, or the run
 fails: near the floor the difference says nothing."""
 
 import enfbench as bench
 import model_blocks
 
-STOP_NS = 40
 ABOVE_FLOOR_DB = 20
 
 
 def body():
     fin, range_pin = bench.point(bench.setting("point"))
-    parameters, table, code, binary = model_blocks.extract(fin, range_pin, bench.report)
+    def whole_deck(code):
+        lines = bench.circuit(fin, range_pin, code[0], code[1], start="op")
+        return {"whole": bench.transient_deck("whole", lines, bench.settled_stop_ns(fin), bench.OUTPUT_NODES)}
+
+    parameters, table, code, binary = model_blocks.extract(fin, range_pin, bench.report, beside=whole_deck)
     model_blocks.write_parameters(bench.folder() / "enf_model.par", parameters, table)
     model = model_blocks.model_figures(binary, parameters, table)
-
-    lines = bench.circuit(fin, range_pin, code[0], code[1], start="op")
-    whole = bench.lock_and_tones(bench.transient("whole", lines, STOP_NS, bench.OUTPUT_NODES), fin)
+    whole = bench.lock_and_tones(bench.read_table(bench.folder() / "whole.txt"), fin)
 
     bench.report({"model_third_dbc": model["third_dbc"], "model_floor_dbc": model["floor_dbc"],
                   "model_fin_dbc": model["fin_dbc"], "model_image_dbc": model["image_dbc"],

@@ -8,6 +8,7 @@ seed) and the netlist of the cells ($SIGNOFF_NETLIST), then the parent levels
 from spice/. Each run is one ngspice process in $SIGNOFF_DIR.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -36,6 +37,22 @@ POINTS = {
 BANDS = {0: (4.5e9, 6.5e9), 1: (6.5e9, 9.2e9)}
 
 RAMP_NS = 50
+# Every step of a transient is its largest step (the error control never asks for
+# less), so its cost follows it (doc/notes/solver-settings.md). Spectra take 3 ps;
+# a power-up, which reads only the ratio, lock time and device voltages, takes
+# 36 steps an input period (6.2 ps at 4.5 GHz, 3 ps at 9.2 GHz).
+MAX_STEP_PS = 3
+POWER_UP_STEPS_PER_PERIOD = 36
+# A power-up's ratio window opens 18 ns after the 50 ns supply ramp ends: the
+# delays still settle after lock, and an earlier window reads them as ratio error.
+POWER_UP_WINDOW_NS = 68
+# From the operating point the quads start with the LO static, and npn13G2 self-heating
+# (about 5 ns) relaxes from there: three time constants before the window.
+SETTLE_NS = 16
+# The direct Newton attempt at the whole circuit's operating point always fails and
+# gmin stepping finds it: skipping the attempt saves a quarter of a trim search's
+# iterations and gives the same AC results to the last digit.
+NO_OP_ITERATION = ".options noopiter"
 SOURCE_EMF_V = 0.4      # -4 dBm available from 50 ohm: 0.2 V peak at a matched pin
 # A "singular matrix" warning that gmin stepping then resolves is not among these:
 # ngspice goes on from a converged operating point.
@@ -191,16 +208,30 @@ def control(commands):
     return [".control", "set wr_singlescale", "set wr_vecnames", *commands, "rusage everything", ".endc"]
 
 
-def transient_deck(name, lines, stop_ns, saves, max_step_ps=2):
+def transient_deck(name, lines, stop_ns, saves, max_step_ps=MAX_STEP_PS):
     """A transient deck of the testbench that writes the saved nodes to NAME.txt."""
     return lines + [".save " + " ".join(saves),
-                    *control([f"tran 1p {stop_ns}n 0 {max_step_ps}p", f"wrdata {name}.txt " + " ".join(saves)])]
+                    *control([f"tran 1p {stop_ns}n 0 {max_step_ps:.3g}p", f"wrdata {name}.txt " + " ".join(saves)])]
 
 
-def transient(name, lines, stop_ns, saves, max_step_ps=2):
+def transient(name, lines, stop_ns, saves, max_step_ps=MAX_STEP_PS):
     """A transient of the testbench, returning the table of the saved nodes."""
     run(name, transient_deck(name, lines, stop_ns, saves, max_step_ps))
     return read_table(folder() / f"{name}.txt")
+
+
+def power_up_step_ps(fin):
+    return 1e12 / (fin * POWER_UP_STEPS_PER_PERIOD)
+
+
+def power_up_stop_ns(fin):
+    """End of a power-up whose ratio is read: the window's opening and its 48 periods."""
+    return math.ceil(POWER_UP_WINDOW_NS + MAX_PERIODS * 3 / fin * 1e9)
+
+
+def settled_stop_ns(fin):
+    """End of a run from the operating point: the settling allowance and the window, at most 40 ns."""
+    return min(40, math.ceil(SETTLE_NS + MAX_PERIODS * 3 / fin * 1e9))
 
 
 def trim_search(range_pin, name="trim"):
@@ -210,7 +241,7 @@ def trim_search(range_pin, name="trim"):
     """
     low, high = BANDS[range_pin]
     count = int(round((high - low) / 0.1e9)) + 1
-    lines = circuit((low + high) / 2, range_pin, 0, 0, start="op", ac=True)
+    lines = circuit((low + high) / 2, range_pin, 0, 0, start="op", ac=True) + [NO_OP_ITERATION]
     vlogic = float(setting("vlogic"))
     commands = []
     for code_i in range(8):

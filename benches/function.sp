@@ -35,14 +35,16 @@ rload  load    0  50
 
 xdut vcc 0 rfin rfout ibias range ci0 ci1 ci2 cq0 cq1 cq2 enf_top
 
+* the ratio window opens 18 ns after the ramp (68 ns) and holds 48 periods;
+* 36 steps an input period, as the command benches' power-ups
 .save v(load) v(xdut.loip) v(xdut.loin) i(vcc)
-.tran 1p 110n 0 2p
+.tran 1p 92n 0 4.63p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran idd_avg avg i(vcc) from=90n to=110n
+meas tran idd_avg avg i(vcc) from=72n to=92n
 let idd_ma = -1000*idd_avg
 print idd_ma
 wrdata function.txt v(load) v(xdut.loip) v(xdut.loin)

@@ -46,7 +46,6 @@ MODEL_SOURCES = [ROOT / "model/enf_model.sv", ROOT / "model/enf_model_tb.sv"]
 LOOP_BLOCKS = ("xbias", "xs2d", "xppf", "xirm", "xdiv", "xout")
 FRONT_BLOCKS = ("xbias", "xs2d", "xppf", "xirm.xgi", "xirm.xgq")
 
-LOOP_STOP_NS = 40
 FRONT_SETTLE_NS = 4            # 2.4 coupling time constants of the gm bases
 FRONT_PERIODS = 6
 WINDOW_PERIODS = 48
@@ -315,11 +314,17 @@ class Blocks:
         self.drive["op"], self.drive["on"] = plus, minus
         return impedance
 
-    def loop(self, name, step=None, ripple=0.0):
+    def loop_deck(self, name, step=None, ripple=0.0):
         lines = loop_lines(self.fin, self.pins, self.drive, step, ripple)
-        commands = self.settings() + [f"tran 1p {LOOP_STOP_NS}n 0 2p", f"wrdata {name}.txt " + " ".join(LOOP_SAVES)]
-        bench.run(name, lines + [".save " + " ".join(LOOP_SAVES)] + bench.control(commands))
-        return measure_loop(read_table(bench.folder() / f"{name}.txt"), self.fin, ripple)
+        commands = self.settings() + [f"tran 1p {bench.settled_stop_ns(self.fin)}n 0 {bench.MAX_STEP_PS}p",
+                                      f"wrdata {name}.txt " + " ".join(LOOP_SAVES)]
+        return lines + [".save " + " ".join(LOOP_SAVES)] + bench.control(commands)
+
+    def loops(self, runs):
+        """The loop runs {name: (step, ripple)}, side by side; returns {name: measurements}."""
+        bench.run_all({name: self.loop_deck(name, step, ripple) for name, (step, ripple) in runs.items()})
+        return {name: measure_loop(read_table(bench.folder() / f"{name}.txt"), self.fin, ripple)
+                for name, (_, ripple) in runs.items()}
 
 
 def measure_loop(table, fin, ripple=0.0):
@@ -628,20 +633,31 @@ class Fit:
 # ---------------------------------------------------------------------------
 # parameters of one corner and sample
 # ---------------------------------------------------------------------------
-def extract(fin, range_pin, report, trim_name="trim"):
-    """Every block run at fin; returns (parameters, filter table, code, compiled model)."""
+def extract(fin, range_pin, report, trim_name="trim", beside=None):
+    """Every block run at fin; returns (parameters, filter table, code, compiled model).
+
+    beside(code), where given, returns more decks {name: lines} that need only the
+    trimmed code: they run alongside the block runs, and extract waits for them."""
     code, worst, table = filter_table(range_pin, trim_name)
     report({"code_i": code[0], "code_q": code[1], "trim_error": worst})
     gain_i, gain_q = filter_at(table, fin)
     emf_level = bench.SOURCE_EMF_V
+    started = [bench.start(name, lines) for name, lines in (beside(code) if beside else {}).items()]
 
     blocks = Blocks(fin, range_pin)
-    front_i, front_q = blocks.front(code)
-    source = blocks.source()
-    nominal = blocks.loop("loop")
-    raised_i = blocks.loop("loop_i", {"i": (RAISE - 1) * emf_level * gain_i * front_i})
-    raised_q = blocks.loop("loop_q", {"q": (RAISE - 1) * emf_level * gain_q * front_q})
-    rippled = blocks.loop("loop_ripple", ripple=RIPPLE_PEAK)
+    try:
+        front_i, front_q = blocks.front(code)
+        source = blocks.source()
+        found = blocks.loops({"loop": (None, 0.0),
+                              "loop_i": ({"i": (RAISE - 1) * emf_level * gain_i * front_i}, 0.0),
+                              "loop_q": ({"q": (RAISE - 1) * emf_level * gain_q * front_q}, 0.0),
+                              "loop_ripple": (None, RIPPLE_PEAK)})
+    finally:
+        for job in started:
+            job[1].wait()
+    for job in started:
+        bench.finish(job)
+    nominal, raised_i, raised_q, rippled = (found[name] for name in ("loop", "loop_i", "loop_q", "loop_ripple"))
 
     temperature = float(bench.setting("temp"))
     thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)

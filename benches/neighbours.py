@@ -10,7 +10,6 @@ leaves 0..7 is not run and says so; at least one must be run."""
 
 import enfbench as bench
 
-STOP_NS = 40
 STEPS = (("ip1", 1, 0), ("im1", -1, 0), ("qp1", 0, 1), ("qm1", 0, -1))
 
 
@@ -24,7 +23,8 @@ def body():
         moved_i, moved_q = code_i + step_i, code_q + step_q
         if 0 <= moved_i <= 7 and 0 <= moved_q <= 7:
             lines = bench.circuit(fin, range_pin, moved_i, moved_q, start="op")
-            decks[f"image_{label}"] = bench.transient_deck(f"image_{label}", lines, STOP_NS, bench.OUTPUT_NODES)
+            decks[f"image_{label}"] = bench.transient_deck(f"image_{label}", lines, bench.settled_stop_ns(fin),
+                                                                  bench.OUTPUT_NODES)
         else:
             print(f"image at code {label}: {moved_i}/{moved_q} is outside 0..7, not run")
     if not decks:

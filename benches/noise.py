@@ -36,7 +36,8 @@ def sweep(range_pin, code_i, code_q):
     """Frequency, output noise and each device's share, all in V^2/Hz."""
     name = f"noise_{NAMES[range_pin]}"
     low, high = bench.BANDS[range_pin]
-    lines = bench.circuit((low + high) / 2, range_pin, code_i, code_q, start="op", ac=True)
+    # KLU, which the sign-off's transients use, breaks .noise: back to the sparse solver
+    lines = bench.circuit((low + high) / 2, range_pin, code_i, code_q, start="op", ac=True) + [".options sparse"]
 
     # sqrnoise keeps densities in V^2/Hz, so a negative device contribution stays
     # negative instead of turning the total into nan

@@ -60,7 +60,7 @@ def search(range_pin):
                          "let vi = v(iip) - v(iin)", "let vq = v(iqp) - v(iqn)",
                          "let ir = real(vi)", "let ii = imag(vi)", "let qr = real(vq)", "let qi = imag(vq)",
                          f"wrdata ppf_{code_i}{code_q}.txt ir ii qr qi"]
-    bench.run("ppf_trim", circuit(range_pin) + bench.control(commands))
+    bench.run("ppf_trim", circuit(range_pin) + [bench.NO_OP_ITERATION] + bench.control(commands))
 
     errors = {}
     for code_i in range(8):

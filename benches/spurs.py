@@ -9,12 +9,10 @@ pair is the neighbours bench's."""
 
 import enfbench as bench
 
-STOP_NS = 40
-
 
 def measure(fin, range_pin, code_i, code_q, name):
     lines = bench.circuit(fin, range_pin, code_i, code_q, start="op")
-    table = bench.transient(name, lines, STOP_NS, bench.OUTPUT_NODES)
+    table = bench.transient(name, lines, bench.settled_stop_ns(fin), bench.OUTPUT_NODES)
     return bench.lock_and_tones(table, fin)
 
 

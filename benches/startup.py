@@ -7,13 +7,12 @@ point and the codes (e.g. high9.2_i0q7)."""
 
 import enfbench as bench
 
-STOP_NS = 100
-
 
 def body():
     fin, range_pin, code_i, code_q = bench.parse_setting(bench.setting("setting"))
     lines = bench.circuit(fin, range_pin, code_i, code_q, start="ramp")
-    table = bench.transient("startup", lines, STOP_NS, bench.OUTPUT_NODES)
+    table = bench.transient("startup", lines, bench.power_up_stop_ns(fin), bench.OUTPUT_NODES,
+                            bench.power_up_step_ps(fin))
     figures, _ = bench.lock(table, fin)
     bench.report(figures)
 

@@ -18,7 +18,8 @@ from enfmeas.stress import largest, largest_vce
 from enfmeas.waves import column
 
 FIN = 6.0e9
-STOP_NS = 100
+# power-up to 50 ns, lock by 41 ns, then 30 ns of locked operation
+STOP_NS = 80
 
 
 def conditions():
@@ -41,7 +42,8 @@ def body():
     saves = bench.OUTPUT_NODES + [f"v({node})" for node in nodes if f"v({node})" not in bench.OUTPUT_NODES]
     fin, range_pin, code_i, code_q = conditions()
     print(f"input {fin / 1e9:g} GHz, range {range_pin}, code {code_i}/{code_q}")
-    table = bench.transient("stress", bench.circuit(fin, range_pin, code_i, code_q, start="ramp"), STOP_NS, saves)
+    table = bench.transient("stress", bench.circuit(fin, range_pin, code_i, code_q, start="ramp"), STOP_NS, saves,
+                            bench.power_up_step_ps(fin))
 
     collectors = {path: wave(table, pins["c"]) for path, pins in bipolars}
     emitters = {path: wave(table, pins["e"]) for path, pins in bipolars}
