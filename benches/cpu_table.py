@@ -6,7 +6,8 @@
 two Markdown tables: the CPU time of each ennfrac bench at the typical corner
 (per run and per simulated ns), and the CPU minutes of every part of every
 configuration, rows, mismatch samples and planted faults included, with the
-total and the machine's core count.
+total and the machine's core count. A run's time is its process's CPU time
+where the bench appended it to the log, else ngspice's analysis time.
 
 usage: cpu_table.py [SIGNOFF_FOLDER]
 """
@@ -17,6 +18,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+# A command bench appends its process's CPU time to each log (enfbench.reap); ngspice's
+# own analysis time is wall-clock, which parallel runs inflate, and stands in only for
+# the decks that signoff runs itself.
+CPU = re.compile(r"ngspice process CPU time \(seconds\) = *(\S+)")
 TIME = re.compile(r"Total analysis time \(seconds\) = *(\S+)")
 TRAN = re.compile(r"(?im)^\s*\.?tran\s+\S+\s+(\S+?)n\b")
 BANNER = re.compile(r"(?m)^Circuit: ")
@@ -26,21 +31,27 @@ class CpuError(RuntimeError):
     pass
 
 
-def seconds_of(log):
-    """CPU seconds of one ngspice log, or None for a log that ngspice did not write.
-
-    An ngspice log without its analysis time raises: its run would go uncounted.
+def timed(log):
+    """(seconds, kind) of one ngspice log: the process's CPU time where the bench wrote it,
+    else ngspice's analysis time (wall-clock, an upper bound); None for a log that ngspice
+    did not write. An ngspice log with neither raises: its run would go uncounted.
     """
     text = log.read_text(errors="replace")
     if not BANNER.search(text):
         return None
-    times = TIME.findall(text)
-    if not times:
-        raise CpuError(f"{log}: an ngspice log without 'Total analysis time' (no rusage in its deck?)")
-    try:
-        return sum(float(value) for value in times)
-    except ValueError:
-        raise CpuError(f"{log}: unreadable analysis time {times}") from None
+    for pattern, kind in ((CPU, "cpu"), (TIME, "analysis")):
+        times = pattern.findall(text)
+        if times:
+            try:
+                return sum(float(value) for value in times), kind
+            except ValueError:
+                raise CpuError(f"{log}: unreadable time {times}") from None
+    raise CpuError(f"{log}: an ngspice log without its CPU or analysis time (no rusage in its deck?)")
+
+
+def seconds_of(log):
+    found = timed(log)
+    return None if found is None else found[0]
 
 
 def part_of(relative):
@@ -57,13 +68,18 @@ def part_of(relative):
     return parts[0], "other", "/".join(parts[:-1])
 
 
-def collect(folder):
-    """{(configuration, part): [seconds, set of run folders]} over every ngspice log."""
+def collect(folder, kinds=None):
+    """{(configuration, part): [seconds, set of run folders]} over every ngspice log.
+
+    kinds, a dict, receives how many logs were timed each way."""
     found = defaultdict(lambda: [0.0, set()])
     for log in sorted(Path(folder).rglob("*.log")):
-        seconds = seconds_of(log)
-        if seconds is None:
+        result = timed(log)
+        if result is None:
             continue
+        seconds, kind = result
+        if kinds is not None:
+            kinds[kind] = kinds.get(kind, 0) + 1
         entry = found[part_of(log.relative_to(folder))[:2]]
         entry[0] += seconds
         entry[1].add(part_of(log.relative_to(folder))[2])
@@ -110,13 +126,16 @@ def main(folder):
     spec = folder / "ennfrac" / "spec"
     if spec.is_dir():
         lines += ["ennfrac benches at the typical corner:", ""] + typical_table(spec) + [""]
-    found = collect(folder)
+    kinds = {}
+    found = collect(folder, kinds)
     total = sum(seconds for seconds, _ in found.values())
     lines += ["ngspice CPU time of the whole sign-off (every corner, sample and fault):", "",
               "| configuration | part | runs | CPU min |", "|---|---|---|---|"]
     for (config, part), (seconds, runs) in sorted(found.items()):
         lines.append(f"| {config} | {part} | {len(runs)} | {seconds / 60:.1f} |")
-    lines += ["", f"total ngspice CPU: {total / 60:.1f} min on a machine with {cores()} cores"]
+    lines += ["", f"ngspice runs timed by their process's CPU time: {kinds.get('cpu', 0)}; by ngspice's analysis "
+              f"time (wall-clock, an upper bound), the decks that signoff runs: {kinds.get('analysis', 0)}",
+              f"total ngspice CPU: {total / 60:.1f} min on a machine with {cores()} cores"]
     print("\n".join(lines))
 
 

@@ -60,6 +60,9 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(
                     r"unable to open|undefined parameter|could not find|operating point could not")
 
 
+CPU_LINE = "ngspice process CPU time (seconds)"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -168,11 +171,25 @@ def start(name, lines):
     return name, process, stream, log
 
 
+def reap(job):
+    """Wait for a started deck and append the process's CPU time to its log.
+
+    ngspice's own "Total analysis time" is wall-clock time, which runs side by side
+    inflate; the CPU time of the process is what benches/cpu_table.py adds up.
+    """
+    name, process, stream, log = job
+    if process.returncode is None:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stream.write(f"\n{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.3f}\n")
+        stream.close()
+    return process.returncode
+
+
 def finish(job):
     """Wait for a started deck; return its log text. Any ngspice error raises."""
-    name, process, stream, log = job
-    code = process.wait()
-    stream.close()
+    name, _, _, log = job
+    code = reap(job)
     text = log.read_text(errors="replace")
     found = ERRORS.search(text)
     if code != 0 or found:

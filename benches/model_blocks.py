@@ -251,6 +251,10 @@ class Blocks:
             f"vlo lo 0 dc {vdd - 0.5}",
             "xirm vcc 0 vb_gm vbn iip iin iqp iqn lo front_load",
         ]
+        # The balanced quads leave this operating point marginal: with KLU and reltol
+        # 1e-3 it failed in sample 2 at tt and ff_hot, so this deck keeps the sparse
+        # solver and reltol 1e-4.
+        lines.append(".options sparse reltol=1e-4")
         saves = ["v(iip)", "v(iin)", "v(iqp)", "v(iqn)", "v(op)", "v(on)"]
         stop = FRONT_SETTLE_NS * 1e-9 + FRONT_PERIODS * 3 / self.fin
         commands = self.settings(FRONT_BLOCKS) + [
@@ -654,7 +658,7 @@ def extract(fin, range_pin, report, trim_name="trim", beside=None):
                               "loop_ripple": (None, RIPPLE_PEAK)})
     finally:
         for job in started:
-            job[1].wait()
+            bench.reap(job)
     for job in started:
         bench.finish(job)
     nominal, raised_i, raised_q, rippled = (found[name] for name in ("loop", "loop_i", "loop_q", "loop_ripple"))

@@ -46,6 +46,15 @@ def test_main_prints_total_and_cores(signoff, capsys):
     assert "| spurs | 1 | 180 |" in printed
 
 
+def test_process_cpu_time_wins_over_analysis_time(signoff):
+    log = signoff / "ennfrac/spec/spurs/tt_point_high9.2/spurs.log"
+    log.write_text(log.read_text() + "ngspice process CPU time (seconds) = 45\n")
+    kinds = {}
+    found = cpu_table.collect(signoff, kinds)
+    assert found[("ennfrac", "spurs")][0] == pytest.approx(405)
+    assert kinds == {"cpu": 1, "analysis": 5}
+
+
 def test_log_without_time_fails(signoff):
     ngspice_log(signoff / "ennfrac/spec/stress/tt_vdd_3.3/stress.log")
     with pytest.raises(cpu_table.CpuError, match="without"):
