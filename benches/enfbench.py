@@ -40,9 +40,9 @@ RAMP_NS = 50
 # Every step of a transient is its largest step (the error control never asks for
 # less), so its cost follows it (doc/notes/solver-settings.md). Spectra take 3 ps;
 # a power-up, which reads only the ratio, lock time and device voltages, takes
-# 36 steps an input period (6.2 ps at 4.5 GHz, 3 ps at 9.2 GHz).
+# 24 steps an input period (9.3 ps at 4.5 GHz, 4.5 ps at 9.2 GHz).
 MAX_STEP_PS = 3
-POWER_UP_STEPS_PER_PERIOD = 36
+POWER_UP_STEPS_PER_PERIOD = 24
 # A power-up's ratio window opens 18 ns after the 50 ns supply ramp ends: the
 # delays still settle after lock, and an earlier window reads them as ratio error.
 POWER_UP_WINDOW_NS = 68

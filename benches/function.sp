@@ -36,9 +36,9 @@ rload  load    0  50
 xdut vcc 0 rfin rfout ibias range ci0 ci1 ci2 cq0 cq1 cq2 enf_top
 
 * the ratio window opens 18 ns after the ramp (68 ns) and holds 48 periods;
-* 36 steps an input period, as the command benches' power-ups
+* 24 steps an input period, as the command benches' power-ups
 .save v(load) v(xdut.loip) v(xdut.loin) i(vcc)
-.tran 1p 92n 0 4.63p
+.tran 1p 92n 0 6.94p
 
 .control
 set wr_singlescale

@@ -12,8 +12,8 @@ from enfmeas.waves import column
 
 FIN = 6.0e9
 RIPPLE = 250e6
-STOP_NS = 44
 WINDOW_NS = 16
+STOP_NS = bench.SETTLE_NS + WINDOW_NS
 
 
 def body():

@@ -285,18 +285,20 @@ covered yet says so and is listed in ``signoff/pending``.
      - Ended at 80 ns the startup rows failed (0.05 to 3.5 %), because the
        window opened before the supply ramp ended. A power-up's window now
        opens at 68 ns: startup ends at 100 ns (4.5 GHz) and 84 ns (9.2 GHz),
-       function at 92 ns, stress at 80 ns.
+       function at 92 ns, stress at 80 ns; ripple ends 16 ns after its
+       window opens, at 32 ns in place of 44.
      - ``doc/notes/solver-settings.md`` (24 startup waveforms cut at earlier
        times; startup and function rerun at the three corners).
    * - T3
      - Every transient ran at a 2 ps largest step, which set its step count.
      - serious
-     - Gear, reltol 1e-3 and KLU; 3 ps for spectra and 36 steps an input
+     - Gear, reltol 1e-3 and KLU; 3 ps for spectra and 24 steps an input
        period for power-ups; runs from the operating point end 16 ns plus
        the window after it (32 ns at 9.2 GHz).
      - ``doc/notes/solver-settings.md``: spurs at 9.2 and 4.5 GHz and stress
        at the three corners before and after, every figure within 0.23 dB
-       and 1.0 mV, ratio errors under 0.001 %.
+       and 2.0 mV, ratio errors under 0.001 %; startup, function and ripple
+       before and after.
    * - T4
      - The model's and agree bench's block runs ran one after another, so
        the planted Q-tail fault's rerun took about 6 minutes of wall time.

@@ -29,58 +29,66 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 
 ## 2. Results
 
-The table below is signoff's `spec/table.md` from the CI run (`.ci/run` on a
-clean clone of commit 22167fb, 2026-12-23, verdict SIGNOFF PASS for all three
-configurations). Every transistor row simulates the drawn core extracted
+The table below is signoff's `spec/table.md` from the sign-off run at commit
+85b8f28 (`make layout` and `make signoff` on a clean clone, 2026-12-23,
+verdict SIGNOFF PASS for all three configurations); section 5 names the
+closing `.ci/run`. Every transistor row simulates the drawn core extracted
 (enf_ppf and enf_gilbert, capacitance only) with the other blocks as
 schematics. signoff writes "on the schematic" in the status column because
 those other blocks have no layout; the core in every run is the extracted one,
 as the last column says. The filter's extraction is simulated with its
 coupling capacitors under 0.3 fF tied to ground (section 6). The model rows
 come from the real-number model with its parameters from block runs on the
-same netlists. The supply current is 27.9 mA at 3.0 V, typical. The datasheet
-(doc/datasheet.md) is written from the same run.
+same netlists. The supply current is 27.9 mA at 3.0 V, typical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 9.3537e-05 | % | tt | 9.3537e-05 | 9.3537e-05 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00037695 | % | ss_cold | 6.5776e-06 | 0.00037695 | met on the schematic | extracted core |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 27.908 | mA | tt | 27.908 | 27.908 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 4.2359e-05 | % | tt point=low4.5 | 9.6221e-06 | 4.2359e-05 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -38.919 | dBc | ss_cold point=high9.2 | -58.41 | -38.919 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -41.731 | dBc | ss_cold point=high9.2 | -50.082 | -41.731 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.773 | dBc | ss_cold point=high6.5 | -34.377 | -25.773 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.434 | dBm | ff_hot point=high9.2 | -14.434 | -14.032 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.344 | dBc | ss_cold | -47.523 | -46.344 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 0.58759 | dB | tt point=high9.2 sample 2 | 0.24035 | 0.58759 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0018554 | % | ss_cold setting=low4.5_i0q7 | 6.2943e-06 | 0.0018554 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3738 | V | ss_cold vdd=3.3 | 1.1601 | 1.3738 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00010826 | % | tt point=high9.2 sample 5 | 7.049e-06 | 0.00010826 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.092 | dBc | tt point=high9.2 sample 4 | -38.572 | -32.092 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.005 | dBc | tt point=high9.2 sample 6 | -58.392 | -34.005 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -19.936 | dBc | tt point=high9.2 sample 5 | -46.855 | -19.936 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -42.39 | dBc | tt point=high9.2 | -52.09 | -42.39 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -44.93 | dBc | tt point=high9.2 | -49.966 | -44.93 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -28.884 | dBc | tt point=high6.5 | -34.377 | -28.884 | met on the schematic (stretch) | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.00092207 | % | tt | 0.00092207 | 0.00092207 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0021925 | % | ss_cold | 0.00034617 | 0.0021925 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 27.911 | mA | tt | 27.911 | 27.911 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00017718 | % | ss_cold point=high9.2 | 2.6843e-05 | 0.00017718 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -38.858 | dBc | ss_cold point=high9.2 | -63.029 | -38.858 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -41.833 | dBc | ss_cold point=high9.2 | -51.185 | -41.833 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.863 | dBc | ss_cold point=high6.5 | -49.768 | -25.863 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.586 | dBm | ff_hot point=high9.2 | -14.586 | -14.083 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.329 | dBc | ss_cold | -47.444 | -46.329 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.4503 | dB | ss_cold point=high9.2 sample 2 | 0.086271 | 1.4503 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0027254 | % | ss_cold setting=low4.5_i0q7 | 5.9116e-05 | 0.0027254 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3748 | V | ss_cold vdd=3.3 | 1.1606 | 1.3748 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.0003046 | % | tt point=high9.2 sample 5 | 1.2232e-05 | 0.0003046 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.205 | dBc | tt point=high9.2 sample 4 | -38.472 | -32.205 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.063 | dBc | tt point=high9.2 sample 6 | -64.542 | -34.063 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -21.338 | dBc | tt point=high9.2 sample 6 | -40.583 | -21.338 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -42.263 | dBc | tt point=high9.2 | -51.378 | -42.263 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -45.536 | dBc | tt point=high9.2 | -51.185 | -45.536 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -28.832 | dBc | tt point=high6.5 | -49.768 | -28.832 | met on the schematic (stretch) | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1773 | V | tt vdd=3.3 | 1.1773 | 1.1773 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0613 | V | ss_cold vdd=3.3 | 1.0613 | 1.0613 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2925 | V | ff_hot vdd=3.3 | 1.2925 | 1.2925 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
-| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.17276 |  | ff_hot point=low4.5 | 0.15941 | 0.17276 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3782 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1647 | 1.3782 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1791 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1791 | 1.1791 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0627 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0627 | 1.0627 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2945 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2945 | 1.2945 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -28.163 | dBc | tt point=high9.2 | -28.163 | -28.163 | met on the schematic | model (block runs on the extracted core) |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.18222 |  | ff_hot point=low4.5 | 0.16328 | 0.18222 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.057 | dBc | ss_cold point=high9.2 | -27.057 | -27.057 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3789 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.165 | 1.3789 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1785 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1785 | 1.1785 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0621 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0621 | 1.0621 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2941 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2941 | 1.2941 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -37.323 | dBc | tt point=high9.2 | -37.323 | -37.323 | met on the schematic | model (block runs on the extracted core) |
 
 The trim codes that the AC search picked on the extracted filter in the same
 run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
 
 | corner | low range | high range |
 |---|---|---|
-| tt | 4/1 (0.170) | 4/0 (0.163) |
-| ss_cold | 2/0 (0.169) | 1/0 (0.170) |
-| ff_hot | 7/1 (0.173) | 6/2 (0.159) |
+| tt | 4/4 (0.180) | 4/4 (0.175) |
+| ss_cold | 3/2 (0.163) | 2/3 (0.167) |
+| ff_hot | 7/4 (0.182) | 7/4 (0.173) |
+
+The Q branches run at 4/3 of the I branches' impedance level, which puts the
+chosen CQ inside its bank at every corner (doc/notes/q-bank-centre.md); CI
+reaches 7, the end of the I bank, at ff_hot, where the corners' RC spread
+puts it. One code step off the choice (neighbours bench, ss_cold, 9.2 GHz)
+the image reads -34.5, -27.1, -29.3 and -27.1 dBc for CI +1, CI -1, CQ +1 and
+CQ -1.
 
 Once, outside CI, the spurs bench ran 30 mismatch samples at tt, 9.2 GHz on
 the schematic with the eight-instance gm pairs: fin/3 was -25.9 dBc at worst
@@ -142,11 +150,12 @@ through 1 kohm. The benches are listed below.
 
 | bench | kind | what it runs | prints |
 |---|---|---|---|
-| function | deck + post | power-up (VCC ramp 50 ns) at 6.0 GHz, low range, code 4/4, 110 ns | ratio_error_pct, idd_ma, lock_ns |
-| spurs | command | AC trim search over the 64 codes, then 40 ns from the operating point with the chosen code and with each code moved by one | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q, image at code +-1 |
+| function | deck + post | power-up (VCC ramp 50 ns) at 6.0 GHz, low range, code 4/4, 92 ns | ratio_error_pct, idd_ma, lock_ns |
+| spurs | command | AC trim search over the 64 codes, then the whole circuit from its operating point with the chosen code, 40 ns (32 ns at 9.2 GHz) | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q |
+| neighbours | command | the same trim search, then four runs side by side with CI or CQ moved by one step | image at each neighbouring code, image_max_dbc |
 | ripple | command | trim, then 30 mVpp 250 MHz on VCC at 6.0 GHz, 16 ns window | sideband_dbc |
-| startup | command | power-up at a band edge with extreme codes, no trim, 100 ns | ratio_error_pct, lock_ns |
-| stress | command | power-up to lock at the row's supply (6.0 GHz, low range, code 4/4, or the row's setting), 100 ns | vce_max_v, lv_max_v, and the devices that set them |
+| startup | command | power-up at a band edge with extreme codes, no trim, 100 ns (84 ns at 9.2 GHz) | ratio_error_pct, lock_ns |
+| stress | command | power-up to lock at the row's supply (6.0 GHz, low range, code 4/4, or the row's setting), 80 ns | vce_max_v, lv_max_v, and the devices that set them |
 | gilbert | deck (enf_gilbert.toml) | one extracted cell driven through the filter's branch impedance and latch-like LO sources into enf_mixload, 9.2 GHz | conv_gain_db |
 | ppf_trim | command (enf_ppf.toml) | the extracted filter between enf_s2d and both Gilbert cells, AC search over the 64 codes in each range | trim_error, code_i, code_q |
 | bias_loop | deck | closed-loop AC response of the gate-line follower loop | peaking_db |
@@ -159,7 +168,17 @@ requires every LO period to lie within 0.2 % of 3/fin to the end of the run;
 at most 48 periods are used, so one slipped cycle reads at least 1 %. Spurs
 come from a transform over the same window of whole fin/3 periods, and only
 from a divider that settled before that window: otherwise the spurs and
-ripple benches stop with the reason, and no spur figure is printed.
+ripple benches stop with the reason, and no spur figure is printed. In a
+power-up the window opens no earlier than 68 ns, 18 ns after the supply ramp
+ends, because the delays still settle after lock; a run from the operating
+point gives the circuit 16 ns before its window.
+
+Every whole-circuit bench runs ngspice with gear integration, reltol 1e-3 and
+the KLU solver. A spectrum takes a 3 ps largest step; a power-up, which reads
+only the ratio, the lock time and device voltages, takes 24 steps an input
+period (9.3 ps at 4.5 GHz, 4.5 ps at 9.2 GHz). The step count of every transient is its length
+over that step, so these choices set the run time; they were admitted by the
+before-and-after runs in doc/notes/solver-settings.md.
 
 The real-number model, model/enf_model.sv, runs in Icarus (iverilog -g2012,
 no warning) and reads its parameters from a file that the model and agree
@@ -283,12 +302,12 @@ specification's logic fault, its Icarus reset test and its OpenROAD flow
 therefore do not apply to this release, and no pending row stands for them.
 They come with the tuning-search sequencer, the first logic of the product.
 
-The trim search chose codes at the ends of the banks in some runs (CQ = 0 at
-tt and ss_cold, CI = 7 at ff_hot in the low range), so the bank has no span
-left in that direction there; every trim row is met. At the crossings of the
-ranges (doc/crossings.md, outside CI) every row is met, and five Vbc figures
-of the block benches lie between 0.306 and 0.361 V, over the level budget of
-+0.3 V that no row holds.
+The trim search chooses CI = 7, the end of the I bank, at ff_hot in both
+ranges; every trim row is met, and the neighbours row holds the image one
+code step off the choice. At the crossings of the ranges (doc/crossings.md,
+outside CI, run before the Q branches changed) every row is met, and five Vbc
+figures of the block benches lie between 0.306 and 0.361 V, over the level
+budget of +0.3 V that no row holds.
 
 One pytest case is a known miss, marked xfail: a cycle lost with the phase
 running backwards is not seen by the ratio counter

@@ -33,10 +33,13 @@ Source stepping took more iterations.
 
 Gear, reltol 1e-3 and KLU for every whole-circuit bench (`benches/whole.toml`;
 the noise bench of the datasheet goes back to the sparse solver, since KLU
-breaks .noise). Spectra (spurs, neighbours, ripple, agree, the model's loop
-runs) take a 3 ps largest step. A power-up (startup, stress, function) reads
-only the ratio, lock time and device voltages, and takes 36 steps an input
-period: 6.2 ps at 4.5 GHz, 4.6 ps at 6.0 GHz, 3 ps at 9.2 GHz.
+breaks .noise, and the model's front run keeps the sparse solver and reltol
+1e-4, because its operating point, with the quads held balanced, failed under
+KLU and reltol 1e-3 in sample 2 at tt and ff_hot). Spectra (spurs,
+neighbours, ripple, agree, the model's loop runs) take a 3 ps largest step. A
+power-up (startup, stress, function) reads only the ratio, lock time and
+device voltages, and takes 24 steps an input period: 9.3 ps at 4.5 GHz,
+6.9 ps at 6.0 GHz, 4.5 ps at 9.2 GHz (table at the end).
 
 Runs from the operating point end 16 ns (three self-heating time constants)
 plus the 48-period window after it, at most at 40 ns: 32 ns at 9.2 GHz. The
@@ -44,7 +47,9 @@ spurs waveforms of the b7d3ac4 sign-off cut at 32 ns gave every figure at
 9.2 GHz (three corners, six samples) within 0.07 dB of the 40 ns ones.
 
 The comparison of the chosen setting against the reference (`before` /
-`after`, dBc, dBm, %, V and CPU seconds of the run, trim search included):
+`after`, dBc, dBm, %, V and CPU seconds of the run, trim search included; the
+CPU seconds are ngspice's analysis time, taken with six to eight runs on the
+8 cores):
 
 | run | fin/3 | fin | image | pout | ratio error | CPU s |
 |---|---|---|---|---|---|---|
@@ -69,7 +74,9 @@ tone that a row reads.
 | ss_cold, 9.2 GHz, code 0/0 | 1.3783 / 1.3789 | 1.0628 / 1.0621 | 170 / 104 |
 | ff_hot, 9.2 GHz, code 0/0 | 1.1646 / 1.1650 | 1.2946 / 1.2941 | 164 / 87 |
 
-Every stress figure moves 1.0 mV or less. Stress also ends at 80 ns in
+These stress runs took 36 steps an input period, and every figure moved 1.0
+mV or less; the 24 steps chosen at the end move them 2.0 mV at most (last
+section). Stress also ends at 80 ns in
 place of 100: its largest Vce comes at the end of the supply ramp (49.8 ns,
 input pair, ss_cold), and the run still holds 30 ns of locked operation.
 
@@ -98,8 +105,40 @@ each point:
 The window of a power-up now opens at 68 ns, 18 ns after the ramp, as it
 did at 4.5 GHz in the 100 ns runs: startup ends at 100 ns at 4.5 GHz and 84
 ns at 9.2 GHz, function (6.0 GHz) at 92 ns with its supply current taken
-from 72 to 92 ns. The settle test is unchanged. With the power-up step the
-startup runs read 0.0002 to 0.0027 % (tt, ss_cold, ff_hot; low4.5_i0q7 and
-high9.2_i7q7) against 0.00002 to 0.0019 % before, and function 0.0003 to
-0.0022 % against 0.00002 to 0.0006 %, all under the 0.01 % rows; supply
-current moved 0.005 mA.
+from 72 to 92 ns. The settle test is unchanged. The ripple bench, which runs
+from the operating point, ends 16 ns after its 16 ns window opens, at 32 ns
+in place of 44: its sidebands moved 0.02 dB or less at the three corners
+(-47.44, -46.33, -47.03 dBc before; -47.45, -46.33, -47.04 dBc after). A
+stress run of 70 ns was tried and left out: its largest lv voltage fell by up
+to 1.6 mV, because those peaks come during locked operation.
+
+## Power-up step
+
+Power-ups were run at 36 and at 24 steps an input period, against the 2 ps
+runs (startup of the b7d3ac4 sign-off, whose startup runs have no trim, and
+stress and function of the reference above). Startup at the three corners,
+settings low4.5_i0q7, low4.5_i7q7, high9.2_i7q7 and high9.2_i0q7 (ratio error
+in %, lock in ns, CPU s):
+
+| corner, setting | 2 ps | 36 an input period | 24 an input period |
+|---|---|---|---|
+| tt, low4.5_i0q7 | 0.00041, 37.72 | 0.00077, 38.16, 49 s | 0.00103, 37.94, 37 s |
+| tt, low4.5_i7q7 | 0.00063, 37.72 | 0.00070, 38.16, 50 s | 0.00092, 37.94, 35 s |
+| tt, high9.2_i7q7 | 0.00017, 38.37 | 0.00108, 37.83, 80 s | 0.00137, 38.05, 58 s |
+| tt, high9.2_i0q7 | 0.00009, 38.37 | 0.00068, 38.37, 81 s | 0.00097, 38.05, 60 s |
+| ss_cold, low4.5_i0q7 | 0.00186, 40.84 | 0.00273, 40.84, 59 s | 0.00253, 40.84, 42 s |
+| ss_cold, low4.5_i7q7 | 0.00181, 40.84 | 0.00263, 40.84, 56 s | 0.00321, 40.84, 43 s |
+| ss_cold, high9.2_i7q7 | 0.00043, 40.23 | 0.00104, 40.23, 90 s | 0.00110, 40.23, 68 s |
+| ss_cold, high9.2_i0q7 | 0.00032, 40.23 | 0.00101, 40.23, 95 s | 0.00121, 40.23, 67 s |
+| ff_hot, low4.5_i0q7 | 0.00005, 34.82 | 0.00044, 35.71, 47 s | 0.00041, 35.04, 37 s |
+| ff_hot, low4.5_i7q7 | 0.00016, 34.82 | 0.00025, 35.49, 46 s | 0.00015, 35.04, 35 s |
+| ff_hot, high9.2_i7q7 | 0.00002, 35.98 | 0.00022, 35.87, 83 s | 0.00030, 36.09, 56 s |
+| ff_hot, high9.2_i0q7 | 0.00001, 36.19 | 0.00024, 36.08, 88 s | 0.00031, 35.98, 55 s |
+
+Every ratio error stays at 0.0033 % or less, under the 0.01 % row, and lock
+moves 0.9 ns at most. At 24 an input period the stress figures move 2.0 mV
+at most from the 2 ps runs (largest Vce 1.2657, 1.3758, 1.1613 V at 6.0 GHz
+and 1.2706, 1.3799, 1.1655 V at 9.2 GHz, code 0/0, for tt, ss_cold and
+ff_hot; largest lv voltage within 0.8 mV), and function reads ratio errors of
+0.0010, 0.0019 and 0.0002 % and supply currents of 27.911, 26.230 and 29.265
+mA (27.906, 26.227 and 29.262 mA at 2 ps). The step was set at 24.
