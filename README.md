@@ -192,7 +192,7 @@ ripple of fin/36 on VCC. The model is then fitted to the loop runs' tones.
 doc/notes/model-fit.md and doc/notes/model-agreement.md give the fit and the
 attempts that closed the agreement row. `make sweep` runs the model over both
 ranges; the committed doc/sweep.md and doc/sweep.csv come from its run at
-commit 7405099, in which no point misses a limit of the specification.
+commit 67df7e8, in which no point misses a limit of the specification.
 
 The planted faults are listed below. Each is a patch in tests/faults/ that
 signoff applies to a copy of the project, and each must turn its row from met
@@ -264,10 +264,14 @@ planted fault `tests/faults/gilbert_emitter_strap.patch` leaves one quad
 emitter strap out of the script, and LVS catches it.
 
 In enf_ppf the I and Q capacitor arrays are stacked, the Q array drawn as the
-mirror of the I array. Within each array the two branches of a pair (1 and 3,
-2 and 4) are mirror images, and bits 1 and 2 of the two banks share a
-centroid exactly. With the fixed capacitors included the Q branches share a
-centroid within 0.1 um and the I branches lie 4.8 um apart along x. na and nb
+mirror of the I array with its own fixed capacitor and resistor sizes (the Q
+branches run at 4/3 of the I branches' impedance level). Within each array
+the two branches of a pair (1 and 3, 2 and 4) are mirror images, and bits 1
+and 2 of the two banks share a centroid exactly. The Q fixed capacitors sit
+where they balance the bit-0 unit on the other side, so the Q branches share
+a centroid with every unit on; the larger I fixed capacitors sit next to the
+bus crossover on the axis, and the I branches' centroids lie 3.7 um apart
+along x (computed from the script's placements). na and nb
 feed every branch from the centre line, the range segments and their
 switches are mirrored, dummy unit capacitors (both plates on GND) fill the
 arrays, and the coupling capacitors sit at the edges.
@@ -305,7 +309,7 @@ They come with the tuning-search sequencer, the first logic of the product.
 The trim search chooses CI = 7, the end of the I bank, at ff_hot in both
 ranges; every trim row is met, and the neighbours row holds the image one
 code step off the choice. At the crossings of the ranges (doc/crossings.md,
-outside CI, run before the Q branches changed) every row is met, and five Vbc
+outside CI, run at commit 67df7e8) every row is met, and five Vbc
 figures of the block benches lie between 0.306 and 0.361 V, over the level
 budget of +0.3 V that no row holds.
 

@@ -2,7 +2,7 @@
 
 # Crossings of the ranges
 
-These figures come from `make crossings` at commit d58c8b3, on the netlists that
+These figures come from `make crossings` at commit 67df7e8, on the netlists that
 benches/whole.toml names (the extracted core where a [[cell]] entry gives a layout, the
 schematic elsewhere). The runs are `signoff sim benches/crossings.toml` with the block
 benches and the function bench at the crossings, and with the stress bench at the band edges
@@ -28,26 +28,26 @@ The rows of benches/crossings.toml, as signoff judged them, are listed below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, code 4/4) | at most 0.01 | 0.00026812 | % | ss_hot | 1.5208e-05 | 0.00026812 | met on the schematic |
-| Front end: worst I/Q error over the low band after the code search | at most 0.25 | 0.18802 |  | ss_hot | 0.16503 | 0.18802 | met on the schematic |
-| Front end: worst I/Q error over the high band after the code search | at most 0.25 | 0.16251 |  | ff_wcs_lv | 0.1486 | 0.16251 | met on the schematic |
-| Front end: largest Vce of the input pair | at most 1.5 | 1.1809 | V | ff_cold | 1.0895 | 1.1809 | met on the schematic |
-| Mixer: 4/3 fin image at 9.2 GHz with ideal quadrature drive | at most -10 | -95.623 | dBc | ff_wcs_lv | -100.22 | -95.623 | met on the schematic |
-| Divider: divides a 6.2 GHz clock by 2 | at most 0.01 | 3.1e-05 | % | ff_cold | -0.000651 | 3.1e-05 | met on the schematic |
+| Divides by 1.5 from power-up (6.0 GHz, low range, code 4/4) | at most 0.01 | 0.0018275 | % | ss_hot | 0.00028773 | 0.0018275 | met on the schematic |
+| Front end: worst I/Q error over the low band after the code search | at most 0.25 | 0.20009 |  | ss_bcs_lv | 0.17276 | 0.20009 | met on the schematic |
+| Front end: worst I/Q error over the high band after the code search | at most 0.25 | 0.18281 |  | ss_bcs_lv | 0.16063 | 0.18281 | met on the schematic |
+| Front end: largest Vce of the input pair | at most 1.5 | 1.1812 | V | ff_cold | 1.0896 | 1.1812 | met on the schematic |
+| Mixer: 4/3 fin image at 9.2 GHz with ideal quadrature drive | at most -10 | -95.722 | dBc | ff_wcs_lv | -100.06 | -95.722 | met on the schematic |
+| Divider: divides a 6.2 GHz clock by 2 | at most 0.01 | 3.1e-05 | % | ff_cold | -0.000558 | 3.1e-05 | met on the schematic |
 | Divider: divides a 3.0 GHz clock by 2 | at most 0.01 | 0.000195 | % | ss_hot | 0.000105 | 0.000195 | met on the schematic |
-| Output buffer: output power into 50 ohm | at least -17 | -13.531 | dBm | ff_hot_lv | -13.531 | -12.423 | met on the schematic |
-| Output buffer: largest Vce | at most 1.5 | 1.1329 | V | ff_wcs_hv | 0.98666 | 1.1329 | met on the schematic |
+| Output buffer: output power into 50 ohm | at least -17 | -13.531 | dBm | ff_hot_lv | -13.531 | -12.422 | met on the schematic |
+| Output buffer: largest Vce | at most 1.5 | 1.1329 | V | ff_wcs_hv | 0.9867 | 1.1329 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole divider from power-up: largest sg13_lv_nmos terminal voltage (vlogic 1.08 V) | at most 1.08 | 1.0616 | V | ss_hot | 1.0576 | 1.0616 | met on the schematic |
-| Whole divider from power-up: largest sg13_lv_nmos terminal voltage (vlogic 1.32 V) | at most 1.32 | 1.2974 | V | ff_wcs_hv | 1.2925 | 1.2974 | met on the schematic |
-| Whole divider from power-up: largest Vce of any npn13G2 | at most 1.5 | 1.3335 | V | ff_wcs_hv | 1.1321 | 1.3335 | met on the schematic |
-| Largest Vce of any npn13G2, 3.3 V, band edges and extreme codes | at most 1.5 | 1.3783 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.1601 | 1.3783 | met on the schematic |
-| Largest Vce of any npn13G2, 3.3 V, 6.0 GHz, low range, code 4/4 | at most 1.5 | 1.3738 | V | ss_cold vdd=3.3 | 1.1601 | 1.3738 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, band edges (vlogic 1.2 V) | at most 1.2 | 1.1791 | V | tt setting=high9.2_i0q0 vdd=3.3 | 0.77079 | 1.1791 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, band edges (vlogic 1.08 V) | at most 1.08 | 1.0627 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 0.8116 | 1.0627 | met on the schematic |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, band edges (vlogic 1.32 V) | at most 1.32 | 1.2945 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 0.72313 | 1.2945 | met on the schematic |
+| Whole divider from power-up: largest sg13_lv_nmos terminal voltage (vlogic 1.08 V) | at most 1.08 | 1.0614 | V | ss_hot | 1.0575 | 1.0614 | met on the schematic |
+| Whole divider from power-up: largest sg13_lv_nmos terminal voltage (vlogic 1.32 V) | at most 1.32 | 1.2971 | V | ff_wcs_hv | 1.2923 | 1.2971 | met on the schematic |
+| Whole divider from power-up: largest Vce of any npn13G2 | at most 1.5 | 1.3351 | V | ff_wcs_hv | 1.1327 | 1.3351 | met on the schematic |
+| Largest Vce of any npn13G2, 3.3 V, band edges and extreme codes | at most 1.5 | 1.3799 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.1595 | 1.3799 | met on the schematic |
+| Largest Vce of any npn13G2, 3.3 V, 6.0 GHz, low range, code 4/4 | at most 1.5 | 1.3758 | V | ss_cold vdd=3.3 | 1.1613 | 1.3758 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, band edges (vlogic 1.2 V) | at most 1.2 | 1.1784 | V | tt setting=high9.2_i0q0 vdd=3.3 | 0.77413 | 1.1784 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, band edges (vlogic 1.08 V) | at most 1.08 | 1.062 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 0.81464 | 1.062 | met on the schematic |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, band edges (vlogic 1.32 V) | at most 1.32 | 1.294 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 0.72661 | 1.294 | met on the schematic |
 
 ## 3. Blocks at the crossings
 
@@ -57,13 +57,13 @@ The figures of function at each crossing are listed below.
 
 | corner | ratio error % | lock ns | supply mA |
 |---|---|---|---|
-| ss_hot | 0.0002681 | 43.32 | 26.84 |
-| ff_cold | 1.521e-05 | 34.29 | 29.06 |
-| ff_hot_lv | 3.752e-05 | 43.46 | 27.73 |
-| ss_bcs_lv | 9.561e-05 | 42.29 | 26.94 |
-| ss_bcs_hv | 3.324e-05 | 36.13 | 28.5 |
-| ff_wcs_lv | 0.0001771 | 39.32 | 27.12 |
-| ff_wcs_hv | 5.494e-05 | 34.32 | 28.87 |
+| ss_hot | 0.001828 | 43.65 | 26.84 |
+| ff_cold | 0.0004878 | 34.13 | 29.06 |
+| ff_hot_lv | 0.000442 | 43.13 | 27.73 |
+| ss_bcs_lv | 0.001025 | 42.29 | 26.94 |
+| ss_bcs_hv | 0.0002877 | 35.63 | 28.5 |
+| ff_wcs_lv | 0.001245 | 39.32 | 27.12 |
+| ff_wcs_hv | 0.0004967 | 34.32 | 28.88 |
 
 ### 3.2 Input buffer and polyphase filter (blk_frontend)
 
@@ -71,13 +71,13 @@ The figures of blk_frontend at each crossing are listed below.
 
 | corner | I/Q error low | CI low | CQ low | I/Q error high | CI high | CQ high | pair Vce max V | EF Vce max V | pair Vbc max V |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 0.188 | 2 | 0 | 0.1613 | 0 | 2 | 1.108 | 0.938 | 0.3198 |
-| ff_cold | 0.165 | 6 | 2 | 0.1565 | 6 | 1 | 1.181 | 1.019 | 0.2739 |
-| ff_hot_lv | 0.1676 | 7 | 1 | 0.1551 | 6 | 1 | 1.089 | 0.8995 | 0.2335 |
-| ss_bcs_lv | 0.1743 | 7 | 1 | 0.1486 | 7 | 0 | 1.138 | 0.9508 | 0.2327 |
-| ss_bcs_hv | 0.1666 | 7 | 1 | 0.1547 | 6 | 1 | 1.133 | 0.9559 | 0.2512 |
-| ff_wcs_lv | 0.1866 | 1 | 1 | 0.1625 | 1 | 0 | 1.15 | 0.9928 | 0.3379 |
-| ff_wcs_hv | 0.1818 | 1 | 1 | 0.158 | 1 | 0 | 1.145 | 0.9994 | 0.3608 |
+| ss_hot | 0.1792 | 3 | 2 | 0.1606 | 2 | 3 | 1.108 | 0.9378 | 0.3197 |
+| ff_cold | 0.176 | 6 | 5 | 0.1725 | 6 | 5 | 1.181 | 1.019 | 0.2739 |
+| ff_hot_lv | 0.1728 | 7 | 4 | 0.164 | 7 | 4 | 1.09 | 0.9 | 0.2335 |
+| ss_bcs_lv | 0.2001 | 7 | 4 | 0.1828 | 7 | 4 | 1.138 | 0.9512 | 0.2327 |
+| ss_bcs_hv | 0.177 | 7 | 4 | 0.1654 | 6 | 5 | 1.134 | 0.9564 | 0.2512 |
+| ff_wcs_lv | 0.1822 | 3 | 1 | 0.1759 | 2 | 3 | 1.15 | 0.9919 | 0.3378 |
+| ff_wcs_hv | 0.1808 | 3 | 1 | 0.174 | 1 | 4 | 1.145 | 0.9985 | 0.3607 |
 
 ### 3.3 Image-rejection mixer at 9.2 GHz (blk_mixer)
 
@@ -85,13 +85,13 @@ The figures of blk_mixer at each crossing are listed below. The mixer is driven 
 
 | corner | fout pk V | image dBc | Vce max V | gm Vbc max V | quad Vbc max V | tail Vds min V | supply mA |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 0.3044 | -95.94 | 1.099 | 0.2087 | 0.2472 | 0.6778 | 8.827 |
-| ff_cold | 0.3176 | -100.2 | 1.231 | 0.3224 | 0.2393 | 1.198 | 9.644 |
-| ff_hot_lv | 0.2804 | -98.44 | 1.117 | 0.2084 | 0.1862 | 0.7198 | 9.03 |
-| ss_bcs_lv | 0.2827 | -98.86 | 1.181 | 0.2607 | 0.1851 | 0.6647 | 8.888 |
-| ss_bcs_hv | 0.303 | -99.68 | 1.168 | 0.2642 | 0.2212 | 1.26 | 9.412 |
-| ff_wcs_lv | 0.316 | -95.62 | 1.153 | 0.2659 | 0.2609 | 0.6289 | 8.954 |
-| ff_wcs_hv | 0.3407 | -96.64 | 1.186 | 0.269 | 0.3064 | 1.222 | 9.53 |
+| ss_hot | 0.3044 | -95.91 | 1.099 | 0.2087 | 0.2472 | 0.6778 | 8.828 |
+| ff_cold | 0.3177 | -100.1 | 1.231 | 0.3224 | 0.2393 | 1.198 | 9.644 |
+| ff_hot_lv | 0.2804 | -98.42 | 1.117 | 0.2084 | 0.1862 | 0.7198 | 9.03 |
+| ss_bcs_lv | 0.2827 | -98.91 | 1.181 | 0.2608 | 0.1851 | 0.6647 | 8.888 |
+| ss_bcs_hv | 0.303 | -99.16 | 1.168 | 0.2643 | 0.2212 | 1.26 | 9.412 |
+| ff_wcs_lv | 0.316 | -95.72 | 1.153 | 0.2659 | 0.261 | 0.6289 | 8.955 |
+| ff_wcs_hv | 0.3407 | -95.98 | 1.186 | 0.269 | 0.3065 | 1.222 | 9.531 |
 
 ### 3.4 Static divide-by-2 (blk_divider)
 
@@ -99,13 +99,13 @@ The figures of blk_divider at each crossing are listed below. In the loop the di
 
 | corner | ratio err % 3.0 GHz | ratio err % 6.2 GHz | ratio err % 9.5 GHz | free-running GHz | LO pk V 6.2 GHz | Vce max V | Vbc max V | tail Vds min V |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 0.000195 | -0.000651 | -28.5 | 2.433 | 0.2075 | 0.8676 | 0.2577 | 0.7144 |
-| ff_cold | 0.00018 | 3.1e-05 | -0.00019 | 3.303 | 0.229 | 0.9257 | 0.2428 | 1.169 |
-| ff_hot_lv | 0.000195 | -0.000217 | -0.001092 | 3.495 | 0.2094 | 0.845 | 0.2209 | 0.7721 |
-| ss_bcs_lv | 0.000105 | 0 | -0.000855 | 3.468 | 0.2082 | 0.8969 | 0.219 | 0.6788 |
+| ss_hot | 0.000195 | -0.000558 | -28.5 | 2.433 | 0.2074 | 0.8678 | 0.2575 | 0.7144 |
+| ff_cold | 0.00018 | 3.1e-05 | -0.0002375 | 3.303 | 0.229 | 0.9257 | 0.2428 | 1.169 |
+| ff_hot_lv | 0.000195 | -9.3e-05 | -0.00057 | 3.495 | 0.2094 | 0.845 | 0.2205 | 0.7722 |
+| ss_bcs_lv | 0.000105 | 0 | -0.0001425 | 3.468 | 0.2082 | 0.8969 | 0.219 | 0.6788 |
 | ss_bcs_hv | 0.000135 | 3.1e-05 | -0.0001425 | 3.443 | 0.2231 | 0.8728 | 0.2357 | 1.273 |
 | ff_wcs_lv | 0.000135 | -0.00031 | -0.00133 | 2.402 | 0.2153 | 0.9169 | 0.2535 | 0.6216 |
-| ff_wcs_hv | 0.000195 | -9.3e-05 | -0.001425 | 2.38 | 0.2329 | 0.9228 | 0.2946 | 1.214 |
+| ff_wcs_hv | 0.000195 | -9.3e-05 | -0.0019 | 2.38 | 0.2329 | 0.9228 | 0.2946 | 1.214 |
 
 ### 3.5 Output buffer (blk_outbuf)
 
@@ -113,12 +113,12 @@ The figures of blk_outbuf at each crossing are listed below.
 
 | corner | pout dBm | Vce max V | Vbc max V | tail Vds min V | supply mA |
 |---|---|---|---|---|---|
-| ss_hot | -13.33 | 1.061 | 0.1285 | 0.7172 | 5.045 |
-| ff_cold | -12.59 | 1.123 | 0.08733 | 1.172 | 5.498 |
-| ff_hot_lv | -13.53 | 0.9867 | 0.07039 | 0.7749 | 5.178 |
-| ss_bcs_lv | -13.48 | 1.038 | 0.06389 | 0.6812 | 5.063 |
-| ss_bcs_hv | -12.93 | 1.049 | 0.07651 | 1.277 | 5.415 |
-| ff_wcs_lv | -13.02 | 1.119 | 0.1316 | 0.6242 | 5.069 |
+| ss_hot | -13.33 | 1.062 | 0.1285 | 0.7171 | 5.045 |
+| ff_cold | -12.58 | 1.123 | 0.08732 | 1.172 | 5.499 |
+| ff_hot_lv | -13.53 | 0.9867 | 0.07043 | 0.7749 | 5.178 |
+| ss_bcs_lv | -13.48 | 1.038 | 0.06393 | 0.6812 | 5.063 |
+| ss_bcs_hv | -12.93 | 1.048 | 0.0765 | 1.277 | 5.415 |
+| ff_wcs_lv | -13.01 | 1.119 | 0.1317 | 0.6241 | 5.069 |
 | ff_wcs_hv | -12.42 | 1.133 | 0.1486 | 1.217 | 5.464 |
 
 ### 3.6 Whole divider, stress from power-up at the corner's supply (stress)
@@ -128,13 +128,13 @@ The largest Vce of any npn13G2 and the largest lv NMOS terminal voltage at each 
 
 | corner | Vce max V | lv max V |
 |---|---|---|
-| ss_hot | 1.243 | 1.062 |
-| ff_cold | 1.266 | 1.293 |
-| ff_hot_lv | 1.132 | 1.058 |
-| ss_bcs_lv | 1.172 | 1.058 |
-| ss_bcs_hv | 1.201 | 1.292 |
-| ff_wcs_lv | 1.294 | 1.062 |
-| ff_wcs_hv | 1.333 | 1.297 |
+| ss_hot | 1.244 | 1.061 |
+| ff_cold | 1.267 | 1.292 |
+| ff_hot_lv | 1.133 | 1.058 |
+| ss_bcs_lv | 1.173 | 1.057 |
+| ss_bcs_hv | 1.202 | 1.292 |
+| ff_wcs_lv | 1.296 | 1.061 |
+| ff_wcs_hv | 1.335 | 1.297 |
 
 ## 4. Stress at the band edges, 3.3 V
 
@@ -144,33 +144,33 @@ through lock are listed below, first at the point that the sign-off's stress row
 
 | corner | setting | Vce max V | lv max V |
 |---|---|---|---|
-| tt | 6.0 GHz, low, 4/4 | 1.264 | 1.177 |
-| tt | low4.5_i0q0 | 1.264 | 0.7708 |
-| tt | low4.5_i7q7 | 1.264 | 1.178 |
-| tt | low4.5_i0q7 | 1.264 | 1.178 |
+| tt | 6.0 GHz, low, 4/4 | 1.266 | 1.177 |
+| tt | low4.5_i0q0 | 1.264 | 0.7741 |
+| tt | low4.5_i7q7 | 1.264 | 1.177 |
+| tt | low4.5_i0q7 | 1.264 | 1.177 |
 | tt | low4.5_i7q0 | 1.264 | 1.177 |
-| tt | high9.2_i0q0 | 1.269 | 1.179 |
-| tt | high9.2_i7q7 | 1.269 | 1.179 |
-| tt | high9.2_i0q7 | 1.269 | 1.179 |
-| tt | high9.2_i7q0 | 1.269 | 1.179 |
-| ss_cold | 6.0 GHz, low, 4/4 | 1.374 | 1.061 |
-| ss_cold | low4.5_i0q0 | 1.373 | 0.8116 |
-| ss_cold | low4.5_i7q7 | 1.373 | 1.062 |
-| ss_cold | low4.5_i0q7 | 1.373 | 1.062 |
-| ss_cold | low4.5_i7q0 | 1.373 | 1.062 |
-| ss_cold | high9.2_i0q0 | 1.378 | 1.063 |
-| ss_cold | high9.2_i7q7 | 1.378 | 1.062 |
-| ss_cold | high9.2_i0q7 | 1.378 | 1.062 |
-| ss_cold | high9.2_i7q0 | 1.378 | 1.062 |
-| ff_hot | 6.0 GHz, low, 4/4 | 1.16 | 1.293 |
-| ff_hot | low4.5_i0q0 | 1.16 | 0.7231 |
-| ff_hot | low4.5_i7q7 | 1.16 | 1.293 |
-| ff_hot | low4.5_i0q7 | 1.16 | 1.293 |
-| ff_hot | low4.5_i7q0 | 1.16 | 1.293 |
-| ff_hot | high9.2_i0q0 | 1.165 | 1.295 |
-| ff_hot | high9.2_i7q7 | 1.165 | 1.294 |
-| ff_hot | high9.2_i0q7 | 1.165 | 1.294 |
-| ff_hot | high9.2_i7q0 | 1.164 | 1.294 |
+| tt | high9.2_i0q0 | 1.271 | 1.178 |
+| tt | high9.2_i7q7 | 1.271 | 1.178 |
+| tt | high9.2_i0q7 | 1.27 | 1.178 |
+| tt | high9.2_i7q0 | 1.271 | 1.178 |
+| ss_cold | 6.0 GHz, low, 4/4 | 1.376 | 1.061 |
+| ss_cold | low4.5_i0q0 | 1.373 | 0.8146 |
+| ss_cold | low4.5_i7q7 | 1.373 | 1.061 |
+| ss_cold | low4.5_i0q7 | 1.373 | 1.061 |
+| ss_cold | low4.5_i7q0 | 1.373 | 1.061 |
+| ss_cold | high9.2_i0q0 | 1.38 | 1.062 |
+| ss_cold | high9.2_i7q7 | 1.38 | 1.062 |
+| ss_cold | high9.2_i0q7 | 1.38 | 1.062 |
+| ss_cold | high9.2_i7q0 | 1.38 | 1.062 |
+| ff_hot | 6.0 GHz, low, 4/4 | 1.161 | 1.292 |
+| ff_hot | low4.5_i0q0 | 1.159 | 0.7266 |
+| ff_hot | low4.5_i7q7 | 1.16 | 1.292 |
+| ff_hot | low4.5_i0q7 | 1.159 | 1.292 |
+| ff_hot | low4.5_i7q0 | 1.159 | 1.292 |
+| ff_hot | high9.2_i0q0 | 1.166 | 1.294 |
+| ff_hot | high9.2_i7q7 | 1.166 | 1.293 |
+| ff_hot | high9.2_i0q7 | 1.166 | 1.294 |
+| ff_hot | high9.2_i7q0 | 1.166 | 1.294 |
 
 ## 5. Against the level budget
 
@@ -179,8 +179,8 @@ Each figure of the block tables over that budget is listed below.
 
 | bench | corner | figure | value |
 |---|---|---|---|
-| blk_frontend | ss_hot | pair Vbc max V | 0.3198 |
-| blk_frontend | ff_wcs_lv | pair Vbc max V | 0.3379 |
-| blk_frontend | ff_wcs_hv | pair Vbc max V | 0.3608 |
+| blk_frontend | ss_hot | pair Vbc max V | 0.3197 |
+| blk_frontend | ff_wcs_lv | pair Vbc max V | 0.3378 |
+| blk_frontend | ff_wcs_hv | pair Vbc max V | 0.3607 |
 | blk_mixer | ff_cold | gm Vbc max V | 0.3224 |
-| blk_mixer | ff_wcs_hv | quad Vbc max V | 0.3064 |
+| blk_mixer | ff_wcs_hv | quad Vbc max V | 0.3065 |
