@@ -30,7 +30,6 @@ sys.path.insert(0, str(ROOT))
 
 from enfmeas import MeasurementError  # noqa: E402
 from enfmeas.ratio import HYSTERESIS, rising_crossings  # noqa: E402
-from enfmeas.trim import choose, iq_error  # noqa: E402
 from enfmeas.waves import column, read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -162,24 +161,24 @@ def plot_s11(folder, out):
 # I/Q error against code
 # ---------------------------------------------------------------------------
 def trim_errors(run):
-    """{(code_i, code_q): worst I/Q error over the band}, the range, and the chosen code."""
-    errors, low = {}, None
-    for code_i in range(8):
-        for code_q in range(8):
-            path = need(run / f"trim_{code_i}{code_q}.txt", "trim sweep")
-            table = read_table(path)
-            v_i = column(table, "ir") + 1j * column(table, "ii")
-            v_q = column(table, "qr") + 1j * column(table, "qi")
-            errors[(code_i, code_q)] = [iq_error(a, b) for a, b in zip(v_i, v_q)]
-            low = column(table, "frequency")[0] / 1e9
+    """{(code_i, code_q): worst I/Q error over the band}, the range, and the chosen code.
+
+    The worst errors are the search's own table (swept pairs and composed ones); the
+    chosen code must be a swept pair with the least error of the swept pairs."""
+    table = read_table(need(run / "trim_worst.txt", "trim search table"))
+    pairs = list(zip(column(table, "code_i").astype(int), column(table, "code_q").astype(int)))
+    if sorted(pairs) != [(i, q) for i in range(8) for q in range(8)]:
+        raise PlotError(f"{run}: the trim table does not hold each of the 64 code pairs once")
+    worst = dict(zip(pairs, column(table, "worst")))
+    swept = {pair for pair, flag in zip(pairs, column(table, "swept")) if flag}
+    code = (int(printed(run, "code_i")), int(printed(run, "code_q")))
+    if code not in swept or worst[code] > min(worst[pair] for pair in swept):
+        raise PlotError(f"{run}: the printed code {code} is not the least of the swept pairs")
+    low = column(read_table(need(run / f"trim_{code[0]}{code[1]}.txt", "trim sweep")), "frequency")[0] / 1e9
     found = [pin for pin, (_, start, _) in RANGES.items() if abs(low - start) < 1e-6]
     if len(found) != 1:
         raise PlotError(f"{run}: the trim sweep starts at {low} GHz, the start of no range")
-    code, _ = choose(errors)
-    printed_code = (int(printed(run, "code_i")), int(printed(run, "code_q")))
-    if code != printed_code:
-        raise PlotError(f"{run}: the trim tables give code {code}, the bench printed {printed_code}")
-    return {key: max(values) for key, values in errors.items()}, found[0], code
+    return worst, found[0], code
 
 
 def plot_iq(folders, out):
@@ -208,7 +207,7 @@ def plot_iq(folders, out):
     figure.colorbar(image, ax=axes, shrink=0.9).set_label("I/Q error")
     figure.suptitle(f"Worst I/Q error over the band against code, tt (white line: {TRIM_LIMIT})", fontsize=10)
     run = next(iter(bench_runs(by_range[0][2], "spurs").values()))
-    caption(figure, f"{', '.join(map(str, folders))} (spurs trim search, tt; {netlist_note(run)})")
+    caption(figure, f"{', '.join(map(str, folders))} (spurs trim search, tt: the cross through code 4 and the near-best pairs swept, the rest composed; {netlist_note(run)})")
     save(figure, out, "iq_error_vs_code.png")
 
 

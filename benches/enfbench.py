@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 from enfmeas import MeasurementError  # noqa: E402
 from enfmeas.ratio import measurement_window, ratio_error_pct  # noqa: E402
 from enfmeas.spectrum import dbc, power_dbm, spurs  # noqa: E402
-from enfmeas.trim import choose, iq_error  # noqa: E402
+from enfmeas.trim import choose, compose, cross_codes, iq_error, near_best, ratio_error  # noqa: E402
 from enfmeas.waves import column, read_table  # noqa: E402
 
 PARENTS = ["spice/enf_irm.spice", "spice/enf_div2.spice", "spice/enf_top.spice"]
@@ -53,6 +53,12 @@ SETTLE_NS = 16
 # gmin stepping finds it: skipping the attempt saves a quarter of a trim search's
 # iterations and gives the same AC results to the last digit.
 NO_OP_ITERATION = ".options noopiter"
+# Each code pair's sweep costs one operating point, so the search sweeps the cross of
+# the code plane and composes the rest (enfmeas.trim.compose); pairs within this
+# margin of the least composed error are swept as well before the choice. Over 24
+# full 64-pair searches composition stayed within 3e-5 of the swept errors
+# (doc/notes/trim-cross.md).
+TRIM_MARGIN = 1e-3
 SOURCE_EMF_V = 0.4      # -4 dBm available from 50 ohm: 0.2 V peak at a matched pin
 # A "singular matrix" warning that gmin stepping then resolves is not among these:
 # ngspice goes on from a converged operating point.
@@ -251,36 +257,74 @@ def settled_stop_ns(fin):
     return min(40, math.ceil(SETTLE_NS + MAX_PERIODS * 3 / fin * 1e9))
 
 
-def trim_search(range_pin, name="trim"):
-    """AC sweep of the whole circuit at its operating point over all 64 codes; returns (codes, worst e, table).
-
-    A bench that searches more than once gives each search its own name, so no log or table is overwritten.
-    """
+def trim_deck(range_pin, codes, name):
+    """AC sweeps of the whole circuit at its operating point, one a code pair, each into NAME_IQ.txt."""
     low, high = BANDS[range_pin]
-    count = int(round((high - low) / 0.1e9)) + 1
     lines = circuit((low + high) / 2, range_pin, 0, 0, start="op", ac=True) + [NO_OP_ITERATION]
     vlogic = float(setting("vlogic"))
     commands = []
-    for code_i in range(8):
-        for code_q in range(8):
-            for pin, value in pin_levels(range_pin, code_i, code_q)[1:]:
-                commands.append(f"alter v{pin} dc = {vlogic if value else 0}")
-            commands += [f"ac lin {count} {low:.6g} {high:.6g}",
-                         "let vi = v(xdut.iip) - v(xdut.iin)", "let vq = v(xdut.iqp) - v(xdut.iqn)",
-                         "let ir = real(vi)", "let ii = imag(vi)", "let qr = real(vq)", "let qi = imag(vq)",
-                         f"wrdata {name}_{code_i}{code_q}.txt ir ii qr qi"]
-    run(name, lines + control(commands))
-    errors = {}
-    for code_i in range(8):
-        for code_q in range(8):
-            table = read_table(folder() / f"{name}_{code_i}{code_q}.txt")
-            v_i = column(table, "ir") + 1j * column(table, "ii")
-            v_q = column(table, "qr") + 1j * column(table, "qi")
-            if len(v_i) != count:
-                raise BenchError(f"trim sweep of code {code_i}/{code_q} has {len(v_i)} points, not {count}")
-            errors[(code_i, code_q)] = [iq_error(a, b) for a, b in zip(v_i, v_q)]
-    code, worst = choose(errors)
-    return code, worst, errors
+    for code_i, code_q in codes:
+        for pin, value in pin_levels(range_pin, code_i, code_q)[1:]:
+            commands.append(f"alter v{pin} dc = {vlogic if value else 0}")
+        commands += [f"ac lin {band_points(range_pin)} {low:.6g} {high:.6g}",
+                     "let vi = v(xdut.iip) - v(xdut.iin)", "let vq = v(xdut.iqp) - v(xdut.iqn)",
+                     "let ir = real(vi)", "let ii = imag(vi)", "let qr = real(vq)", "let qi = imag(vq)",
+                     f"wrdata {name}_{code_i}{code_q}.txt ir ii qr qi"]
+    return lines + control(commands)
+
+
+def band_points(range_pin):
+    low, high = BANDS[range_pin]
+    return int(round((high - low) / 0.1e9)) + 1
+
+
+def trim_sweep(range_pin, name, code):
+    """(V_I, V_Q) over the band of one swept code pair."""
+    table = read_table(folder() / f"{name}_{code[0]}{code[1]}.txt")
+    v_i = column(table, "ir") + 1j * column(table, "ii")
+    v_q = column(table, "qr") + 1j * column(table, "qi")
+    if len(v_i) != band_points(range_pin):
+        raise BenchError(f"trim sweep of code {code[0]}/{code[1]} has {len(v_i)} points, not {band_points(range_pin)}")
+    return v_i, v_q
+
+
+def trim_search(range_pin, name="trim"):
+    """The code pair of least worst I/Q error over the band; returns (codes, worst e, errors).
+
+    The cross of 15 pairs through the pivot is swept, the ratio at every other pair
+    composed from it, and every pair within TRIM_MARGIN of the least composed error
+    swept as well; the choice is made on swept pairs only. errors holds the swept
+    pairs' curves and the composed curves of the rest. The run fails where a swept
+    pair's error departs from its composed value by half the margin or more, since
+    the composition then no longer stands for the pairs that were not swept. A bench
+    that searches more than once gives each search its own name, so no log or table
+    is overwritten.
+    """
+    cross = cross_codes()
+    run(name, trim_deck(range_pin, cross, name))
+    swept = {code: trim_sweep(range_pin, name, code) for code in cross}
+    composed = compose({code: list(v_q / v_i) for code, (v_i, v_q) in swept.items()})
+    errors = {code: [ratio_error(ratio) for ratio in curve] for code, curve in composed.items()}
+    worst = {code: max(values) for code, values in errors.items()}
+
+    near = near_best(worst, TRIM_MARGIN)
+    more = [code for code in near if code not in swept]
+    if more:
+        run(f"{name}_near", trim_deck(range_pin, more, name))
+        swept.update({code: trim_sweep(range_pin, name, code) for code in more})
+    for code, (v_i, v_q) in swept.items():
+        exact = [iq_error(a, b) for a, b in zip(v_i, v_q)]
+        if abs(max(exact) - worst[code]) >= TRIM_MARGIN / 2:
+            raise BenchError(f"trim: code {code[0]}/{code[1]} swept gives {max(exact):.5f}, composed "
+                             f"{worst[code]:.5f}: the I and Q branches no longer set the ratio apart")
+        errors[code] = exact
+
+    code, least = choose({code: errors[code] for code in near})
+    with open(folder() / f"{name}_worst.txt", "w") as table:
+        table.write("code_i code_q worst swept\n")
+        for pair in sorted(errors):
+            table.write(f"{pair[0]} {pair[1]} {max(errors[pair]):.6g} {int(pair in swept)}\n")
+    return code, least, errors
 
 
 def main(body):

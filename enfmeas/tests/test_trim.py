@@ -6,7 +6,7 @@ import math
 import pytest
 
 from enfmeas import MeasurementError
-from enfmeas.trim import choose, image_rejection_db, iq_error
+from enfmeas.trim import choose, compose, cross_codes, image_rejection_db, iq_error, near_best, ratio_error
 
 
 def test_error_sign_of_quadrature():
@@ -40,3 +40,67 @@ def test_bad_tables_fail(bad):
 def test_no_i_signal_fails():
     with pytest.raises(MeasurementError):
         iq_error(0j, 1j)
+
+
+# ---------------------------------------------------------------------------
+# search on the cross
+# ---------------------------------------------------------------------------
+def separable(code_i, code_q, frequencies=(1.0, 2.0)):
+    """V_Q / V_I = H_Q(CQ) / H_I(CI) with unequal steps on both axes."""
+    return [(1j * (1 + 0.03 * code_q) * complex(1, 0.02 * (code_q - 3) * f)) /
+            ((1 + 0.05 * code_i * f) * complex(1, -0.01 * code_i)) for f in frequencies]
+
+
+def test_cross_is_a_row_and_a_column():
+    codes = cross_codes(4)
+    assert len(codes) == 15 == len(set(codes))
+    assert {code for code in codes if code[1] == 4} == {(i, 4) for i in range(8)}
+    assert {code for code in codes if code[0] == 4} == {(4, q) for q in range(8)}
+    with pytest.raises(MeasurementError):
+        cross_codes(8)
+
+
+@pytest.mark.parametrize("pivot", [0, 4, 7])
+def test_composition_is_exact_for_separable_branches(pivot):
+    ratios = {code: separable(*code) for code in cross_codes(pivot)}
+    composed = compose(ratios, pivot)
+    assert len(composed) == 64
+    for code, values in composed.items():
+        assert values == pytest.approx(separable(*code), rel=1e-12)
+
+
+def test_composition_is_not_the_product_of_raw_ratios():
+    # a wrong formula r(i, p) r(p, q) without the centre would be off by r(p, p)
+    ratios = {code: separable(*code) for code in cross_codes(4)}
+    wrong = [row * column for row, column in zip(ratios[(6, 4)], ratios[(4, 1)])]
+    assert compose(ratios)[(6, 1)] != pytest.approx(wrong)
+
+
+def test_composed_choice_matches_the_full_search():
+    full = {(i, q): [ratio_error(r) for r in separable(i, q)] for i in range(8) for q in range(8)}
+    composed = compose({code: separable(*code) for code in cross_codes()})
+    errors = {code: [ratio_error(r) for r in values] for code, values in composed.items()}
+    assert choose(errors)[0] == choose(full)[0]
+    assert ratio_error(1j) == pytest.approx(0)
+    assert ratio_error(-1j) == pytest.approx(2)
+
+
+@pytest.mark.parametrize("bad", [
+    {code: [1j] for code in cross_codes()[:-1]},                                   # a pair missing
+    {code: ([1j, 1j] if code == (0, 4) else [1j]) for code in cross_codes()},      # uneven sweeps
+    {code: ([0j] if code == (4, 4) else [1j]) for code in cross_codes()},          # no signal at the pivot
+])
+def test_bad_crosses_fail(bad):
+    with pytest.raises(MeasurementError):
+        compose(bad)
+
+
+def test_near_best_in_either_order():
+    first = {(1, 1): 0.1000, (2, 2): 0.1008, (3, 3): 0.1020}
+    second = dict(reversed(list(first.items())))
+    assert near_best(first, 1e-3) == near_best(second, 1e-3) == [(1, 1), (2, 2)]
+    assert near_best(first, 0) == [(1, 1)]
+    with pytest.raises(MeasurementError):
+        near_best({}, 1e-3)
+    with pytest.raises(MeasurementError):
+        near_best(first, float("nan"))
