@@ -12,7 +12,7 @@ ennfrac design review findings
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand arithmetic. A second review of the plan added
 cases S1 to S3, a review of the first circuit added C1 to C6, and the review
-of the second release's plan added M1 to M5. T1 to T5 are the run-time cuts
+of the second release's plan added M1 to M5. T1 to T7 are the run-time cuts
 made against M4, each with the comparison that admitted it. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. Every run named here is a bench of
 ``signoff/ennfrac.toml`` or a pytest case of ``enfmeas``; a row that is not
@@ -259,7 +259,7 @@ covered yet says so and is listed in ``signoff/pending``.
        transient, and CI may run on 2 cores.
      - serious
      - At most 150 CPU-minutes of ngspice for the whole of CI; the cuts T1
-       to T5 below; new rows on their shortest bench at the worst corner.
+       to T7 below; new rows on their shortest bench at the worst corner.
      - ``benches/cpu_table.py`` prints the sign-off's total and the core
        count at the end of ``make test``; the README's CPU table and CI wall
        time.
@@ -315,3 +315,25 @@ covered yet says so and is listed in ``signoff/pending``.
        0.3 fF, since 1 fF moved the trim codes and the image.
      - ``doc/notes/solver-settings.md``; rows ``range_trim`` and
        ``ppf_trim``.
+   * - T6
+     - Each trim search swept all 64 code pairs, one operating point by gmin
+       stepping a pair, although the codes move only the filter units.
+     - serious
+     - The ratio V_Q / V_I separates into H_Q(CQ) / H_I(CI): the search
+       sweeps the 15 pairs of the cross through code 4, composes the other
+       49, sweeps every pair within 1e-3 of the least composed error, and
+       chooses among swept pairs. A swept pair 5e-4 or more off its
+       composed error fails the bench.
+     - ``doc/notes/trim-cross.md``: 25 full searches recomposed (largest
+       difference 2.8e-5, the same pair in each); pytest cases of
+       ``enfmeas.trim.compose``; rows ``range_trim`` and ``ppf_trim`` (which
+       keeps the full search).
+   * - T7
+     - The model's four loop runs a corner and sample cost a quarter of the
+       sign-off's ngspice time.
+     - minor
+     - None kept: a 24-period loop window saved 17 % of the model and agree
+       benches but moved the model's fin/3 by up to 1.72 dB and its image
+       by up to 2.33 dB, so the window stays at 48 periods.
+     - ``doc/notes/loop-run-window.md`` (agree and model at the three
+       corners, both windows side by side).
