@@ -7,8 +7,8 @@ Every block deck includes the sign-off header and netlist of the bench's own
 run, and under a mismatch header sets each device to what the seed drew for it
 in the whole circuit (benches/mismatch.py). The runs are:
 
-  filter   AC of the whole circuit at its operating point over all 64 codes
-           (the trim search): I and Q at the gm bases per volt of RF EMF
+  filter   AC of the whole circuit at its operating point (the trim search):
+           I and Q at the gm bases per volt of RF EMF at the chosen code
   front    enf_s2d and enf_ppf into both Gilbert cells at the input level:
            how far the input buffer's limiting takes the bases below the
            table, and the buffer's large-signal output

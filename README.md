@@ -151,7 +151,7 @@ through 1 kohm. The benches are listed below.
 | bench | kind | what it runs | prints |
 |---|---|---|---|
 | function | deck + post | power-up (VCC ramp 50 ns) at 6.0 GHz, low range, code 4/4, 92 ns | ratio_error_pct, idd_ma, lock_ns |
-| spurs | command | AC trim search over the 64 codes, then the whole circuit from its operating point with the chosen code, 40 ns (32 ns at 9.2 GHz) | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q |
+| spurs | command | AC trim search (the 15 code pairs of the cross through code 4 swept, the other 49 composed from them, the near-best swept too), then the whole circuit from its operating point with the chosen code, 40 ns (32 ns at 9.2 GHz) | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q |
 | neighbours | command | the same trim search, then four runs side by side with CI or CQ moved by one step | image at each neighbouring code, image_max_dbc |
 | ripple | command | trim, then 30 mVpp 250 MHz on VCC at 6.0 GHz, 16 ns window | sideband_dbc |
 | startup | command | power-up at a band edge with extreme codes, no trim, 100 ns (84 ns at 9.2 GHz) | ratio_error_pct, lock_ns |
