@@ -29,11 +29,12 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 
 ## 2. Results
 
-The table below is signoff's `spec/table.md` from the sign-off run at commit
-85b8f28 (`make layout` and `make signoff` on a clean clone, 2026-12-23,
-verdict SIGNOFF PASS for all three configurations); section 5 names the
-closing `.ci/run`. Every transistor row simulates the drawn core extracted
-(enf_ppf and enf_gilbert, capacitance only) with the other blocks as
+The table below is signoff's `spec/table.md` from the closing `.ci/run` on a
+clean clone of commit 7bc1fa1 (2026-12-23, an 8-core machine, verdict SIGNOFF
+PASS for all three configurations, section 5). The last column, which
+signoff's table does not have, is added here. Every transistor row simulates
+the drawn core extracted (enf_ppf and enf_gilbert, capacitance only) with the
+other blocks as
 schematics. signoff writes "on the schematic" in the status column because
 those other blocks have no layout; the core in every run is the extracted one,
 as the last column says. The filter's extraction is simulated with its
@@ -43,18 +44,18 @@ same netlists. The supply current is 27.9 mA at 3.0 V, typical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.00092207 | % | tt | 0.00092207 | 0.00092207 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0021925 | % | ss_cold | 0.00034617 | 0.0021925 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0010235 | % | tt | 0.0010235 | 0.0010235 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0019371 | % | ss_cold | 0.00024626 | 0.0019371 | met on the schematic | extracted core |
 | Supply current at 3.0 V, typical, dividing | at most 40 | 27.911 | mA | tt | 27.911 | 27.911 | met on the schematic | extracted core |
 | Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00017718 | % | ss_cold point=high9.2 | 2.6843e-05 | 0.00017718 | met on the schematic | extracted core |
 | 1/3 fin tone at the output (extracted core) | at most -20 | -38.858 | dBc | ss_cold point=high9.2 | -63.029 | -38.858 | met on the schematic | extracted core |
 | fin tone at the output (extracted core) | at most -20 | -41.833 | dBc | ss_cold point=high9.2 | -51.185 | -41.833 | met on the schematic | extracted core |
 | 4/3 fin image at the output | at most -10 | -25.863 | dBc | ss_cold point=high6.5 | -49.768 | -25.863 | met on the schematic | extracted core |
 | Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.586 | dBm | ff_hot point=high9.2 | -14.586 | -14.083 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.329 | dBc | ss_cold | -47.444 | -46.329 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.333 | dBc | ss_cold | -47.447 | -46.333 | met on the schematic | extracted core |
 | Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.4503 | dB | ss_cold point=high9.2 sample 2 | 0.086271 | 1.4503 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0027254 | % | ss_cold setting=low4.5_i0q7 | 5.9116e-05 | 0.0027254 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3748 | V | ss_cold vdd=3.3 | 1.1606 | 1.3748 | met on the schematic | extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0032105 | % | ss_cold setting=low4.5_i7q7 | 0.00011306 | 0.0032105 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3758 | V | ss_cold vdd=3.3 | 1.1613 | 1.3758 | met on the schematic | extracted core |
 | Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.0003046 | % | tt point=high9.2 sample 5 | 1.2232e-05 | 0.0003046 | met on the schematic | extracted core |
 | 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.205 | dBc | tt point=high9.2 sample 4 | -38.472 | -32.205 | met on the schematic | extracted core |
 | fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.063 | dBc | tt point=high9.2 sample 6 | -64.542 | -34.063 | met on the schematic | extracted core |
@@ -63,15 +64,15 @@ same netlists. The supply current is 27.9 mA at 3.0 V, typical.
 | fin tone, typical (stretch) | at most -30 | -45.536 | dBc | tt point=high9.2 | -51.185 | -45.536 | met on the schematic (stretch) | extracted core |
 | 4/3 fin image, typical (stretch) | at most -20 | -28.832 | dBc | tt point=high6.5 | -49.768 | -28.832 | met on the schematic (stretch) | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1773 | V | tt vdd=3.3 | 1.1773 | 1.1773 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0613 | V | ss_cold vdd=3.3 | 1.0613 | 1.0613 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0612 | V | ss_cold vdd=3.3 | 1.0612 | 1.0612 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2925 | V | ff_hot vdd=3.3 | 1.2925 | 1.2925 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
 | Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.18222 |  | ff_hot point=low4.5 | 0.16328 | 0.18222 | met on the schematic | extracted core |
 | Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.057 | dBc | ss_cold point=high9.2 | -27.057 | -27.057 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3789 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.165 | 1.3789 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1785 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1785 | 1.1785 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0621 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0621 | 1.0621 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2941 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2941 | 1.2941 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3799 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1655 | 1.3799 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1784 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1784 | 1.1784 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.062 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.062 | 1.062 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.294 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.294 | 1.294 | met on the schematic | extracted core |
 | Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -37.323 | dBc | tt point=high9.2 | -37.323 | -37.323 | met on the schematic | model (block runs on the extracted core) |
 
 The trim codes that the AC search picked on the extracted filter in the same
@@ -204,39 +205,61 @@ to missed.
 | q_tail.patch | the Q Gilbert cell's tail sink at a quarter of its width | model_image (the model's fitted Q gain falls and its 4/3 fin rises over -10 dBc; the loop runs' own transistor image moves with it) |
 | gilbert_emitter_strap.patch | one quad emitter strap left out of layout/enf_gilbert.tcl | lvs of the enf_gilbert configuration |
 
-The CPU time of each bench at the typical corner, read from the ngspice logs
-of the CI run above by `benches/cpu_table.py`, is listed below. A spurs run
-holds its AC trim search (64 codes) and five 40 ns transients, and its figure
-per ns includes the search. A model run holds the trim search, the front-end
-and output-impedance runs and four 40 ns loop runs; its fit adds about a
-minute of Icarus time, which the table does not count. The agree bench runs
-only on mismatch samples, so the table leaves it out: its six runs took 39
-CPU-minutes of ngspice (6.5 a run). The figures were taken with eight runs
-sharing the machine.
+The closing CI run, `.ci/run` on a clean clone of 7bc1fa1 with HOME empty, on
+an 8-core machine (AMD EPYC, 2026-12-23), exited 0 after 34.1 minutes of wall
+time: 119 pytest cases passed and one listed xfail, and enf_gilbert, enf_ppf
+and ennfrac each gave SIGNOFF PASS. The ennfrac rows took 28.8 minutes and its
+two planted faults 4.0 minutes after them. `benches/cpu_table.py`, which `make
+test` runs at its end, read the CPU time of each bench at the typical corner
+from that run's ngspice logs, listed below. A spurs run holds its trim search
+and one transient, and its figure per ns includes the search. A model run
+holds the trim search, the front-end and output-impedance runs and four 32 ns
+loop runs. The figures were taken with the benches sharing the 8 cores.
 
 | bench | runs at tt | CPU s a run | CPU s a simulated ns |
 |---|---|---|---|
-| bias_loop | 1 | 0 | AC only |
-| function | 1 | 193 | 1.75 |
-| model | 1 | 319 | 1.92 |
-| ripple | 1 | 88 | 2.00 |
-| spurs | 4 | 360 | 2.00 |
-| startup | 8 | 148 | 1.48 |
-| stress | 2 | 164 | 1.64 |
+| bias_loop | 1 | 1 | AC only |
+| function | 1 | 142 | 1.54 |
+| model | 1 | 358 | 2.67 |
+| ripple | 1 | 97 | 3.03 |
+| spurs | 4 | 128 | 3.41 |
+| startup | 8 | 114 | 1.24 |
+| stress | 2 | 126 | 1.57 |
 
-The whole CI run took 43.3 minutes of wall time on 8 cores (`.ci/run` to its
-exit), over the 30 minutes that CI aims at and within the 120-minute limit. A
-second run on a clean clone of 73b0dc4 (a refactor of the netlist reader and
-notes after it) gave the same table, figure for figure, and took 51.8
-minutes.
-The ennfrac configuration took 36 minutes for its rows, 243 CPU-minutes of
-ngspice analysis: the 18 spurs runs cost most (104 CPU-minutes), then the 24
-startup runs (64), the six agree runs (39) and the six stress runs (17).
-Its two planted faults, each rerunning its row, took another 6 minutes after
-the rows. enf_gilbert and enf_ppf, with DRC, LVS, extraction, their rows and
-the layout fault, took under two minutes together. With the drawn core
-extracted, a whole-circuit transient costs about 1.7 times its cost on the
-schematic alone.
+The whole sign-off took 193.8 CPU-minutes of ngspice in that run, split as
+below (every corner, sample and fault).
+
+| configuration | part | runs | CPU min |
+|---|---|---|---|
+| enf_gilbert | gilbert | 3 | 1.1 |
+| enf_ppf | ppf_trim | 6 | 3.6 |
+| ennfrac | agree | 6 | 57.0 |
+| ennfrac | bias_loop | 3 | 0.0 |
+| ennfrac | fault lo_swap (function) | 1 | 1.4 |
+| ennfrac | fault q_tail (model) | 1 | 4.5 |
+| ennfrac | function | 3 | 7.7 |
+| ennfrac | model | 1 | 6.0 |
+| ennfrac | neighbours | 1 | 7.4 |
+| ennfrac | ripple | 3 | 5.1 |
+| ennfrac | spurs | 18 | 35.1 |
+| ennfrac | startup | 24 | 52.0 |
+| ennfrac | stress | 6 | 12.9 |
+
+The first release's sign-off (b7d3ac4) took 110 minutes of CI on another
+8-core machine (650 CPU-minutes of ngspice there), and 43 to 52 minutes on
+the machine that measured 243. Per-core speed differs by about three times
+between these machines, so the two trees were compared on this one, each
+bench once at tt side by side and weighted by the sign-off's run counts:
+721.0 CPU-minutes for b7d3ac4 against 202.8 for 7bc1fa1, 28.1 %
+(doc/notes/run-time-against-b7d3ac4.md). The cuts that made it are rows T1
+to T6 of doc/design_review.rst.
+
+The second release's budget of 150 CPU-minutes, measured on the machine that
+runs CI, is not met on this machine (193.8), and it stands in
+`signoff/pending`. On two cores of it the sign-off's ngspice alone would take
+at least 97 minutes, within CI's 120 but
+with little room for the rows still to come. The agree bench (57 of the 194)
+and the power-ups (startup, stress and function, 74) cost most.
 
 ## 6. Drawn core
 
