@@ -55,8 +55,8 @@ SETTLE_NS = 16
 NO_OP_ITERATION = ".options noopiter"
 # Each code pair's sweep costs one operating point, so the search sweeps the cross of
 # the code plane and composes the rest (enfmeas.trim.compose); pairs within this
-# margin of the least composed error are swept as well before the choice. Over 24
-# full 64-pair searches composition stayed within 3e-5 of the swept errors
+# margin of the least composed error are swept as well before the choice. Over 25
+# full 64-pair searches composition stayed within 2.8e-5 of the swept errors
 # (doc/notes/trim-cross.md).
 TRIM_MARGIN = 1e-3
 SOURCE_EMF_V = 0.4      # -4 dBm available from 50 ohm: 0.2 V peak at a matched pin
