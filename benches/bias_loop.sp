@@ -26,6 +26,7 @@ cpad   rfin    0  50f
 * range 0, code 4/4
 vhigh  high_s  0  dc {vlogic}
 rrange range   0       1k
+rratio ratio   0       1k
 rci0   ci0     0       1k
 rci1   ci1     0       1k
 rci2   ci2     high_s  1k
@@ -37,7 +38,7 @@ rcq2   cq2     high_s  1k
 cblk   rfout   load 20p
 rload  load    0  50
 
-xdut vcc 0 rfin rfout ibias range ci0 ci1 ci2 cq0 cq1 cq2 enf_top
+xdut vcc 0 rfin rfout ibias range ratio ci0 ci1 ci2 cq0 cq1 cq2 enf_top
 
 .control
 ac dec 40 1meg 100g

@@ -25,7 +25,7 @@ from enfmeas.trim import choose, compose, cross_codes, iq_error, near_best, rati
 from enfmeas.waves import column, read_table  # noqa: E402
 
 PARENTS = ["spice/enf_irm.spice", "spice/enf_div2.spice", "spice/enf_top.spice"]
-TOP_PORTS = ["vcc", "0", "rfin", "rfout", "ibias", "range", "ci0", "ci1", "ci2", "cq0", "cq1", "cq2"]
+TOP_PORTS = ["vcc", "0", "rfin", "rfout", "ibias", "range", "ratio", "ci0", "ci1", "ci2", "cq0", "cq1", "cq2"]
 
 # Test points: input frequency (Hz) and range pin
 POINTS = {
@@ -126,15 +126,20 @@ def netlist_text():
     return "\n".join(parts)
 
 
-def circuit(fin, range_pin, code_i, code_q, start="ramp", ripple=False, ac=False):
+def circuit(fin, range_pin, code_i, code_q, start="ramp", ripple=False, ac=False, ratio=0, emf=SOURCE_EMF_V,
+            ibias=None):
     """The testbench around enf_top.
 
     start = "ramp": supply and logic levels ramp from 0 in 50 ns with the input on; the bias
     current is there from the start (1 ns edge).
     start = "op": everything at its final value from the operating point.
+    ratio is the RATIO pin's level (0 or 1), or the text of its source, such as a pwl().
+    emf is the RF source's peak EMF in V; ibias, where given, the text of the bias source.
     """
     vdd = float(setting("vdd"))
     vlogic = float(setting("vlogic"))
+    if not (isinstance(emf, (int, float)) and math.isfinite(emf) and emf >= 0):
+        raise BenchError(f"RF source EMF {emf!r} V cannot be applied: it must be a finite number of at least 0")
     lines = [
         f".include {header_file()}",
         f".include {setting('netlist')}",
@@ -144,18 +149,25 @@ def circuit(fin, range_pin, code_i, code_q, start="ramp", ripple=False, ac=False
     ]
     if start == "ramp":
         lines += [f"vcc vcc 0 pwl(0 0 {RAMP_NS}n {vdd})",
-                  "iib 0 ibias pwl(0 0 1n 100u)"]
+                  f"iib 0 ibias {ibias or 'pwl(0 0 1n 100u)'}"]
     elif start == "op":
         supply = f"dc {vdd} sin({vdd} 15m 250meg)" if ripple else f"dc {vdd}"
-        lines += [f"vcc vcc 0 {supply}", "iib 0 ibias dc 100u"]
+        lines += [f"vcc vcc 0 {supply}", f"iib 0 ibias {ibias or 'dc 100u'}"]
     else:
         raise BenchError(f"unknown start {start!r}")
     lines += ["cib ibias 0 1p", ""]
     lines += ["* input: 50 ohm source, pad estimate",
-              f"vrf rfsrc 0 dc 0 sin(0 {SOURCE_EMF_V} {fin:.6g})" + (" ac 1" if ac else ""),
+              f"vrf rfsrc 0 dc 0 sin(0 {emf:.6g} {fin:.6g})" + (" ac 1" if ac else ""),
               "rrf rfsrc rfin 50", "cpad rfin 0 50f", ""]
-    lines += ["* range and code pins: a source at 0 or vlogic each, through 1 k"]
-    for pin, value in pin_levels(range_pin, code_i, code_q):
+    lines += ["* range, ratio and code pins: a source at 0 or vlogic each, through 1 k"]
+    levels = pin_levels(range_pin, code_i, code_q)
+    if isinstance(ratio, str):
+        lines += [f"vratio ratio_s 0 {ratio}", "rratio ratio ratio_s 1k"]
+    elif ratio in (0, 1):
+        levels.insert(1, ("ratio", ratio))
+    else:
+        raise BenchError(f"RATIO level {ratio!r} is neither 0 nor 1")
+    for pin, value in levels:
         if value and start == "ramp":
             lines.append(f"v{pin} {pin}_s 0 pwl(0 0 {RAMP_NS}n {vlogic})")
         else:

@@ -22,6 +22,7 @@ cpad   rfin    0  50f
 * range 0 (low), CI = CQ = 4, each pin from its level through 1 k
 vhigh  high_s  0  pwl(0 0 50n {vlogic})
 rrange range   0       1k
+rratio ratio   0       1k
 rci0   ci0     0       1k
 rci1   ci1     0       1k
 rci2   ci2     high_s  1k
@@ -33,7 +34,7 @@ rcq2   cq2     high_s  1k
 cblk   rfout   load 20p
 rload  load    0  50
 
-xdut vcc 0 rfin rfout ibias range ci0 ci1 ci2 cq0 cq1 cq2 enf_top
+xdut vcc 0 rfin rfout ibias range ratio ci0 ci1 ci2 cq0 cq1 cq2 enf_top
 
 * the ratio window opens 18 ns after the ramp (68 ns) and holds 48 periods;
 * 24 steps an input period, as the command benches' power-ups

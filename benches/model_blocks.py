@@ -143,7 +143,7 @@ LOOP_CORE = [
     "* mixer, divider clocked from the mixer load, output buffer on the clock lines",
     "xirm vcc 0 vb_gm vbn iip iin iqp iqn loip loin loqp loqn ckp ckn enf_irm",
     "xdiv vcc 0 vbn ckp ckn loip loin loqp loqn enf_div2",
-    "xout vcc 0 vbn ckp ckn rfout enf_outbuf",
+    "xout vcc 0 vbn ckp ckn loip loin loqp loqn 0 rfout enf_outbuf",
     "cblk rfout load 20p",
     "rload load 0 50",
     "",

@@ -32,7 +32,8 @@ def wave(table, node):
     return np.zeros_like(column(table, "time")) if node == "0" else column(table, f"v({node})")
 
 
-def body():
+def probes():
+    """The npn13G2 and sg13_lv_nmos of the whole circuit as [(path, pins)], and the nodes to save."""
     found = devices(parse(bench.netlist_text()), "enf_top", "xdut", bench.TOP_PORTS, ["npn13G2", "sg13_lv_nmos"])
     bipolars = [(path, pins) for path, kind, pins in found if kind == "npn13g2"]
     switches = [(path, pins) for path, kind, pins in found if kind == "sg13_lv_nmos"]
@@ -40,11 +41,11 @@ def body():
         raise bench.BenchError(f"found {len(bipolars)} npn13G2 and {len(switches)} sg13_lv_nmos: the netlist is not the whole circuit")
     nodes = sorted({node for _, pins in bipolars + switches for node in pins.values() if node != "0"})
     saves = bench.OUTPUT_NODES + [f"v({node})" for node in nodes if f"v({node})" not in bench.OUTPUT_NODES]
-    fin, range_pin, code_i, code_q = conditions()
-    print(f"input {fin / 1e9:g} GHz, range {range_pin}, code {code_i}/{code_q}")
-    table = bench.transient("stress", bench.circuit(fin, range_pin, code_i, code_q, start="ramp"), STOP_NS, saves,
-                            bench.power_up_step_ps(fin))
+    return bipolars, switches, saves
 
+
+def figures(table, bipolars, switches, late_ns):
+    """Largest Vce and lv terminal voltage over the run, printing each device's Vce (range after late_ns)."""
     collectors = {path: wave(table, pins["c"]) for path, pins in bipolars}
     emitters = {path: wave(table, pins["e"]) for path, pins in bipolars}
     vce, worst_npn = largest_vce(collectors, emitters)
@@ -54,14 +55,23 @@ def body():
 
     time = column(table, "time")
     print(f"{len(bipolars)} npn13G2 and {len(switches)} sg13_lv_nmos found in the netlist")
+    late = time > late_ns * 1e-9
     for path in sorted(collectors):
         difference = collectors[path] - emitters[path]
-        late = time > (bench.RAMP_NS + 10) * 1e-9
         print(f"vce {path:40s} max {difference.max():.3f} V at {time[difference.argmax()] * 1e9:.1f} ns,"
-              f" after power-up min {difference[late].min():.3f} max {difference[late].max():.3f} V")
+              f" after {late_ns:g} ns min {difference[late].min():.3f} max {difference[late].max():.3f} V")
     print(f"largest Vce: {worst_npn}")
     print(f"largest lv terminal voltage: {worst_lv}")
-    bench.report({"vce_max_v": vce, "lv_max_v": lv})
+    return {"vce_max_v": vce, "lv_max_v": lv}
+
+
+def body():
+    bipolars, switches, saves = probes()
+    fin, range_pin, code_i, code_q = conditions()
+    print(f"input {fin / 1e9:g} GHz, range {range_pin}, code {code_i}/{code_q}")
+    table = bench.transient("stress", bench.circuit(fin, range_pin, code_i, code_q, start="ramp"), STOP_NS, saves,
+                            bench.power_up_step_ps(fin))
+    bench.report(figures(table, bipolars, switches, bench.RAMP_NS + 10))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@
 * RFOUT is in phase with INP (INN's device drives the RFOUT side).
 * Stack: pair Vce = Vcas - Vbe - (Vin - Vbe) and cascode Vce = Vout - Vcas
 * + Vbe split the 2 Vbe + 0.3 V from VCC to the pair emitters, each <= 1.3 V.
-.subckt enf_outbuf VCC GND vbn INP INN RFOUT
+.subckt enf_outbuf VCC GND vbn INP INN LOIP LOIN LOQP LOQN RATIO RFOUT
+* RATIO pin
+xrpd  RATIO GND GND rppd w=0.5u l=97u b=0  ; 50 k pull-down, as the code pins
 * loads
 xrout VCC  RFOUT GND rppd w=10u l=1.65u b=0 ; 50 ohm back-termination, open collector
 xrdum VCC  cdum  GND rppd w=10u l=1.65u b=0 ; equal dummy 50 ohm, balances the pair

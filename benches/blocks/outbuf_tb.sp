@@ -26,7 +26,7 @@ cwip  INP  0    20f                       ; wire estimate
 cwin  INN  0    20f                       ; wire estimate
 
 * device under test
-xbuf  vccd 0 vbn INP INN RFOUT enf_outbuf
+xbuf  vccd 0 vbn INP INN loip loin loqp loqn 0 RFOUT enf_outbuf
 * load: pad estimate, 20 pF DC block, 50 ohm
 cpad  RFOUT 0   50f                       ; pad estimate
 cdc   RFOUT out 20p
