@@ -60,6 +60,8 @@ NO_OP_ITERATION = ".options noopiter"
 # (doc/notes/trim-cross.md).
 TRIM_MARGIN = 1e-3
 SOURCE_EMF_V = 0.4      # -4 dBm available from 50 ohm: 0.2 V peak at a matched pin
+SOURCE_OHMS = 50
+INPUT_DBM = -4.0        # operating level, where a row names no pin_dbm
 # A "singular matrix" warning that gmin stepping then resolves is not among these:
 # ngspice goes on from a converged operating point.
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -88,6 +90,32 @@ def point(name):
     if name not in POINTS:
         raise BenchError(f"unknown point {name!r}; known: {', '.join(POINTS)}")
     return POINTS[name]
+
+
+def source_emf(pin_dbm):
+    """Peak EMF (V) of the 50 ohm source whose available power is pin_dbm (dBm)."""
+    try:
+        level = float(pin_dbm)
+    except (TypeError, ValueError):
+        raise BenchError(f"input level {pin_dbm!r} cannot be applied: it is not a number of dBm") from None
+    if not math.isfinite(level):
+        raise BenchError(f"input level {pin_dbm!r} dBm cannot be applied: it is not finite")
+    try:
+        emf = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+    except OverflowError:
+        raise BenchError(f"input level {pin_dbm!r} dBm cannot be applied: its EMF overflows") from None
+    if not math.isfinite(emf) or emf < 0:
+        raise BenchError(f"input level {pin_dbm!r} dBm cannot be applied: EMF {emf!r} V")
+    return emf
+
+
+def input_level():
+    """(dBm, peak EMF in V) of the row's pin_dbm, or of INPUT_DBM where it is unset."""
+    text = os.environ.get("SIGNOFF_PIN_DBM", "")
+    level = INPUT_DBM if text.strip() == "" else text.strip()
+    emf = source_emf(level)
+    print(f"input level {float(level):g} dBm available from {SOURCE_OHMS} ohm, EMF {emf:.4g} V peak")
+    return float(level), emf
 
 
 def parse_setting(text):

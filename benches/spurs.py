@@ -4,23 +4,25 @@
 # ---------------------------------------------------------------------------
 """The code pair from the AC trim search, the whole circuit from its operating
 point with the input on, and the tones of RFOUT on a window of whole fin/3
-periods after a printed settle test. The image one code step off the chosen
-pair is the neighbours bench's."""
+periods after a printed settle test. The input level is the row's pin_dbm,
+-4 dBm where it names none. The image one code step off the chosen pair is
+the neighbours bench's."""
 
 import enfbench as bench
 
 
-def measure(fin, range_pin, code_i, code_q, name):
-    lines = bench.circuit(fin, range_pin, code_i, code_q, start="op")
+def measure(fin, range_pin, code_i, code_q, name, emf=bench.SOURCE_EMF_V):
+    lines = bench.circuit(fin, range_pin, code_i, code_q, start="op", emf=emf)
     table = bench.transient(name, lines, bench.settled_stop_ns(fin), bench.OUTPUT_NODES)
     return bench.lock_and_tones(table, fin)
 
 
 def body():
     fin, range_pin = bench.point(bench.setting("point"))
+    _, emf = bench.input_level()
     (code_i, code_q), worst, _ = bench.trim_search(range_pin)
     bench.report({"code_i": code_i, "code_q": code_q, "trim_error": worst})
-    bench.report(measure(fin, range_pin, code_i, code_q, "spurs"))
+    bench.report(measure(fin, range_pin, code_i, code_q, "spurs", emf))
 
 
 if __name__ == "__main__":
