@@ -88,9 +88,9 @@ def figures(table, bipolars, switches, late_ns):
 
 
 def body():
+    _, emf = bench.input_level()
     bipolars, switches, saves = probes()
     fin, range_pin, code_i, code_q = conditions()
-    _, emf = bench.input_level()
     print(f"input {fin / 1e9:g} GHz, range {range_pin}, code {code_i}/{code_q}")
     lines = bench.circuit(fin, range_pin, code_i, code_q, start="ramp", emf=emf)
     table = bench.transient("stress", lines, STOP_NS, saves, bench.power_up_step_ps(fin))
