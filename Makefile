@@ -60,6 +60,16 @@ sweep: layout
 	signoff sim benches/sweep.toml sweep --out build/sweep
 	$(PYTHON) benches/sweep_table.py build/sweep $$(git rev-parse --short HEAD)
 
+# least input power that divides over both ranges at tt, outside CI; the
+# curve is written even when a trial crashed, and the target then fails
+SENSITIVITY_CIRCUIT ?=
+.PHONY: sensitivity
+sensitivity: layout
+	rm -rf build/sensitivity
+	status=0; signoff sim benches/sensitivity.toml sensitivity --out build/sensitivity -j 1 || status=1; \
+	$(PYTHON) benches/sensitivity.py --publish build/sensitivity --circuit "$(SENSITIVITY_CIRCUIT)" || status=1; \
+	exit $$status
+
 # datasheet curves, outside CI: return loss and noise at the three corners,
 # then the typical spurs and startup runs whose tables the plots read
 DATASHEET := benches/datasheet.toml
