@@ -34,7 +34,7 @@ from enfmeas.waves import read_table
 POINTS = [(f"low{fin:g}", fin * 1e9, 0) for fin in (4.5, 5.0, 5.5, 6.0, 6.5)] \
     + [(f"high{fin:g}", fin * 1e9, 1) for fin in (6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 9.2)]
 TOP_DBM = 2.0
-BOTTOM_DBM = -30.0
+BOTTOM_DBM = -62.0       # 64 dB below the top: whole-dB trials
 RESOLUTION_DB = 1.0
 RATIO_MAX_PCT = 0.01
 WINDOW_PERIODS = 24     # of fin/3; one slipped cycle reads 2 %
@@ -267,7 +267,7 @@ def plot(rows, path, caption):
             elif status.startswith("fails"):
                 level, label = TOP_DBM, "none up to +2"
             else:
-                level, label = BOTTOM_DBM, "below -30"
+                level, label = BOTTOM_DBM, f"below {BOTTOM_DBM:g}"
             axes.plot(float(row["fin_ghz"]), level, "x", color=colour, markersize=9)
             axes.annotate(label, (float(row["fin_ghz"]), level), fontsize=7, xytext=(5, 3),
                           textcoords="offset points")

@@ -2,6 +2,7 @@
 # test_sensitivity.py   Bisection and publishing of the sensitivity curve
 # ---------------------------------------------------------------------------
 import csv
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -24,20 +25,21 @@ def search_against(threshold, crash_at=None):
             search.record(level, "crashed")
         else:
             search.record(level, "divides" if level >= threshold else "fails")
-        assert len(search.trials) <= 8
+        assert len(search.trials) <= 10
     return search
 
 
 # ---------------------------------------------------------------------------
 # bisection
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("threshold", [-29.5, -17.3, -10.0, -4.2, 1.5])
+@pytest.mark.parametrize("threshold", [-61.5, -29.5, -17.3, -10.0, -4.2, 1.5])
 def test_bisection_brackets_the_threshold_to_1_db(threshold):
     search = search_against(threshold)
     assert search.status == "divides"
     assert search.failing < threshold <= search.passing
     assert search.passing - search.failing <= sensitivity.RESOLUTION_DB
-    assert len(search.trials) == 7
+    span = sensitivity.TOP_DBM - sensitivity.BOTTOM_DBM
+    assert len(search.trials) == 2 + math.ceil(math.log2(span / sensitivity.RESOLUTION_DB))
 
 
 def test_point_failing_at_the_top_is_kept():
@@ -49,18 +51,18 @@ def test_point_failing_at_the_top_is_kept():
 
 
 def test_point_dividing_at_the_bottom_is_kept():
-    search = search_against(-40)
+    search = search_against(-70)
     assert search.status == "divides at the bottom of the search"
     assert sensitivity.point_row(search)["sensitivity_dbm"] == sensitivity.BOTTOM_DBM
 
 
 def test_crashed_trial_ends_the_point_and_is_recorded():
-    search = search_against(-17.3, crash_at=-14)
-    assert search.status == "crashed at -14 dBm"
+    search = search_against(-17.3, crash_at=-30)
+    assert search.status == "crashed at -30 dBm"
     assert search.next_level() is None
     row = sensitivity.point_row(search)
     assert row["sensitivity_dbm"] == ""
-    assert "-14:crashed" in row["trials"]
+    assert "-30:crashed" in row["trials"]
 
 
 def test_points_cover_both_ranges_and_their_edges():
