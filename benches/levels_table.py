@@ -15,7 +15,9 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^vce (\S+)\s+max (\S+) V at (\S+) ns, after power-up min (\S+) max (\S+) V$")
+# older stress logs say "after power-up"; newer ones give the time and end with Vbc
+LINE = re.compile(r"^vce (\S+)\s+max (\S+) V at (\S+) ns, after (?:power-up|\S+ ns) min (\S+) max (\S+) V"
+                  r"(?:, vbc max \S+ V)?$")
 
 
 def read(folder):

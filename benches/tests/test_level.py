@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import enfbench as bench  # noqa: E402
+import levels_table  # noqa: E402
 import stress  # noqa: E402
 
 
@@ -102,3 +103,12 @@ def test_stress_figures():
 def test_stress_needs_a_run_past_the_ramp():
     with pytest.raises(bench.BenchError, match="before 90"):
         stress.figures(stress_table(), BIPOLARS, SWITCHES, 90)
+
+
+def test_levels_table_reads_the_device_lines(capsys):
+    stress.figures(stress_table(), BIPOLARS, SWITCHES, 60)
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("vce ")]
+    assert len(lines) == 3
+    found = {match[1]: float(match[2]) for match in map(levels_table.LINE.match, lines) if match}
+    assert found == {"xdut.q1": pytest.approx(1.6, abs=1e-3), "xdut.q2": pytest.approx(1.8, abs=1e-3),
+                     "xdut.dummy": 0.0}
