@@ -68,6 +68,12 @@ so the choice of ff_hot there is by the figure alone. The four runs add
 about 4.7 CPU-minutes to the sign-off (284 s in the runs above), and the
 three stress_overdrive runs about 4.3 (261 s, section 3).
 
+The rows' own path was run once at commit e083a74, `signoff sim
+signoff/ennfrac.toml spurs --corner ff_hot --at point=low4.5 --samples 0
+--out /tmp/window_rows_ff_hot_low4.5 -j 2`: signoff set pin_dbm from the
+rows, and window_low_low4.5 and window_high_low4.5 read 1.1599e-05 % and
+0.00011735 %, the figures of the runs above to the last digit.
+
 ## 3. Overdrive stress
 
 The stress bench (power-up at 3.3 V, 6.0 GHz, low range, code 4/4) ran at
