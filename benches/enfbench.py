@@ -61,7 +61,6 @@ NO_OP_ITERATION = ".options noopiter"
 TRIM_MARGIN = 1e-3
 SOURCE_EMF_V = 0.4      # -4 dBm available from 50 ohm: 0.2 V peak at a matched pin
 SOURCE_OHMS = 50
-INPUT_DBM = -4.0        # operating level, where a row names no pin_dbm
 # A "singular matrix" warning that gmin stepping then resolves is not among these:
 # ngspice goes on from a converged operating point.
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -110,10 +109,15 @@ def source_emf(pin_dbm):
 
 
 def input_level():
-    """(dBm, peak EMF in V) of the row's pin_dbm, or of INPUT_DBM where it is unset."""
-    text = os.environ.get("SIGNOFF_PIN_DBM", "")
-    level = INPUT_DBM if text.strip() == "" else text.strip()
-    emf = source_emf(level)
+    """(dBm, peak EMF in V) of the row's pin_dbm; where it is unset, the operating level of every
+    other bench, SOURCE_EMF_V (-3.98 dBm)."""
+    text = os.environ.get("SIGNOFF_PIN_DBM", "").strip()
+    if text == "":
+        emf = SOURCE_EMF_V
+        level = 10 * math.log10((emf / 2) ** 2 / (2 * SOURCE_OHMS) / 1e-3)
+    else:
+        emf = source_emf(text)
+        level = float(text)
     print(f"input level {float(level):g} dBm available from {SOURCE_OHMS} ohm, EMF {emf:.4g} V peak")
     return float(level), emf
 

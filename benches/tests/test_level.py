@@ -40,7 +40,10 @@ def test_level_that_cannot_be_applied_fails(level):
 
 def test_unset_level_is_the_operating_level(monkeypatch):
     monkeypatch.delenv("SIGNOFF_PIN_DBM", raising=False)
-    assert bench.input_level() == (-4.0, pytest.approx(bench.source_emf(-4)))
+    level, emf = bench.input_level()
+    assert emf == bench.SOURCE_EMF_V
+    assert level == pytest.approx(-3.98, abs=0.005)
+    assert bench.source_emf(level) == pytest.approx(emf)
 
 
 def test_row_level_is_read(monkeypatch):
