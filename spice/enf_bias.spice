@@ -4,10 +4,17 @@
 .subckt enf_bias VCC GND IBIAS vbn vb_in vb_gm vppf
 
 * reference and buffered gate line
+* An open IBIAS pin is power-down: the 1 M pull-down discharges the pin and
+* the gate line in about 1 us (without it the reference alone holds them for
+* about a millisecond). It takes 2.5 uA of the bias current when on, which
+* the reference's narrower finger makes up; the width was set by the
+* supply current at three corners, since 3.7 % narrower gives only 2.5 %
+* less current at this finger width.
+xrpd   IBIAS GND   GND     rppd w=0.5u l=1920u b=0                                                ; 1 M
 * The follower keeps IBIAS from charging about 2 pF of sink gates, which
 * alone would take 30 ns or more; the loop it closes is shown stable by
 * the bias_loop testbench.
-xmref  IBIAS vbn   GND GND sg13_hv_nmos w=3u   l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 100 uA, the unit of every sink (3 um a 100 uA)
+xmref  IBIAS vbn   GND GND sg13_hv_nmos w=2.89u l=0.5u ng=1 as=0.98p ad=0.98p ps=6.46u pd=6.46u ; 97.5 uA: the pull-down takes the rest, so the sinks keep 3 um a 100 uA
 xmsf   VCC   IBIAS vbn GND sg13_hv_nmos w=10u  l=0.5u ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u ; follower, 0.5 mA, pole above the loop crossover
 xrsf   vbn   GND   GND     rppd w=1u l=8.3u b=0                                                   ; 2.2 k: follower standing current
 cw_vbn vbn   GND   150f                                                                           ; wire estimate, gate line across the die
@@ -33,7 +40,15 @@ xcgm   vb_gm VCC   cap_cmim w=23u l=23u                                         
 cbp_gm VCC   GND   79f                                                                            ; bottom-plate estimate, 10 %
 
 * vppf = 0.1 VCC, filter island
-xrp1   VCC   vppf  GND     rppd w=0.5u l=26.3u b=0                                                ; 13.5 k, 200 uA
-xrp2   vppf  GND   GND     rppd w=0.5u l=2.65u b=0                                                ; 1.5 k: 0.3 V at 3.0 V
-xcp    vppf  GND   cap_cmim w=30u l=30u                                                           ; 1.35 pF: 1.35 k x 1.35 pF = 1.8 ns
+* The string runs only while IBIAS is up, so the island sits at 0 V in
+* power-down. At enable the string is on by the time the IBIAS pin reaches
+* about 1.2 V, some 12 ns before the sinks, so the island is at its level
+* when vb_gm and the input followers fall. Their fall pulls the island
+* down through its coupling caps; the string's 450 ohm source resistance,
+* a third of that of a 200 uA string, holds it above 0 V
+* (doc/notes/enable-island-dip.md).
+xrp1   VCC   vtop  GND     rppd w=1.5u l=25.85u b=0                                               ; 4.4 k, 600 uA; the switch's Ron taken off
+xmpd   vtop  IBIAS vppf GND sg13_hv_nmos w=30u  l=0.5u ng=6 as=5.1p ad=5.1p ps=40u pd=40u        ; power-down switch, Ron about 80 ohm at 2.1 V Vgs
+xrp2   vppf  GND   GND     rppd w=1.5u l=2.65u b=0                                                ; 500 ohm: 0.3 V at 3.0 V
+xcp    vppf  GND   cap_cmim w=30u l=30u                                                           ; 1.35 pF: 450 ohm x 1.35 pF = 0.6 ns
 .ends enf_bias

@@ -32,6 +32,13 @@ Xqf1   ce   c1   ON  GND npn13G2 Nx=2              ; EF 2.5 mA; c1 falls with b1
 Xqf2   ce   c2   OP  GND npn13G2 Nx=2              ; EF 2.5 mA
 Xmf1   ON   vbn  GND GND sg13_hv_nmos w=75u l=0.5u ng=25 as=22.5p ad=22.5p ps=165u pd=165u ; 2.5 mA (k=25), 3 um fingers
 Xmf2   OP   vbn  GND GND sg13_hv_nmos w=75u l=0.5u ng=25 as=22.5p ad=22.5p ps=165u pd=165u ; 2.5 mA (k=25), 3 um fingers
+* power-down keepers
+* With the sinks off the followers' emitters would float up to VCC, and at
+* enable their whole Vbe would fall within 4 ns through the filter's 1.5 pF
+* couplings onto the island. A few uA keep each near VCC - 0.75 V, so only
+* the load drop and the Vbe's last 0.2 V move, at the pace of the sinks.
+Xpop   OP   GND  GND rppd     w=0.5u l=2880u b=0    ; 1.5 M, 1.8 uA in power-down
+Xpon   ON   GND  GND rppd     w=0.5u l=2880u b=0    ; matches Xpop
 cw_op  OP   GND  10f                               ; wire estimate
 cw_on  ON   GND  10f                               ; wire estimate
 .ends enf_s2d
