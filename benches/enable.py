@@ -16,8 +16,9 @@ from enfmeas.waves import column
 
 STEP_NS = 1
 BIAS_SOURCE = f"pwl(0 0 {STEP_NS}n 0 {STEP_NS + 1}n 100u)"
-# The gate line is up about 25 ns after the step and the slowest setting locks
-# within 45 ns of it; the window of 48 fin/3 periods follows.
+# The sinks turn on 21 to 25 ns after the step and every setting locks within
+# 37 ns of it, but vb_gm settles until about 50 ns (ss_cold), so the window of
+# 48 fin/3 periods opens no earlier than 48 ns after the step.
 LOCK_ALLOWANCE_NS = 48
 ISLAND_NODES = ["v(xdut.vppf)", "v(xdut.xppf.na)", "v(xdut.xppf.nb)"]
 BIAS_NODES = ["v(ibias)", "v(xdut.vbn)", "v(xdut.vb_gm)", "v(xdut.op)", "v(xdut.on)"]

@@ -42,7 +42,7 @@ cbp_gm VCC   GND   79f                                                          
 * vppf = 0.1 VCC, filter island
 * The string runs only while IBIAS is up, so the island sits at 0 V in
 * power-down. At enable the string is on by the time the IBIAS pin reaches
-* about 1.2 V, some 12 ns before the sinks, so the island is at its level
+* about 1.2 V, some 10 ns before the sinks, so the island is at its level
 * when vb_gm and the input followers fall. Their fall pulls the island
 * down through its coupling caps; the string's 450 ohm source resistance,
 * a third of that of a 200 uA string, holds it above 0 V

@@ -40,7 +40,7 @@ the followers at about 1.8 uA in power-down, so their Vbe is already
 formed and only the last 0.5 V moves, at the pace of the sinks. The island
 string runs at 600 uA (4.4 k / 500 ohm, 450 ohm source resistance)
 through an hv NMOS switch whose gate is the IBIAS pin, so it is off in
-power-down and on some 12 ns before the sinks at enable. With both, the
+power-down and on some 10 ns before the sinks at enable. With both, the
 island stays above 24 mV at every corner and both settings
 (doc/notes/power-down.md), and the largest lv voltage is the code gates'
 gate-to-bulk voltage, as in power-up. The string costs 0.4 mA more than the
