@@ -5,9 +5,9 @@
 
 * reference and buffered gate line
 * An open IBIAS pin is power-down: the 1 M pull-down discharges the pin and
-* the gate line in about 1 us (without it the reference alone holds them for
-* about a millisecond). It takes 2.5 uA of the bias current when on, which
-* the reference's narrower finger makes up; the width was set by the
+* the gate line in about 1 us, which the reference's subthreshold current
+* alone would not. It takes 2.5 uA of the bias current when on, and the
+* reference's narrower finger makes that up. The width was set by the
 * supply current at three corners, since 3.7 % narrower gives only 2.5 %
 * less current at this finger width.
 xrpd   IBIAS GND   GND     rppd w=0.5u l=1920u b=0                                                ; 1 M

@@ -45,7 +45,9 @@ and standby_vbn). It is listed below.
 | ff_hot | 4.11 uA | 2.0 uV |
 
 Of these, about 3.5 uA is the two keepers. Supply current before the fall is
-29.1 mA at tt, 3.3 V.
+29.1 mA at tt, 3.3 V. The same run at tt with the pull-down left out of
+enf_bias read 847 uA, with vbn still at 453 mV and the IBIAS pin at 1.55 V
+after 4 us.
 
 At enable, VCC and the -4 dBm input are present from the operating point and
 IBIAS steps from 0 to 100 uA in 1 ns (enable bench, rows enable, enable_lock,
@@ -83,6 +85,11 @@ below. The earlier figures are those of the closing CI run of 7bc1fa1
 | stress, 3.3 V, high9.2_i0q0 | ss_cold | lv_max_v | 1.062 | 1.0621 |
 | stress, 3.3 V, high9.2_i0q0 | ff_hot | lv_max_v | 1.294 | 1.2938 |
 | stress, 3.3 V, high9.2_i0q0 | ss_cold | vce_max_v | 1.3799 | 1.3796 |
+
+Outside those rows, spurs at tt, high9.2 chose code 4/4 with a worst I/Q
+error of 0.1752 (7bc1fa1: 4/4, 0.175) and read fin/3 at -42.89 dBc, fin at
+-45.38 dBc and the image at -40.79 dBc. Ripple at tt read -46.75 dBc
+(7bc1fa1: -47.45 to -46.33 dBc over the three corners).
 
 The supply current rises by 0.39 mA, the island string's 0.4 mA. The gate
 line's closed-loop bandwidth falls from 54 to 42 MHz at tt (63 to 48 at
