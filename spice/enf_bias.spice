@@ -44,11 +44,11 @@ cbp_gm VCC   GND   79f                                                          
 * power-down. At enable the string is on by the time the IBIAS pin reaches
 * about 1.2 V, some 10 ns before the sinks, so the island is at its level
 * when vb_gm and the input followers fall. Their fall pulls the island
-* down through its coupling caps; the string's 450 ohm source resistance,
-* a third of that of a 200 uA string, holds it above 0 V
+* down through its coupling caps; the string's 300 ohm source resistance,
+* a quarter of that of a 200 uA string, holds it above 0 V at 2.7 V as well
 * (doc/notes/enable-island-dip.md).
-xrp1   VCC   vtop  GND     rppd w=1.5u l=25.85u b=0                                               ; 4.4 k, 600 uA; the switch's Ron taken off
-xmpd   vtop  IBIAS vppf GND sg13_hv_nmos w=30u  l=0.5u ng=6 as=5.1p ad=5.1p ps=40u pd=40u        ; power-down switch, Ron about 80 ohm at 2.1 V Vgs
-xrp2   vppf  GND   GND     rppd w=1.5u l=2.65u b=0                                                ; 500 ohm: 0.3 V at 3.0 V
-xcp    vppf  GND   cap_cmim w=30u l=30u                                                           ; 1.35 pF: 450 ohm x 1.35 pF = 0.6 ns
+xrp1   VCC   vtop  GND     rppd w=2.25u l=25.85u b=0                                              ; 2.95 k, 900 uA; the switch's Ron taken off
+xmpd   vtop  IBIAS vppf GND sg13_hv_nmos w=45u  l=0.5u ng=9 as=7.7p ad=7.7p ps=60u pd=60u        ; power-down switch, Ron about 50 ohm at 2.1 V Vgs
+xrp2   vppf  GND   GND     rppd w=2.25u l=2.65u b=0                                               ; 333 ohm: 0.3 V at 3.0 V
+xcp    vppf  GND   cap_cmim w=30u l=30u                                                           ; 1.35 pF: 300 ohm x 1.35 pF = 0.4 ns
 .ends enf_bias

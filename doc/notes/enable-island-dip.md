@@ -35,13 +35,25 @@ every one of them, as the supply current requires.
 A follower from vbn comes up with the sinks, so it holds nothing while the
 island is being pulled down, and its level does not follow VCC.
 
+The 600 uA string with the keepers met every enable row at 3.3 V. The same
+bench at the corner's own supply (ss_cold, 2.7 V, where the island sits at
+0.27 V) then read -0.015 V on the island and 1.076 V on an lv switch at
+low4.5_i7q7, within 4 mV of the limit. Two more scratch runs of that case
+decided the last step, listed below.
+
+| variant at ss_cold, 2.7 V, low4.5_i7q7 | least island voltage | largest lv voltage |
+|---|---|---|
+| 600 uA string, 1.35 pF on vppf (enable bench) | -0.015 V | 1.076 V |
+| 600 uA string, 2.7 pF on vppf | -0.012 V | 1.073 V |
+| 900 uA string (2.95 k / 333 ohm), 1.35 pF | 0.023 V | 1.063 V |
+
 Fix: the keepers (1.5 Mohm from each follower output to GND in enf_s2d) hold
 the followers at about 1.8 uA in power-down, so their Vbe is already
 formed and only the last 0.5 V moves, at the pace of the sinks. The island
-string runs at 600 uA (4.4 k / 500 ohm, 450 ohm source resistance)
-through an hv NMOS switch whose gate is the IBIAS pin, so it is off in
-power-down and on some 10 ns before the sinks at enable. With both, the
-island stays above 24 mV at every corner and both settings
+string runs at 900 uA (2.95 k / 333 ohm, 300 ohm source resistance) through
+an hv NMOS switch whose gate is the IBIAS pin, so it is off in power-down
+and on some 10 ns before the sinks at enable. With both, the island stays
+above 0.067 V at 3.3 V and 0.023 V at 2.7 V in every enable run
 (doc/notes/power-down.md), and the largest lv voltage is the code gates'
-gate-to-bulk voltage, as in power-up. The string costs 0.4 mA more than the
+gate-to-bulk voltage, as in power-up. The string costs 0.7 mA more than the
 200 uA string and the keepers 3.5 uA of standby current.
