@@ -93,6 +93,13 @@ below. The earlier figures are those of the closing CI run of 7bc1fa1
 | stress, 3.3 V, high9.2_i0q0 | ff_hot | lv_max_v | 1.294 | 1.2938 |
 | stress, 3.3 V, high9.2_i0q0 | ss_cold | vce_max_v | 1.3799 | 1.3805 |
 
+The startup bench at low4.5_i7q7, the slowest low-range setting, read
+0.00095 % with lock at 43.07 ns at ss_cold and 0.00037 % with lock at
+38.60 ns at ff_hot (7bc1fa1: 40.84 and 35.04 ns). Power-up now locks 2 to
+4 ns later, because the island string waits for the IBIAS pin and the
+switch's gate adds to the pin's capacitance; the ratio window opens at
+68 ns. The other startup settings and corners were not rerun.
+
 Outside those rows, spurs at tt, high9.2 chose code 4/4 with a worst I/Q
 error of 0.1752 (7bc1fa1: 4/4, 0.175) and read fin/3 at -42.89 dBc, fin at
 -45.38 dBc and the image at -40.79 dBc. Ripple at tt read -46.70 dBc
