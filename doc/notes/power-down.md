@@ -96,9 +96,9 @@ below. The earlier figures are those of the closing CI run of 7bc1fa1
 The startup bench at low4.5_i7q7, the slowest low-range setting, read
 0.00095 % with lock at 43.07 ns at ss_cold and 0.00037 % with lock at
 38.60 ns at ff_hot (7bc1fa1: 40.84 and 35.04 ns). Power-up now locks 2 to
-4 ns later, because the island string waits for the IBIAS pin and the
-switch's gate adds to the pin's capacitance; the ratio window opens at
-68 ns. The other startup settings and corners were not rerun.
+4 ns later. The likely causes are the island string, which now waits for
+the IBIAS pin, and the switch's gate on the pin; no run separated the two.
+The ratio window opens at 68 ns. The other startup settings and corners were not rerun.
 
 Outside those rows, spurs at tt, high9.2 chose code 4/4 with a worst I/Q
 error of 0.1752 (7bc1fa1: 4/4, 0.175) and read fin/3 at -42.89 dBc, fin at
