@@ -366,11 +366,12 @@ def window(table, fin, settled_only=True):
                               fin, MIN_PERIODS, MAX_PERIODS, settled_only)
 
 
-def lock(table, fin, settled_only=False):
+def lock(table, fin, settled_only=False, harmonic=2):
     """Ratio error and lock time, and the window's start.
 
     A run that never settles still gives its ratio over the last 16 fin/3 periods (a slip
-    or a stray ratio reads 1 % or more) and lock_ns = nan, unless settled_only.
+    or a stray ratio reads 1 % or more) and lock_ns = nan, unless settled_only. harmonic
+    is the output's harmonic of fin/3: 2 with RATIO = 0, 1 with RATIO = 1.
     """
     time = column(table, "time")
     out = column(table, "v(load)")
@@ -379,20 +380,22 @@ def lock(table, fin, settled_only=False):
     if settled is None or settled > start:
         print(f"settle test: the divider has not settled before the window at {start * 1e9:.2f} ns")
     stop = start + periods * 3 / fin
-    figures = {"ratio_error_pct": ratio_error_pct(time, out - out[time >= start].mean(), divided, fin, start, stop * (1 + 1e-9)),
+    figures = {"ratio_error_pct": ratio_error_pct(time, out - out[time >= start].mean(), divided, fin, start, stop * (1 + 1e-9),
+                                                harmonic),
                "lock_ns": float("nan") if settled is None else settled * 1e9,
                "window_periods": periods}
     return figures, start
 
 
-def lock_and_tones(table, fin):
+def lock_and_tones(table, fin, harmonic=2):
     """Figures of one locked run: ratio error, lock time, spurs and output power.
 
     Only a settled divider gives them; otherwise MeasurementError stops the bench.
+    harmonic is the output's harmonic of fin/3, as in lock().
     """
-    figures, start = lock(table, fin, settled_only=True)
-    tones = spurs(column(table, "time"), column(table, "v(load)"), fin, start, figures["window_periods"])
-    figures.update({name: tones[name] for name in ("third_dbc", "fin_dbc", "image_dbc", "floor_dbc")})
+    figures, start = lock(table, fin, settled_only=True, harmonic=harmonic)
+    tones = spurs(column(table, "time"), column(table, "v(load)"), fin, start, figures["window_periods"], harmonic)
+    figures.update({name: value for name, value in tones.items() if name != "fout_v"})
     figures["pout_dbm"] = power_dbm(tones["fout_v"])
     return figures
 

@@ -58,17 +58,25 @@ def frequency(crossings, group):
     return periods / (crossings[periods] - crossings[0])
 
 
-def ratio_error_pct(time, out, divided, fin, start, stop):
-    """Worst relative error, in %, of fout/fin against 2/3 and fdiv/fin against 1/3."""
+def ratio_error_pct(time, out, divided, fin, start, stop, harmonic=2):
+    """Worst relative error, in %, of fout/fin against harmonic/3 and fdiv/fin against 1/3.
+
+    The output is harmonic 2 of fin/3 in the divide-by-1.5 mode and harmonic 1
+    (the LO itself) in the fin/3 mode; its crossings are counted in groups of
+    that many periods, one fin/3 period a group.
+    """
     if not fin > 0:
         raise MeasurementError("fin must be positive")
+    if harmonic not in (1, 2):
+        raise MeasurementError(f"the output is harmonic 1 or 2 of fin/3, not {harmonic!r}")
     window = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
     if not window.any():
         raise MeasurementError("no samples in the window")
     out = np.asarray(out, float) - np.mean(np.asarray(out, float)[window])
-    fout = frequency(rising_crossings(time, out, start, stop, HYSTERESIS), 2)
+    fout = frequency(rising_crossings(time, out, start, stop, HYSTERESIS), harmonic)
     fdiv = frequency(rising_crossings(time, divided, start, stop, HYSTERESIS), 1)
-    return 100 * max(abs(fout / fin - 2 / 3) / (2 / 3), abs(fdiv / fin - 1 / 3) / (1 / 3))
+    expected = harmonic / 3
+    return 100 * max(abs(fout / fin - expected) / expected, abs(fdiv / fin - 1 / 3) / (1 / 3))
 
 
 def settle_time(time, divided, fin, tolerance=0.002, hold=8):

@@ -45,17 +45,25 @@ def dbc(amplitude, carrier):
     return 20 * np.log10(max(amplitude, 1e-30) / carrier)
 
 
-def spurs(time, signal, fin, start, periods):
-    """fout = 2 fin/3 and its spurs at fin/3, fin and 4/3 fin, in dBc; the floor in dBc; fout amplitude."""
+# spur names by the carrier's harmonic of fin/3: 2 (fout = 2 fin/3) or 1 (fout = fin/3)
+SPURS = {
+    2: {"third_dbc": 1, "fin_dbc": 3, "image_dbc": 4},
+    1: {"second_dbc": 2, "fin_dbc": 3},
+}
+
+
+def spurs(time, signal, fin, start, periods, carrier=2):
+    """The carrier (harmonic `carrier` of fin/3) and its spurs in dBc, the floor in dBc, the carrier amplitude.
+
+    carrier = 2: spurs at fin/3, fin and 4/3 fin. carrier = 1: spurs at 2/3 fin and fin.
+    """
+    if carrier not in SPURS:
+        raise MeasurementError(f"the carrier is harmonic 1 or 2 of fin/3, not {carrier!r}")
     tones, floor = harmonics(time, signal, fin, start, periods)
-    carrier = tones[2]
-    return {
-        "third_dbc": dbc(tones[1], carrier),
-        "fin_dbc": dbc(tones[3], carrier),
-        "image_dbc": dbc(tones[4], carrier),
-        "floor_dbc": dbc(floor, carrier),
-        "fout_v": carrier,
-    }
+    level = tones[carrier]
+    found = {name: dbc(tones[harmonic], level) for name, harmonic in SPURS[carrier].items()}
+    found.update({"floor_dbc": dbc(floor, level), "fout_v": level})
+    return found
 
 
 def power_dbm(amplitude, load=LOAD_OHM):

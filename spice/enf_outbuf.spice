@@ -1,32 +1,94 @@
 * ---------------------------------------------------------------
-* enf_outbuf.spice   cascoded CML output buffer, 50 ohm back-terminated
+* enf_outbuf.spice   cascoded CML output buffer with 2:1 selector
 * ---------------------------------------------------------------
-* RFOUT is in phase with INP (INN's device drives the RFOUT side).
+* RFOUT is in phase with INP (RATIO = 0) or with LOIP (RATIO = 1).
 * Stack: pair Vce = Vcas - Vbe - (Vin - Vbe) and cascode Vce = Vout - Vcas
 * + Vbe split the 2 Vbe + 0.3 V from VCC to the pair emitters, each <= 1.3 V.
+*
+* RATIO steers the 5 mA at the sink gates, not by a pair under the tails.
+* At 2.7 V, ss_cold, the clock pair's tail sits at VCC - 0.36 - 2 Vbe,
+* 0.53 V (blk_outbuf), and the LO pair's 0.1 V lower, since the latch's
+* LO mean is VCC - 0.465. A steering pair or hv switch in series needs
+* 0.1-0.2 V more above a sink that saturates near 0.4 V: it cannot fit.
+* So each pair has its own sink and only the selected sink's gate is on vbn.
 .subckt enf_outbuf VCC GND vbn INP INN LOIP LOIN LOQP LOQN RATIO RFOUT
 * RATIO pin
 xrpd  RATIO GND GND rppd w=0.5u l=97u b=0  ; 50 k pull-down, as the code pins
+
+* ---------------------------------------------------------------
+* mode control (VCC level, hv devices only)
+* ---------------------------------------------------------------
+* sel_c = VCC at RATIO = 0, sel_l = VCC at RATIO = 1; each is the
+* complement of the other. RATIO itself drives one hv gate only.
+xrsc  VCC   sel_c GND rppd w=0.5u l=194u b=0 ; 100 k: 33 uA at 3.3 V when pulled down
+xnsc  sel_c RATIO GND GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; pulls 27 uA with 1.08 V gate, ss_cold
+xrsl  VCC   sel_l GND rppd w=0.5u l=194u b=0 ; 100 k
+xnsl  sel_l sel_c ssl GND sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; inverter switch
+* sel_l's pull-down current comes from vbn, so that with the bias off
+* (IBIAS open) the inverter draws nothing although RATIO = 0.
+xmsl  ssl   vbn   GND GND sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; up to 100 uA, triode at 33 uA
+
+* sink gate switches: vbn to the selected sink, GND to the other
+xgc   vbn   sel_c gc  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; about 500 ohm, gate RC 0.1 ns
+xgl   vbn   sel_l gl  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to xgc
+xdc   gc    sel_l GND GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the idle gate at 0
+xdl   gl    sel_c GND GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xdc
+
+* ---------------------------------------------------------------
+* LO followers
+* ---------------------------------------------------------------
+* Both LO I and LO Q get one, so the latches see equal loads in both
+* modes. Outputs at VCC - 0.465 - Vbe, 0.1 V under the clock lines.
+* collector drop: Vce = Vbe + 0.165 +- 0.115 swing, Vbc <= -0.05 V
+xrcfi VCC   nfi   GND rppd w=2u l=0.885u b=0 ; 150 ohm, 2 mA, 0.3 V
+xrcfq VCC   nfq   GND rppd w=2u l=0.885u b=0 ; matched to xrcfi
+xccfi nfi   GND   cap_cmim w=25.8u l=25.8u   ; 1 pF, RC 0.15 ns (<= 2 ns)
+xccfq nfq   GND   cap_cmim w=25.8u l=25.8u   ; matched to xccfi
+xfip  nfi   LOIP  fip  GND npn13G2 Nx=1      ; 1 mA, the density of the clock followers
+xfin  nfi   LOIN  fin  GND npn13G2 Nx=1      ; matched to xfip
+xfqp  nfq   LOQP  fqp  GND npn13G2 Nx=1      ; LO Q load, matched to xfip
+xfqn  nfq   LOQN  fqn  GND npn13G2 Nx=1      ; LO Q load, matched to xfip
+xmfip fip   vbn   GND  GND sg13_hv_nmos w=30u l=0.5u ng=10 as=6.12p ad=5.1p ps=40.1u pd=33.4u ; 1 mA = 10 x IBIAS
+xmfin fin   vbn   GND  GND sg13_hv_nmos w=30u l=0.5u ng=10 as=6.12p ad=5.1p ps=40.1u pd=33.4u ; 1 mA
+xmfqp fqp   vbn   GND  GND sg13_hv_nmos w=30u l=0.5u ng=10 as=6.12p ad=5.1p ps=40.1u pd=33.4u ; 1 mA
+xmfqn fqn   vbn   GND  GND sg13_hv_nmos w=30u l=0.5u ng=10 as=6.12p ad=5.1p ps=40.1u pd=33.4u ; 1 mA
+
+* ---------------------------------------------------------------
+* output stage
+* ---------------------------------------------------------------
 * loads
 xrout VCC  RFOUT GND rppd w=10u l=1.65u b=0 ; 50 ohm back-termination, open collector
 xrdum VCC  cdum  GND rppd w=10u l=1.65u b=0 ; equal dummy 50 ohm, balances the pair
 * cascode
 xcr   RFOUT vcas er   GND npn13G2 Nx=4     ; 5 mA peak, 1.25 mA/emitter
 xcd   cdum  vcas ed   GND npn13G2 Nx=4     ; matched to xcr
-* input pair
+* clock-line pair (RATIO = 0)
 xpn   er   INN  tail GND npn13G2 Nx=4      ; 5 mA peak, 1.25 mA/emitter
 xpp   ed   INP  tail GND npn13G2 Nx=4      ; matched to xpn
-* tail sink, 50 x 100 uA, 3 um fingers as in the vbn reference
-xmt   tail vbn  GND  GND sg13_hv_nmos w=150u l=0.5u ng=50 as=26.5p ad=25.5p ps=174u pd=167u ; 5 mA
+* LO I pair (RATIO = 1)
+xsn   er   fin  tlo  GND npn13G2 Nx=4      ; matched to xpn
+xsp   ed   fip  tlo  GND npn13G2 Nx=4      ; matched to xpn
+* tail sinks, 50 x 100 uA each, 3 um fingers as in the vbn reference;
+* one is on at a time
+xmt   tail gc   GND  GND sg13_hv_nmos w=150u l=0.5u ng=50 as=26.5p ad=25.5p ps=174u pd=167u ; 5 mA
+xmtl  tlo  gl   GND  GND sg13_hv_nmos w=150u l=0.5u ng=50 as=26.5p ad=25.5p ps=174u pd=167u ; 5 mA, matched to xmt
 * cascode base: VCC - 0.3 mA x 832 ohm = VCC - 0.25 V
 xrcas VCC  vcas GND rppd w=1u l=2.95u b=0  ; 832 ohm: Vcas = VCC - 0.25 V
 xmcas vcas vbn  GND  GND sg13_hv_nmos w=9u l=0.5u ng=3 as=2.04p ad=1.02p ps=13.4u pd=6.68u ; 300 uA string sink
 xccas vcas VCC  cap_cmim w=36.5u l=36.5u   ; 2.0 pF to VCC, RC = 1.67 ns <= 2 ns
 cbp   VCC  GND  0.2p                       ; cap_cmim bottom-plate estimate, 10 %
+
 * wire estimates
-cw_er  er   GND 5f  ; wire estimate
-cw_ed  ed   GND 5f  ; wire estimate
+cw_er  er   GND 8f  ; wire estimate, two pairs
+cw_ed  ed   GND 8f  ; wire estimate, two pairs
 cw_t   tail GND 10f ; wire estimate
+cw_tl  tlo  GND 10f ; wire estimate
 cw_o   RFOUT GND 20f ; wire estimate
 cw_d   cdum GND 20f ; wire estimate
+cw_fip fip  GND 5f  ; wire estimate
+cw_fin fin  GND 5f  ; wire estimate
+cw_fqp fqp  GND 5f  ; wire estimate
+cw_fqn fqn  GND 5f  ; wire estimate
+cw_gc  gc   GND 3f  ; wire estimate
+cw_gl  gl   GND 3f  ; wire estimate
 .ends enf_outbuf

@@ -25,8 +25,18 @@ xmefn INN  vbn  0 0 sg13_hv_nmos w=60u l=0.5u ng=20 as=10.7p ad=10.2p ps=70.1u p
 cwip  INP  0    20f                       ; wire estimate
 cwin  INN  0    20f                       ; wire estimate
 
-* device under test
-xbuf  vccd 0 vbn INP INN loip loin loqp loqn 0 RFOUT enf_outbuf
+* LO I/Q: a stopped divider, latch levels (VCC-0.35, VCC-0.58) through 95 ohm
+vlip  VCC  slip DC 0.35
+vlin  VCC  slin DC 0.58
+vlqp  VCC  slqp DC 0.35
+vlqn  VCC  slqn DC 0.58
+rlip  slip LOIP 95
+rlin  slin LOIN 95
+rlqp  slqp LOQP 95
+rlqn  slqn LOQN 95
+
+* device under test, RATIO = 0
+xbuf  vccd 0 vbn INP INN LOIP LOIN LOQP LOQN 0 RFOUT enf_outbuf
 * load: pad estimate, 20 pF DC block, 50 ohm
 cpad  RFOUT 0   50f                       ; pad estimate
 cdc   RFOUT out 20p

@@ -143,3 +143,50 @@ def test_window_refuses_a_lock_inside_the_window():
     phase = np.where(time < 22e-9, early * time, early * 22e-9 + FIN / 3 * (time - 22e-9))
     with pytest.raises(MeasurementError, match="settled only at"):
         measurement_window(time, np.sin(2 * np.pi * phase), FIN)
+
+
+# ---------------------------------------------------------------------------
+# fin/3 output (RATIO = 1)
+# ---------------------------------------------------------------------------
+def third_output(duration=12e-9, spur_dbc=None, phase=0.0):
+    time = np.arange(0, duration, STEP)
+    fdiv = FIN / 3
+    out = np.sin(2 * np.pi * fdiv * time)
+    if spur_dbc is not None:
+        level = 10 ** (spur_dbc / 20)
+        out += level * np.sin(2 * np.pi * 2 * fdiv * time + phase) + level * np.sin(2 * np.pi * FIN * time + phase)
+    return time, out, np.sin(2 * np.pi * fdiv * time)
+
+
+def test_third_output_reads_zero_against_one_third():
+    time, out, divided = third_output()
+    assert ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9, harmonic=1) < 1e-6
+
+
+def test_third_output_spurs_cancel_at_worst_phase():
+    worst = 0
+    for phase in np.linspace(0, 2 * np.pi, 16, endpoint=False):
+        time, out, divided = third_output(spur_dbc=-20, phase=phase)
+        worst = max(worst, ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9, harmonic=1))
+    assert worst < 0.001
+
+
+def test_output_mode_mixed_up_reads_factor_of_two():
+    time, out, divided = third_output()
+    assert ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9, harmonic=2) == pytest.approx(50, rel=1e-3)
+    time, out, divided = locked()
+    assert ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9, harmonic=1) == pytest.approx(100, rel=1e-3)
+
+
+def test_third_output_slip_reads_at_least_one_percent():
+    time, _, divided = third_output()
+    slip = np.clip((time - 5e-9) / 2e-9, 0, 1)
+    out = np.sin(2 * np.pi * (FIN / 3 * time - slip))
+    assert ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9, harmonic=1) >= 1.0
+
+
+def test_unknown_output_harmonic_fails():
+    time, out, divided = locked()
+    for harmonic in (0, 3, 1.5, None):
+        with pytest.raises(MeasurementError):
+            ratio_error_pct(time, out, divided, FIN, 1e-9, 11e-9, harmonic=harmonic)
