@@ -17,9 +17,10 @@ FIN = 6.0e9
 RANGE_PIN = 0
 PERIODS = 16            # fin/3 periods a window
 EDGE_NS = 0.5
-# The selector's control nodes settle in a few ns (100 k into the hv gates):
-# the second window opens this long after the edge.
-AFTER_NS = 5.0
+# The hand-over steps RFOUT's mean by about 20 mV, and the test load's DC block
+# (20 pF between the 50 ohm back-termination and the 50 ohm load, 2 ns) brings
+# it back: the second window opens five of those time constants after the edge.
+AFTER_NS = 10.0
 
 
 def plan():

@@ -6,7 +6,8 @@
 * fout and per-side amplitude at the follower bases (0.2 V diff pk)
 .param fo=6.13g ack=0.1
 
-* supply: 0 -> vdd in 50 ns
+* supply: 0 -> vdd in 50 ns. The windows open 30 ns after the ramp: at
+* 60-70 ns the buffer current still read 0.12 mA above its 80-90 ns value.
 vvcc  VCC  0    PWL(0 0 50n {vdd})
 vmeas VCC  vccd DC 0                      ; buffer supply current
 * bias reference of the common convention: 100 uA into a diode hv NMOS
@@ -47,8 +48,8 @@ cwlin LOIN 0    20f                       ; wire estimate
 cwlqp LOQP 0    20f                       ; wire estimate
 cwlqn LOQN 0    20f                       ; wire estimate
 
-* RATIO: 0 to 72 ns, then vlogic, through 1 k
-vratio rsrc 0   PWL(0 0 72n 0 72.5n {vlogic})
+* RATIO: 0 to 92 ns, then vlogic, through 1 k
+vratio rsrc 0   PWL(0 0 92n 0 92.5n {vlogic})
 rratio rsrc RATIO 1k
 
 * device under test
@@ -61,11 +62,11 @@ rl    out  0    50
 .save v(VCC) v(INP) v(INN) v(LOIP) v(LOIN) v(LOQP) v(LOQN) v(RFOUT) v(out) i(vmeas)
 + v(xbuf.cdum) v(xbuf.vcas) v(xbuf.er) v(xbuf.ed) v(xbuf.tail) v(xbuf.tlo)
 + v(xbuf.fip) v(xbuf.fin) v(xbuf.fqp) v(xbuf.fqn) v(xbuf.nfi) v(xbuf.nfq)
-+ v(xbuf.sel_c) v(xbuf.sel_l) v(xbuf.gc) v(xbuf.gl)
++ v(xbuf.sel_c) v(xbuf.sel_l) v(xbuf.gc) v(xbuf.gl) v(vbn)
 
 .control
 set num_threads=1
-tran 1p 92n 50n 1p
+tran 1p 112n 70n 1p
 
 * ---------------------------------------------------------------
 * output: RATIO = 0 over 60 periods of fo, RATIO = 1 over 30 of fo/2
@@ -76,14 +77,14 @@ let vc = v(out)*cos(2*pi*f0*time)
 let vs = v(out)*sin(2*pi*f0*time)
 let wc = v(out)*cos(2*pi*f1*time)
 let ws = v(out)*sin(2*pi*f1*time)
-meas tran c00 INTEG vc FROM=60n TO=69.788n
-meas tran s00 INTEG vs FROM=60n TO=69.788n
-meas tran c01 INTEG wc FROM=60n TO=69.788n
-meas tran s01 INTEG ws FROM=60n TO=69.788n
-meas tran c10 INTEG vc FROM=82n TO=91.788n
-meas tran s10 INTEG vs FROM=82n TO=91.788n
-meas tran c11 INTEG wc FROM=82n TO=91.788n
-meas tran s11 INTEG ws FROM=82n TO=91.788n
+meas tran c00 INTEG vc FROM=80n TO=89.788n
+meas tran s00 INTEG vs FROM=80n TO=89.788n
+meas tran c01 INTEG wc FROM=80n TO=89.788n
+meas tran s01 INTEG ws FROM=80n TO=89.788n
+meas tran c10 INTEG vc FROM=102n TO=111.788n
+meas tran s10 INTEG vs FROM=102n TO=111.788n
+meas tran c11 INTEG wc FROM=102n TO=111.788n
+meas tran s11 INTEG ws FROM=102n TO=111.788n
 let a00 = 2*sqrt(c00^2 + s00^2)/9.788e-9
 let a01 = 2*sqrt(c01^2 + s01^2)/9.788e-9
 let a10 = 2*sqrt(c10^2 + s10^2)/9.788e-9
@@ -96,8 +97,8 @@ let x = 10*log10(a11^2/(2*50)/1e-3)
 echo "pout_dbm_r1 = $&x"
 let x = 20*log10(a10/a11)
 echo "second_dbc_r1 = $&x"
-meas tran idd0 AVG i(vmeas) FROM=60n TO=69.788n
-meas tran idd1 AVG i(vmeas) FROM=82n TO=91.788n
+meas tran idd0 AVG i(vmeas) FROM=80n TO=89.788n
+meas tran idd1 AVG i(vmeas) FROM=102n TO=111.788n
 let x = idd0*1000
 echo "idd_ma_r0 = $&x"
 let x = idd1*1000
@@ -106,15 +107,15 @@ echo "idd_ma_r1 = $&x"
 * ---------------------------------------------------------------
 * mode control levels and tail headroom
 * ---------------------------------------------------------------
-meas tran vcc AVG v(VCC) FROM=60n TO=69.788n
-meas tran sc0 AVG v(xbuf.sel_c) FROM=60n TO=69.788n
-meas tran sl0 AVG v(xbuf.sel_l) FROM=60n TO=69.788n
-meas tran sc1 AVG v(xbuf.sel_c) FROM=82n TO=91.788n
-meas tran sl1 AVG v(xbuf.sel_l) FROM=82n TO=91.788n
-meas tran gl0 MAX v(xbuf.gl) FROM=60n TO=69.788n
-meas tran gc1 MAX v(xbuf.gc) FROM=82n TO=91.788n
-meas tran tc0 MIN v(xbuf.tail) FROM=60n TO=69.788n
-meas tran tl1 MIN v(xbuf.tlo) FROM=82n TO=91.788n
+meas tran vcc AVG v(VCC) FROM=80n TO=89.788n
+meas tran sc0 AVG v(xbuf.sel_c) FROM=80n TO=89.788n
+meas tran sl0 AVG v(xbuf.sel_l) FROM=80n TO=89.788n
+meas tran sc1 AVG v(xbuf.sel_c) FROM=102n TO=111.788n
+meas tran sl1 AVG v(xbuf.sel_l) FROM=102n TO=111.788n
+meas tran gl0 MAX v(xbuf.gl) FROM=80n TO=89.788n
+meas tran gc1 MAX v(xbuf.gc) FROM=102n TO=111.788n
+meas tran tc0 MIN v(xbuf.tail) FROM=80n TO=89.788n
+meas tran tl1 MIN v(xbuf.tlo) FROM=102n TO=111.788n
 echo "sel_c_r0_v = $&sc0"
 echo "sel_l_r0_v = $&sl0"
 echo "sel_c_r1_v = $&sc1"
@@ -122,14 +123,18 @@ echo "sel_l_r1_v = $&sl1"
 echo "idle_gate_r0_v = $&gl0"
 echo "idle_gate_r1_v = $&gc1"
 * branch currents from the drops on their loads
-meas tran lr0 AVG v(RFOUT) FROM=60n TO=69.788n
-meas tran ld0 AVG v(xbuf.cdum) FROM=60n TO=69.788n
-meas tran fi0 AVG v(xbuf.nfi) FROM=60n TO=69.788n
-meas tran fq0 AVG v(xbuf.nfq) FROM=60n TO=69.788n
-meas tran lr1 AVG v(RFOUT) FROM=82n TO=91.788n
-meas tran ld1 AVG v(xbuf.cdum) FROM=82n TO=91.788n
-meas tran fi1 AVG v(xbuf.nfi) FROM=82n TO=91.788n
-meas tran fq1 AVG v(xbuf.nfq) FROM=82n TO=91.788n
+meas tran lr0 AVG v(RFOUT) FROM=80n TO=89.788n
+meas tran ld0 AVG v(xbuf.cdum) FROM=80n TO=89.788n
+meas tran fi0 AVG v(xbuf.nfi) FROM=80n TO=89.788n
+meas tran fq0 AVG v(xbuf.nfq) FROM=80n TO=89.788n
+meas tran lr1 AVG v(RFOUT) FROM=102n TO=111.788n
+meas tran ld1 AVG v(xbuf.cdum) FROM=102n TO=111.788n
+meas tran fi1 AVG v(xbuf.nfi) FROM=102n TO=111.788n
+meas tran fq1 AVG v(xbuf.nfq) FROM=102n TO=111.788n
+meas tran vb0 AVG v(vbn) FROM=80n TO=89.788n
+meas tran vb1 AVG v(vbn) FROM=102n TO=111.788n
+echo "vbn_r0_v = $&vb0"
+echo "vbn_r1_v = $&vb1"
 let x = 2*vcc - lr0 - ld0
 echo "load_drop_v_r0 = $&x"
 let x = 2*vcc - lr1 - ld1
@@ -150,9 +155,9 @@ echo "vcc_v = $&x"
 * ---------------------------------------------------------------
 * Vce and Vbc of every selector, cascode and follower npn13G2
 * ---------------------------------------------------------------
-* mode 0 is 55-72 ns, mode 1 is 72-92 ns with the toggle itself
-let m0 = (time gt 55e-9) * (time lt 72e-9)
-let m1 = time ge 72e-9
+* mode 0 is 70-92 ns, mode 1 is 92-112 ns with the toggle itself
+let m0 = (time gt 70e-9) * (time lt 92e-9)
+let m1 = time ge 92e-9
 let vce_all = -10
 let vcn_all = 10
 let vbc_all = -10
