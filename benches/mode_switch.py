@@ -17,10 +17,11 @@ FIN = 6.0e9
 RANGE_PIN = 0
 PERIODS = 16            # fin/3 periods a window
 EDGE_NS = 0.5
-# The hand-over steps RFOUT's mean by about 20 mV, and the test load's DC block
+# The hand-over steps RFOUT's mean by about 20 mV. The test load's DC block
 # (20 pF between the 50 ohm back-termination and the 50 ohm load, 2 ns) brings
-# it back: the second window opens five of those time constants after the edge.
-AFTER_NS = 10.0
+# it back, and a slower tail of about 4 ns follows at ss_cold, so the second
+# window opens 14 ns after the edge (doc/notes/mode-switch-dc-block.md).
+AFTER_NS = 14.0
 
 
 def plan():

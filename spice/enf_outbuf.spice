@@ -4,13 +4,16 @@
 * RFOUT is in phase with INP (RATIO = 0) or with LOIP (RATIO = 1).
 * Stack: pair Vce = Vcas - Vbe - (Vin - Vbe) and cascode Vce = Vout - Vcas
 * + Vbe split the 2 Vbe + 0.3 V from VCC to the pair emitters, each <= 1.3 V.
+* Supply in either mode: 5 mA tail, 4 x 1 mA followers, 0.3 mA cascode
+* string, at most 66 uA of mode control.
 *
 * RATIO steers the 5 mA at the sink gates, not by a pair under the tails.
 * At 2.7 V, ss_cold, the clock pair's tail sits at VCC - 0.36 - 2 Vbe,
-* 0.53 V (blk_outbuf), and the LO pair's 0.1 V lower, since the latch's
-* LO mean is VCC - 0.465. A steering pair or hv switch in series needs
-* 0.1-0.2 V more above a sink that saturates near 0.4 V: it cannot fit.
-* So each pair has its own sink and only the selected sink's gate is on vbn.
+* 0.53 V at its lowest (blk_outbuf), and the LO pair's about 0.1 V lower,
+* since the latch's LO mean is VCC - 0.465. The 3 um-finger sink already
+* loses 10 % at 0.45 V (note hv-sink-finger-width), so a steering pair or
+* hv switch in series, 0.1-0.2 V more, cannot fit. Each pair has its own
+* sink, and only the selected sink's gate is on vbn.
 .subckt enf_outbuf VCC GND vbn INP INN LOIP LOIN LOQP LOQN RATIO RFOUT
 * RATIO pin
 xrpd  RATIO GND GND rppd w=0.5u l=97u b=0  ; 50 k pull-down, as the code pins
@@ -20,17 +23,26 @@ xrpd  RATIO GND GND rppd w=0.5u l=97u b=0  ; 50 k pull-down, as the code pins
 * ---------------------------------------------------------------
 * sel_c = VCC at RATIO = 0, sel_l = VCC at RATIO = 1; each is the
 * complement of the other. RATIO itself drives one hv gate only.
-xrsc  VCC   sel_c GND rppd w=0.5u l=194u b=0 ; 100 k: 33 uA at 3.3 V when pulled down
-xnsc  sel_c RATIO GND GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; pulls 27 uA with 1.08 V gate, ss_cold
-xrsl  VCC   sel_l GND rppd w=0.5u l=194u b=0 ; 100 k
+* 50 k pull-ups: with 100 k, sel_l rose in about 5 ns at ss_cold and
+* the hand-over outlasted the mode_switch window (note selector-handover).
+xrsc  VCC   sel_c GND rppd w=0.5u l=97u b=0  ; 50 k: 66 uA at 3.3 V when pulled down
+xnsc  sel_c RATIO GND GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; Ron about 0.8 k with a 1.08 V gate, ss_cold
+xrsl  VCC   sel_l GND rppd w=0.5u l=97u b=0  ; 50 k
 xnsl  sel_l sel_c ssl GND sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; inverter switch
 * sel_l's pull-down current comes from vbn, so that with the bias off
 * (IBIAS open) the inverter draws nothing although RATIO = 0.
-xmsl  ssl   vbn   GND GND sg13_hv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; up to 100 uA, triode at 33 uA
+xmsl  ssl   vbn   GND GND sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u ; up to 200 uA, triode at 66 uA
 
-* sink gate switches: vbn to the selected sink, GND to the other
-xgc   vbn   sel_c gc  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; about 500 ohm, gate RC 0.1 ns
-xgl   vbn   sel_l gl  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to xgc
+* sink gate switches: vbs to the selected sink, GND to the other
+* Each hand-over charges a 0.3 pF sink gate from 0 to vbn. Drawn from vbn
+* directly, that kicked every sink of the die and moved an LO period by
+* 0.24 % at ff_hot (note selector-vbn-kick), so a local reservoir supplies it.
+* 4 pF behind 450 ohm left the new sink 15 % short for several ns, and
+* the output's crossings drifted into the mode_switch window at ss_cold.
+xrvbs vbn   vbs   GND rppd w=2u l=1.6u b=0   ; 240 ohm
+xcvbs vbs   GND   cap_cmim w=73u l=73u       ; 8.0 pF: 40 mV dip, RC 2.0 ns (<= 2 ns)
+xgc   vbs   sel_c gc  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; Ron about 0.5 k by hand, gate RC 0.1 ns
+xgl   vbs   sel_l gl  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to xgc
 xdc   gc    sel_l GND GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the idle gate at 0
 xdl   gl    sel_c GND GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xdc
 
