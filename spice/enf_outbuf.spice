@@ -9,11 +9,11 @@
 *
 * RATIO steers the 5 mA at the sink gates, not by a pair under the tails.
 * At 2.7 V, ss_cold, the clock pair's tail sits at VCC - 0.36 - 2 Vbe,
-* 0.53 V at its lowest (blk_outbuf), and the LO pair's about 0.1 V lower,
-* since the latch's LO mean is VCC - 0.465. The 3 um-finger sink already
-* loses 10 % at 0.45 V (note hv-sink-finger-width), so a steering pair or
-* hv switch in series, 0.1-0.2 V more, cannot fit. Each pair has its own
-* sink, and only the selected sink's gate is on vbn.
+* 0.53 V at its lowest, and the LO pair's at 0.38 V (blk_selector), since
+* the latch's LO mean is VCC - 0.465. The 3 um-finger sink already loses
+* 10 % at 0.45 V (note hv-sink-finger-width), so a steering pair or hv
+* switch in series, 0.1-0.2 V more, cannot fit. Each pair has its own
+* sink, and only the selected sink's gate is on the gate line.
 .subckt enf_outbuf VCC GND vbn INP INN LOIP LOIN LOQP LOQN RATIO RFOUT
 * RATIO pin
 xrpd  RATIO GND GND rppd w=0.5u l=97u b=0  ; 50 k pull-down, as the code pins
@@ -50,7 +50,7 @@ xdl   gl    sel_c GND GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.6
 * LO followers
 * ---------------------------------------------------------------
 * Both LO I and LO Q get one, so the latches see equal loads in both
-* modes. Outputs at VCC - 0.465 - Vbe, 0.1 V under the clock lines.
+* modes. Outputs at VCC - 0.465 - Vbe, about 0.1 V under the clock lines.
 * collector drop: Vce = Vbe + 0.165 +- 0.115 swing, Vbc <= -0.05 V
 xrcfi VCC   nfi   GND rppd w=2u l=0.885u b=0 ; 150 ohm, 2 mA, 0.3 V
 xrcfq VCC   nfq   GND rppd w=2u l=0.885u b=0 ; matched to xrcfi
