@@ -36,12 +36,11 @@ xmsl  ssl   vbn   GND GND sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.
 * sink gate switches: vbs to the selected sink, GND to the other
 * Each hand-over charges a 0.3 pF sink gate from 0 to vbn. Drawn from vbn
 * directly, that kicked every sink of the die and moved an LO period by
-* 0.24 % at ff_hot (note selector-vbn-kick), so a local reservoir supplies it.
-* 4 pF behind 450 ohm left the new sink 15 % short for several ns, and
-* the output's crossings drifted into the mode_switch window at ss_cold.
-xrvbs vbn   vbs   GND rppd w=2u l=1.6u b=0   ; 240 ohm
-xcvbs vbs   GND   cap_cmim w=73u l=73u       ; 8.0 pF: 40 mV dip, RC 2.0 ns (<= 2 ns)
-xgc   vbs   sel_c gc  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; Ron about 0.5 k by hand, gate RC 0.1 ns
+* 0.24 % at ff_hot (note selector-vbn-kick), so the charge is drawn through
+* 5 k. A capacitor on vbs would hold the kick as well, but it loads the gate
+* line at power-up: 8 pF raised xs2d.xq1's peak Vce from 1.38 to 1.47 V.
+xrvbs vbn   vbs   GND rppd w=0.5u l=9.6u b=0 ; 5.1 k: 0.2 mA at most, gate RC 1.7 ns
+xgc   vbs   sel_c gc  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; Ron about 0.5 k by hand
 xgl   vbs   sel_l gl  GND sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u ; matched to xgc
 xdc   gc    sel_l GND GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the idle gate at 0
 xdl   gl    sel_c GND GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xdc
