@@ -21,4 +21,5 @@ closed-loop peaking to 0.79, 0.91 and 0.62 dB at tt, ss_cold and ff_hot
 selector-reservoir-power-up), so vbs is now vbn behind 5.1 k with no
 capacitor: the 0.3 pF gate charges in about 1.7 ns and vbn gives at most
 0.2 mA. mode_switch with it read LO period errors of -519 to +1011 ppm at
-ff_hot and -415 to +854 ppm at ss_cold (extracted core), and passed.
+ff_hot and -415 to +854 ppm at ss_cold (extracted core), and passed. The
+gate-line loop's peaking (bias_loop) is 0 dB again at all three corners.
