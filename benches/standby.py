@@ -20,7 +20,9 @@ SAVES = ["i(vcc)", "v(ibias)", "v(xdut.vbn)", "v(xdut.vppf)"]
 
 
 def body():
-    lines = bench.circuit(FIN, 0, 4, 4, start="op", emf=0, ibias=BIAS_SOURCE)
+    ratio = bench.ratio_pin()
+    print(f"RATIO = {ratio}")
+    lines = bench.circuit(FIN, 0, 4, 4, start="op", emf=0, ibias=BIAS_SOURCE, ratio=ratio)
     table = bench.transient("standby", lines, STOP_US * 1000, SAVES, MAX_STEP_PS)
     time = column(table, "time")
     current = supply_current_at_end(time, column(table, "i(vcc)"), TAIL_US * 1e-6)

@@ -115,3 +115,17 @@ def test_levels_table_reads_the_device_lines(capsys):
     found = {match[1]: float(match[2]) for match in map(levels_table.LINE.match, lines) if match}
     assert found == {"xdut.q1": pytest.approx(1.6, abs=1e-3), "xdut.q2": pytest.approx(1.8, abs=1e-3),
                      "xdut.dummy": 0.0}
+
+
+def test_ratio_pin_is_read(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
+    assert bench.ratio_pin() == 0
+    monkeypatch.setenv("SIGNOFF_RATIO", "1")
+    assert bench.ratio_pin() == 1
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "high", "nan"])
+def test_ratio_pin_that_is_no_level_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RATIO", text)
+    with pytest.raises(bench.BenchError):
+        bench.ratio_pin()
