@@ -229,9 +229,12 @@ covered yet says so and is listed in ``signoff/pending``.
      - Emitter followers on LO I and an identical pair on LO Q bring both LOs
        to the clock level and keep the latches' loads equal; the supply is
        recounted (about 32 mA).
-     - Not built yet: comes with the fin/3 mode, with a block bench of the
-       selector at ss_cold and ff_hot, 3.3 V, printing Vbc and Vce of every
-       selector device in both modes, and vbc_max_v printed by stress.
+     - Bench ``blk_selector`` (``benches/blocks/selector_tb.sp``) at
+       ss_cold and ff_hot, 3.3 V: largest Vce 1.284 V, largest Vbc 0.131 V
+       of any selector or follower device in either mode, run at 316fe1b
+       (``doc/notes/selector-handover.md``); stress prints vbc_max_v; rows
+       ``ratio_third``, ``pout_third``, ``second_third`` and
+       ``mode_switch``; the locked rows run with the selector present.
    * - M2
      - With IBIAS open only the reference device discharges the 1 pF pin, so
        the bias stays on for about a millisecond and a transient reads about
@@ -240,9 +243,9 @@ covered yet says so and is listed in ``signoff/pending``.
      - 1 Mohm rppd from IBIAS to GND (its 2.4 uA compensated in the
        reference); standby taken from a transient of a few us with RFIN
        off, vbn under 25 mV at its end.
-     - Not built yet: comes with the power-down mode, as an idd_standby row
-       at every corner and a pytest of the standby measurement on a known
-       decay.
+     - Rows ``idd_standby`` and ``standby_vbn`` at every corner, 3.3 V,
+       both RATIO levels (bench ``standby``); pytest cases of
+       ``enfmeas.standby`` on a known decay; ``doc/notes/power-down.md``.
    * - M3
      - At enable, vb_gm and the input followers fall 1.1 V and 0.7 V within
        about 6 ns and pull the filter island below ground, so an lv switch
@@ -251,8 +254,12 @@ covered yet says so and is listed in ``signoff/pending``.
      - serious
      - Every lv terminal pair is kept within vlogic through the enable step
        (island held in power-down, a slower vbn rise or a clamp).
-     - Not built yet: comes with the power-down mode, as an enable_stress
-       row at every corner, 3.3 V, RANGE = 1, code 7/7.
+     - The island's string is switched by the IBIAS pin, so it is up about
+       10 ns before the sinks, at 900 uA for a 300 ohm source, and 1.5 Mohm
+       keepers hold the input followers in power-down. Rows ``enable``,
+       ``enable_lock``, ``enable_stress`` and ``enable_lv_tt``,
+       ``_ss_cold`` and ``_ff_hot`` at high9.2_i7q7 and low4.5_i7q7
+       (``doc/notes/enable-island-dip.md``).
    * - M4
      - The CI budget did not add up: the planned rows add back about what
        the neighbour transients save, further extractions slow every
@@ -269,7 +276,10 @@ covered yet says so and is listed in ``signoff/pending``.
      - minor
      - Stress prints vbc_max_v and vce_min_v; the datasheet gives the
        +2 dBm figures.
-     - Not built yet: comes with the input-power window (stress at +2 dBm).
+     - Rows ``stress_overdrive`` and ``stress_overdrive_lv_tt``,
+       ``_ss_cold`` and ``_ff_hot`` (stress at +2 dBm, 3.3 V, every
+       corner), which print vbc_max_v and vce_min_v;
+       ``doc/notes/input-window.md``.
    * - T1
      - The spurs bench ran four transients at the neighbouring codes that no
        row read, at every point, corner and sample.

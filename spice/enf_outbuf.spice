@@ -31,8 +31,8 @@ xrsl  VCC   sel_l GND rppd w=0.5u l=97u b=0  ; 50 k
 xnsl  sel_l sel_c ssl GND sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; inverter switch
 * Both pull-downs take their current from vbn, so that with the bias off
 * (IBIAS open) the mode control draws nothing whatever RATIO is.
-xmsc  ssc   vbn   GND GND sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u ; up to 200 uA, triode at 66 uA
-xmsl  ssl   vbn   GND GND sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u ; matched to xmsc
+xmsc  ssc   vbn   GND GND sg13_hv_nmos w=18u l=0.5u ng=6 as=5.1p ad=4.08p ps=27.4u pd=20.7u ; up to 600 uA, so sel_c falls as fast as with xnsc to GND
+xmsl  ssl   vbn   GND GND sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u ; up to 200 uA, triode at 66 uA
 
 * sink gate switches: vbs to the selected sink, GND to the other
 * Each hand-over charges a 0.3 pF sink gate from 0 to vbn. Drawn from vbn

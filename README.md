@@ -20,8 +20,14 @@ sg13_lv_nmos, rppd and cap_cmim devices.
                                                                   │      │   (loads, followers)
                                               enf_latch M ──► enf_latch S ◄──┤ clock = fout
                                               └───── enf_div2 (fin/3) ◄──────┘
-                                                                             ▼
- IBIAS ─► enf_bias: gate line vbn, vb_in, vb_gm, vppf                 enf_outbuf ─► RFOUT
+                                                     │ LO I, LO Q           ▼ clock lines
+                                                     ▼                       │
+                                         LO followers (I used, Q dummy)      │
+                                                     └──► 2:1 selector ◄─────┘
+                                                          RATIO: 0 clock, 1 LO I
+                                                          └─► cascode ─► RFOUT   (enf_outbuf)
+ IBIAS ─► enf_bias: gate line vbn, vb_in, vb_gm, vppf (switched by IBIAS; open = power-down)
+```
 ```
 
 The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
@@ -111,6 +117,7 @@ tests import and calls `make test`. The other targets are listed below.
 | `make crossings` | runs the block benches, the function bench and stress at the crossings of the ranges and writes doc/crossings.md (outside CI) |
 | `make sweep` | runs the real-number model over both ranges in 50 MHz steps at the three corners, each with its own block runs and trim code, and writes doc/sweep.csv and doc/sweep.md (outside CI) |
 | `make datasheet-benches` | runs the input return loss and output noise benches of benches/datasheet.toml at the three corners into build/datasheet (outside CI) |
+| `make sensitivity` | finds the least input power that divides at tt in 0.5 GHz steps over both ranges, by bisection to 1 dB, and writes doc/sensitivity.csv and doc/plots/sensitivity.png (outside CI) |
 | `make datasheet-runs` | runs the spurs bench at tt (low4.5 and high9.2, no samples) and one startup at tt (low4.5_i0q7), whose tables the plots read |
 | `make datasheet-plots` | writes s11.png, iq_error_vs_code.png, lock.png and sweep.png in doc/plots/ from those runs, doc/sweep.csv and the sign-off's values.csv (needs matplotlib) |
 
@@ -123,9 +130,11 @@ failed stands in `signoff/pending`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/ennfrac.toml BENCH --corner tt` (add `--at point=high9.2`
 or `--at setting=low4.5_i0q7` where the rows name one). The block benches
-`blk_frontend`, `blk_mixer`, `blk_divider`, `blk_outbuf` and `blk_third`
-under `benches/blocks/` are run this way by hand and by `make crossings`; no
-row of the sign-off uses them. `blk_third` takes `--samples N` and sets each
+`blk_frontend`, `blk_mixer`, `blk_divider`, `blk_outbuf`, `blk_selector` and `blk_third`
+under `benches/blocks/` are run this way by hand, the first four also by `make crossings`; no
+row of the sign-off uses them. `blk_selector` runs the selector and LO followers
+on a divider's LO with RATIO toggled and prints Vce and Vbc of each of their
+devices in both modes. `blk_third` takes `--samples N` and sets each
 device group of the mixer and divider loop to that sample's draw in turn
 (doc/notes/third-mismatch-source.md).
 
@@ -138,14 +147,15 @@ The pins and their levels are listed below.
 | VCC, GND | supply | 2.7 to 3.3 V, -40 to 85 C |
 | RFIN | input, 50 ohm terminated on chip | -4 dBm from 50 ohm, 0 V DC |
 | RFOUT | output, 50 ohm back-terminated open collector | into 50 ohm through a DC block |
-| IBIAS | bias current in | 100 uA |
+| IBIAS | bias current in; open = power-down (1 Mohm to GND on chip) | 100 uA |
 | RANGE | 1 = high range 6.5-9.2 GHz, 0 = low range 4.5-6.5 GHz | 0 / vlogic (1.08-1.32 V), 50 kohm pull-down |
+| RATIO | 0 = RFOUT at 2/3 fin (default), 1 = RFOUT at fin/3 | 0 / vlogic, 50 kohm pull-down |
 | CI2..CI0, CQ2..CQ0 | I and Q trim codes, binary 0-7 | 0 / vlogic, 50 kohm pull-down |
 
 ## 5. Testbenches
 
 Every whole-circuit testbench drives RFIN from a 50 ohm source (0.4 V EMF,
--4 dBm available) with a 50 fF pad estimate, RFOUT into 50 ohm through 20 pF,
+-4 dBm available, or the row's pin_dbm in the spurs and stress benches) with a 50 fF pad estimate, RFOUT into 50 ohm through 20 pF,
 IBIAS from a current source with 1 pF, and each logic pin from its level
 through 1 kohm. The benches are listed below.
 
@@ -156,7 +166,11 @@ through 1 kohm. The benches are listed below.
 | neighbours | command | the same trim search, then four runs side by side with CI or CQ moved by one step | image at each neighbouring code, image_max_dbc |
 | ripple | command | trim, then 30 mVpp 250 MHz on VCC at 6.0 GHz, 16 ns window | sideband_dbc |
 | startup | command | power-up at a band edge with extreme codes, no trim, 100 ns (84 ns at 9.2 GHz) | ratio_error_pct, lock_ns |
-| stress | command | power-up to lock at the row's supply (6.0 GHz, low range, code 4/4, or the row's setting), 80 ns | vce_max_v, lv_max_v, and the devices that set them |
+| stress | command | power-up to lock at the row's supply and input level (6.0 GHz, low range, code 4/4, or the row's setting), 80 ns | vce_max_v, lv_max_v, vbc_max_v, vce_min_v after the ramp, and the devices that set them |
+| third_mode | command | the trim search, then the whole circuit from its operating point with RATIO = 1 | ratio_error_pct against fin/3, pout_dbm, second_dbc (2/3 fin), fin_dbc, idd_ma |
+| mode_switch | command | trim at 6.0 GHz, low range, then from the operating point RATIO 0 to 1 while locked, a window of 16 fin/3 periods before the edge and one 14 ns after it | the ratio error in each window and their worst |
+| standby | command | from the operating point IBIAS falls to 0 (open) with RFIN off, 4 us | idd_standby_ua at the end, vbn_end_mv |
+| enable | command | from the power-down operating point with VCC and RFIN on, IBIAS steps 0 to 100 uA in 1 ns, at the row's setting | ratio_error_pct, lock_ns from the step, vce_max_v, lv_max_v, the island's least voltage |
 | gilbert | deck (enf_gilbert.toml) | one extracted cell driven through the filter's branch impedance and latch-like LO sources into enf_mixload, 9.2 GHz | conv_gain_db |
 | ppf_trim | command (enf_ppf.toml) | the extracted filter between enf_s2d and both Gilbert cells, AC search over the 64 codes in each range | trim_error, code_i, code_q |
 | bias_loop | deck | closed-loop AC response of the gate-line follower loop | peaking_db |

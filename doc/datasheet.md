@@ -40,8 +40,9 @@ The pins are listed below.
 | VCC, GND | supply | supply | 2.7 to 3.3 V |
 | RFIN | input | RF input, 50 ohm on chip | -4 dBm from 50 ohm, 0 V DC |
 | RFOUT | output | 50 ohm back-terminated open collector | into 50 ohm through a DC block |
-| IBIAS | input | bias current | 100 uA into the pin |
+| IBIAS | input | bias current; open = power-down | 100 uA into the pin, 1 Mohm to GND on chip |
 | RANGE | input | 1 = high range (6.5 to 9.2 GHz), 0 = low range (4.5 to 6.5 GHz) | 0 or vlogic, 50 kohm pull-down |
+| RATIO | input | 0 = RFOUT at 2/3 fin (default), 1 = RFOUT at fin/3 | 0 or vlogic, 50 kohm pull-down |
 | CI2..CI0 | input | I trim code, binary 0 to 7 | 0 or vlogic, 50 kohm pull-down |
 | CQ2..CQ0 | input | Q trim code, binary 0 to 7 | 0 or vlogic, 50 kohm pull-down |
 
