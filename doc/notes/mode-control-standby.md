@@ -1,7 +1,7 @@
 # Mode control drew 66 uA in power-down with RATIO high
 
-Seen: in enf_outbuf as first merged (8996bdf's parent on the selector
-branch, 316fe1b), sel_c, the VCC-level complement of RATIO, was pulled down
+Seen: in enf_outbuf as first built (316fe1b, before its merge),
+sel_c, the VCC-level complement of RATIO, was pulled down
 by xnsc straight to GND. With IBIAS open and RATIO held at vlogic, its 50 k
 pull-up then carried about 66 uA from a 3.3 V supply, over the 10 uA of
 standby. The standby bench ran only at RATIO = 0, where this stage draws
