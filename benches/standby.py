@@ -12,9 +12,10 @@ from enfmeas.waves import column
 FIN = 6.0e9
 BIAS_SOURCE = "pwl(0 100u 1n 100u 2n 0)"
 # The 1 M pull-down discharges the pin in about 1 us; no tone is present, so
-# the step is long.
+# the step is long. The loop runs free while the bias decays, and at 5 ns
+# ngspice stopped there with too small a time step (ff_hot, RATIO = 1).
 STOP_US = 4
-MAX_STEP_PS = 5000
+MAX_STEP_PS = 1000
 TAIL_US = 0.2
 SAVES = ["i(vcc)", "v(ibias)", "v(xdut.vbn)", "v(xdut.vppf)"]
 

@@ -80,6 +80,16 @@ xpp   ed   INP  tail GND npn13G2 Nx=4      ; matched to xpn
 * LO I pair (RATIO = 1)
 xsn   er   fin  tlo  GND npn13G2 Nx=4      ; matched to xpn
 xsp   ed   fip  tlo  GND npn13G2 Nx=4      ; matched to xpn
+* idle-pair neutralisation
+* The idle pair's base-collector capacitance puts its input on er and ed
+* differentially: LO I (fin/3) at RFOUT in the 2/3 mode, the clock in the
+* fin/3 mode. Each base also drives the opposite collector through the
+* base-collector junction of a matched device with base and emitter tied,
+* so that the leak reaches er and ed in common mode only.
+xnpn  ed   INN  INN  GND npn13G2 Nx=4      ; cancels xpp's Cbc
+xnpp  er   INP  INP  GND npn13G2 Nx=4      ; cancels xpn's Cbc
+xnsn  ed   fin  fin  GND npn13G2 Nx=4      ; cancels xsp's Cbc
+xnsp  er   fip  fip  GND npn13G2 Nx=4      ; cancels xsn's Cbc
 * tail sinks, 50 x 100 uA each, 3 um fingers as in the vbn reference;
 * one is on at a time
 xmt   tail gc   GND  GND sg13_hv_nmos w=150u l=0.5u ng=50 as=26.5p ad=25.5p ps=174u pd=167u ; 5 mA
