@@ -36,7 +36,7 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 ## 2. Results
 
 The table below is signoff's `spec/table.md` from the closing `.ci/run` on a
-clean clone of commit 7bc1fa1 (2026-12-23, an 8-core machine, verdict SIGNOFF
+clean clone of commit bb859eb (2026-12-24, an 8-core machine, verdict SIGNOFF
 PASS for all three configurations, section 5). The last column, which
 signoff's table does not have, is added here. Every transistor row simulates
 the drawn core extracted (enf_ppf and enf_gilbert, capacitance only) with the
@@ -46,40 +46,60 @@ those other blocks have no layout; the core in every run is the extracted one,
 as the last column says. The filter's extraction is simulated with its
 coupling capacitors under 0.3 fF tied to ground (section 6). The model rows
 come from the real-number model with its parameters from block runs on the
-same netlists. The supply current is 27.9 mA at 3.0 V, typical.
+same netlists. The supply current is 32.4 mA at 3.0 V, typical, with the LO followers and the selector (27.9 mA before them).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0010235 | % | tt | 0.0010235 | 0.0010235 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0019371 | % | ss_cold | 0.00024626 | 0.0019371 | met on the schematic | extracted core |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 27.911 | mA | tt | 27.911 | 27.911 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00017718 | % | ss_cold point=high9.2 | 2.6843e-05 | 0.00017718 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -38.858 | dBc | ss_cold point=high9.2 | -63.029 | -38.858 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -41.833 | dBc | ss_cold point=high9.2 | -51.185 | -41.833 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.863 | dBc | ss_cold point=high6.5 | -49.768 | -25.863 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.586 | dBm | ff_hot point=high9.2 | -14.586 | -14.083 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.333 | dBc | ss_cold | -47.447 | -46.333 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.4503 | dB | ss_cold point=high9.2 sample 2 | 0.086271 | 1.4503 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0032105 | % | ss_cold setting=low4.5_i7q7 | 0.00011306 | 0.0032105 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3758 | V | ss_cold vdd=3.3 | 1.1613 | 1.3758 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.0003046 | % | tt point=high9.2 sample 5 | 1.2232e-05 | 0.0003046 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.205 | dBc | tt point=high9.2 sample 4 | -38.472 | -32.205 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.063 | dBc | tt point=high9.2 sample 6 | -64.542 | -34.063 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -21.338 | dBc | tt point=high9.2 sample 6 | -40.583 | -21.338 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -42.263 | dBc | tt point=high9.2 | -51.378 | -42.263 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -45.536 | dBc | tt point=high9.2 | -51.185 | -45.536 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -28.832 | dBc | tt point=high6.5 | -49.768 | -28.832 | met on the schematic (stretch) | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.00020965 | % | tt | 0.00020965 | 0.00020965 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00032691 | % | ss_cold | 0.00020965 | 0.00032691 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 32.395 | mA | tt | 32.395 | 32.395 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00013862 | % | tt point=high9.2 | 2.7641e-05 | 0.00013862 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -38.485 | dBc | ss_cold point=high9.2 | -59.044 | -38.485 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -39.599 | dBc | ss_cold point=high9.2 | -47.777 | -39.599 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.03 | dBc | ss_cold point=high6.5 | -41.591 | -25.03 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.152 | dBm | ff_hot point=high9.2 | -15.152 | -14.531 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.554 | dBc | ss_cold | -44.694 | -43.554 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 2.8893 | dB | ss_cold point=high9.2 sample 2 | 0.37244 | 2.8893 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00077981 | % | ss_cold setting=low4.5_i7q7 | 3.8177e-05 | 0.00077981 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3804 | V | ss_cold vdd=3.3 | 1.1674 | 1.3804 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00022253 | % | tt point=high9.2 sample 2 | 4.994e-05 | 0.00022253 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -28.872 | dBc | tt point=high9.2 sample 4 | -38.676 | -28.872 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.104 | dBc | tt point=high9.2 sample 4 | -47.458 | -32.104 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -25.479 | dBc | tt point=high9.2 sample 5 | -36.257 | -25.479 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -41.656 | dBc | tt point=high9.2 | -51.389 | -41.656 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -42.064 | dBc | tt point=high9.2 | -47.777 | -42.064 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -26.959 | dBc | tt point=high6.5 | -41.591 | -26.959 | met on the schematic (stretch) | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1773 | V | tt vdd=3.3 | 1.1773 | 1.1773 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0612 | V | ss_cold vdd=3.3 | 1.0612 | 1.0612 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0613 | V | ss_cold vdd=3.3 | 1.0613 | 1.0613 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2925 | V | ff_hot vdd=3.3 | 1.2925 | 1.2925 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
-| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.18222 |  | ff_hot point=low4.5 | 0.16328 | 0.18222 | met on the schematic | extracted core |
-| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.057 | dBc | ss_cold point=high9.2 | -27.057 | -27.057 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3799 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1655 | 1.3799 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1784 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1784 | 1.1784 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.062 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.062 | 1.062 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.294 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.294 | 1.294 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -37.323 | dBc | tt point=high9.2 | -37.323 | -37.323 | met on the schematic | model (block runs on the extracted core) |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.1822 |  | ff_hot point=low4.5 | 0.16295 | 0.1822 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -26.493 | dBc | ss_cold point=high9.2 | -26.493 | -26.493 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3828 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1708 | 1.3828 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1785 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1785 | 1.1785 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0622 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0622 | 1.0622 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2938 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2938 | 1.2938 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -36.465 | dBc | tt point=high9.2 | -36.465 | -36.465 | met on the schematic | model (block runs on the extracted core) |
+| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 4.3566e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 4.3566e-05 | 4.3566e-05 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00017818 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00017818 | 0.00017818 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00016753 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00016753 | 0.00016753 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00015997 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00015997 | 0.00015997 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3879 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1747 | 1.3879 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.1777 | V | tt pin_dbm=2 vdd=3.3 | 1.1777 | 1.1777 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | at most 1.32 | 1.293 | V | ff_hot pin_dbm=2 vdd=3.3 | 1.293 | 1.293 | met on the schematic | extracted core |
+| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1101 | uA | ff_hot ratio=1 vdd=3.3 | 3.1958 | 4.1101 | met on the schematic | extracted core |
+| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0020656 | mV | tt ratio=1 vdd=3.3 | 0.0014143 | 0.0020656 | met on the schematic | extracted core |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0017784 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00043192 | 0.0017784 | met on the schematic | extracted core |
+| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.6 | ns | ff_hot setting=low4.5_i7q7 vdd=3.3 | 34.499 | 35.6 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2629 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0793 | 1.2629 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | at most 1.2 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 | 1.1787 | 1.1841 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0629 | 1.0682 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 | 1.2939 | 1.2991 | met on the schematic | extracted core |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00011807 | % | ss_cold point=high9.2 | 1.87e-05 | 0.00011807 | met on the schematic | extracted core |
+| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.5 | dBm | ss_cold point=high9.2 | -14.5 | -13.433 | met on the schematic | extracted core |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.729 | dBc | ss_cold point=high9.2 | -32.389 | -24.729 | met on the schematic | extracted core |
+| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | at most 0.01 | 0.0063823 | % | ss_cold | 0.0009798 | 0.0063823 | met on the schematic | extracted core |
 
 The trim codes that the AC search picked on the extracted filter in the same
 run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
@@ -94,8 +114,18 @@ The Q branches run at 4/3 of the I branches' impedance level, which puts the
 chosen CQ inside its bank at every corner (doc/notes/q-bank-centre.md); CI
 reaches 7, the end of the I bank, at ff_hot, where the corners' RC spread
 puts it. One code step off the choice (neighbours bench, ss_cold, 9.2 GHz)
-the image reads -34.5, -27.1, -29.3 and -27.1 dBc for CI +1, CI -1, CQ +1 and
+the image reads -36.7, -27.3, -32.4 and -26.5 dBc for CI +1, CI -1, CQ +1 and
 CQ -1.
+
+In the fin/3 mode (third_mode, same run) the third harmonic of the fin/3
+output, fin, reads -10.7 to -14.6 dBc, as a limited square wave gives; no row
+holds it. The supply current in that mode is within 0.1 mA of the 2/3 mode's
+(third_mode prints it). The input-power window's rows run at the corner
+where each was worst in the twelve runs outside CI at commit 0849068
+(doc/notes/input-window.md, before the selector and power-down circuits),
+and `make sensitivity` gives the least input that divides at tt, from -23
+dBm at 4.5 GHz to -47 dBm at 8.5 GHz (doc/sensitivity.csv, run at dcddf87
+on the circuit of ad0825e, also before those circuits; not rerun since).
 
 Once, outside CI, the spurs bench ran 30 mismatch samples at tt, 9.2 GHz on
 the schematic with the eight-instance gm pairs: fin/3 was -25.9 dBc at worst
@@ -151,6 +181,21 @@ The pins and their levels are listed below.
 | RANGE | 1 = high range 6.5-9.2 GHz, 0 = low range 4.5-6.5 GHz | 0 / vlogic (1.08-1.32 V), 50 kohm pull-down |
 | RATIO | 0 = RFOUT at 2/3 fin (default), 1 = RFOUT at fin/3 | 0 / vlogic, 50 kohm pull-down |
 | CI2..CI0, CQ2..CQ0 | I and Q trim codes, binary 0-7 | 0 / vlogic, 50 kohm pull-down |
+
+With RATIO = 1 a CML 2:1 selector in enf_outbuf puts LO I, through an
+emitter follower, on the output cascode in place of the clock lines, so
+RFOUT carries fin/3. LO Q drives an identical follower, so the two latches
+see equal loads in both modes, and the loop runs unchanged. RATIO steers the
+5 mA at the gates of the two pairs' sinks, since a steering pair under the
+tails does not fit at 2.7 V, ss_cold. Each selector base also drives the
+opposite collector through a matched junction, so the idle pair's input
+reaches the cascode in common mode only (doc/notes/idle-pair-leak.md).
+
+With IBIAS open the 1 Mohm pull-down discharges the gate line in about 1 us
+and every current stops. The filter island's string is switched by the IBIAS
+pin itself, which puts it on about 10 ns before the sinks at enable, so the
+island is not pulled below ground when the bias levels settle
+(doc/notes/power-down.md, doc/notes/enable-island-dip.md).
 
 ## 5. Testbenches
 
@@ -219,61 +264,72 @@ to missed.
 | q_tail.patch | the Q Gilbert cell's tail sink at a quarter of its width | model_image (the model's fitted Q gain falls and its 4/3 fin rises over -10 dBc; the loop runs' own transistor image moves with it) |
 | gilbert_emitter_strap.patch | one quad emitter strap left out of layout/enf_gilbert.tcl | lvs of the enf_gilbert configuration |
 
-The closing CI run, `.ci/run` on a clean clone of 7bc1fa1 with HOME empty, on
-an 8-core machine (AMD EPYC, 2026-12-23), exited 0 after 34.1 minutes of wall
-time: 119 pytest cases passed and one listed xfail, and enf_gilbert, enf_ppf
-and ennfrac each gave SIGNOFF PASS. The ennfrac rows took 28.8 minutes and its
-two planted faults 4.0 minutes after them. `benches/cpu_table.py`, which `make
-test` runs at its end, read the CPU time of each bench at the typical corner
-from that run's ngspice logs, listed below. A spurs run holds its trim search
-and one transient, and its figure per ns includes the search. A model run
-holds the trim search, the front-end and output-impedance runs and four 32 ns
-loop runs. The figures were taken with the benches sharing the 8 cores.
+The closing CI run, `.ci/run` on a clean clone of bb859eb with HOME empty,
+on an 8-core machine (AMD EPYC, 2026-12-24), took 36.8 minutes of wall time:
+179 pytest cases passed and one listed xfail, and enf_gilbert, enf_ppf and
+ennfrac each gave SIGNOFF PASS (ennfrac: 47 of 47 spec items, both planted
+faults caught). The ennfrac rows took 31.5 minutes and its two planted
+faults 4.2 minutes after them. `benches/cpu_table.py`, which `make test`
+runs at its end, read the CPU time of each bench at the typical corner from
+that run's ngspice logs, listed below. A spurs or third_mode run holds its
+trim search and one transient, and its figure per ns includes the search. A
+model run holds the trim search, the front-end and output-impedance runs and
+four 32 ns loop runs. The figures were taken with the benches sharing the 8
+cores.
 
 | bench | runs at tt | CPU s a run | CPU s a simulated ns |
 |---|---|---|---|
 | bias_loop | 1 | 1 | AC only |
-| function | 1 | 142 | 1.54 |
-| model | 1 | 358 | 2.67 |
-| ripple | 1 | 97 | 3.03 |
-| spurs | 4 | 128 | 3.41 |
-| startup | 8 | 114 | 1.24 |
-| stress | 2 | 126 | 1.57 |
+| enable | 2 | 94 | 1.28 |
+| function | 1 | 119 | 1.30 |
+| mode_switch | 1 | 72 | 1.51 |
+| model | 1 | 406 | 3.03 |
+| ripple | 1 | 93 | 2.90 |
+| spurs | 4 | 120 | 3.21 |
+| standby | 2 | 27 | 0.01 |
+| startup | 8 | 134 | 1.46 |
+| stress | 3 | 123 | 1.53 |
+| third_mode | 2 | 103 | 2.85 |
 
-The whole sign-off took 193.8 CPU-minutes of ngspice in that run, split as
+The whole sign-off took 235.3 CPU-minutes of ngspice in that run, split as
 below (every corner, sample and fault).
 
 | configuration | part | runs | CPU min |
 |---|---|---|---|
-| enf_gilbert | gilbert | 3 | 1.1 |
-| enf_ppf | ppf_trim | 6 | 3.6 |
-| ennfrac | agree | 6 | 57.0 |
-| ennfrac | bias_loop | 3 | 0.0 |
-| ennfrac | fault lo_swap (function) | 1 | 1.4 |
-| ennfrac | fault q_tail (model) | 1 | 4.5 |
-| ennfrac | function | 3 | 7.7 |
-| ennfrac | model | 1 | 6.0 |
-| ennfrac | neighbours | 1 | 7.4 |
-| ennfrac | ripple | 3 | 5.1 |
-| ennfrac | spurs | 18 | 35.1 |
-| ennfrac | startup | 24 | 52.0 |
-| ennfrac | stress | 6 | 12.9 |
+| enf_gilbert | gilbert | 3 | 0.9 |
+| enf_ppf | ppf_trim | 6 | 2.1 |
+| ennfrac | agree | 6 | 56.0 |
+| ennfrac | bias_loop | 3 | 0.1 |
+| ennfrac | enable | 6 | 9.8 |
+| ennfrac | fault lo_swap (function) | 1 | 1.5 |
+| ennfrac | fault q_tail (model) | 1 | 4.9 |
+| ennfrac | function | 3 | 6.2 |
+| ennfrac | mode_switch | 3 | 3.6 |
+| ennfrac | model | 1 | 6.8 |
+| ennfrac | neighbours | 1 | 7.8 |
+| ennfrac | ripple | 3 | 4.8 |
+| ennfrac | spurs | 22 | 42.6 |
+| ennfrac | standby | 6 | 2.5 |
+| ennfrac | startup | 24 | 56.3 |
+| ennfrac | stress | 9 | 19.2 |
+| ennfrac | third_mode | 6 | 10.5 |
 
 The first release's sign-off (b7d3ac4) took 110 minutes of CI on another
 8-core machine (650 CPU-minutes of ngspice there), and 43 to 52 minutes on
 the machine that measured 243. Per-core speed differs by about three times
-between these machines, so the two trees were compared on this one, each
-bench once at tt side by side and weighted by the sign-off's run counts:
-721.0 CPU-minutes for b7d3ac4 against 202.8 for 7bc1fa1, 28.1 %
-(doc/notes/run-time-against-b7d3ac4.md). The cuts that made it are rows T1
-to T6 of doc/design_review.rst.
+between these machines, so the trees are compared on this one: b7d3ac4 came
+to 721.0 CPU-minutes here, each bench once at tt side by side and weighted
+by the sign-off's run counts (doc/notes/run-time-against-b7d3ac4.md). The
+235.3 of bb859eb, with the new rows of the fin/3 mode, power-down, enable
+and the input window (about 40 CPU-minutes of them), is 32.6 % of that, under
+the 62 % that 150 of 243 stands for. The cuts that made it are rows T1 to T6
+of doc/design_review.rst.
 
-The second release's budget of 150 CPU-minutes, measured on the machine that
-runs CI, is not met on this machine (193.8), and it stands in
-`signoff/pending`. On two cores of it the sign-off's ngspice alone would take
-at least 97 minutes, within CI's 120 but
-with little room for the rows still to come. The agree bench (57 of the 194)
-and the power-ups (startup, stress and function, 74) cost most.
+The second release's budget of 150 CPU-minutes, taken as measured on the
+machine that runs CI, is not met on this machine (235.3), and it stands in
+`signoff/pending`. On two cores of it the sign-off's ngspice alone would
+take at least 118 minutes, at CI's 120. The agree bench (56 of the 235) and
+the power-ups (startup, stress, function and enable, 91) cost most.
 
 ## 6. Drawn core
 

@@ -66,7 +66,7 @@ outside CI (doc/crossings.md).
 
 ## 4. Electrical characteristics
 
-The table below is signoff's spec/table.md of the CI run named in section 13.
+The table below is signoff's spec/table.md of the CI run named in section 14.
 Every transistor row simulates the drawn core extracted (enf_ppf and
 enf_gilbert, capacitance only) with the other blocks as schematics; signoff
 writes "on the schematic" in its status column because those other blocks
@@ -285,9 +285,55 @@ pictures are generated from the built GDS by layout/plot_layout.py.
 
 ![enf_ppf](plots/enf_ppf_layout.png)
 
-## 13. Verification
+## 13. Modes, power-down and input window
 
-Every figure of sections 4 to 8, 11 and 12 comes from one CI run: `.ci/run`
+The figures of this section come from a later CI run than the rest: `.ci/run`
+on a clean clone of commit bb859eb (2026-12-24), whole circuit with the
+extracted core, SIGNOFF PASS on all three configurations.
+
+With RATIO = 1 RFOUT carries fin/3. The fin/3-mode runs (bench third_mode,
+after trim, -4 dBm) are listed below.
+
+| corner | input | ratio error | output power | 2/3 fin | fin | supply |
+|---|---|---|---|---|---|---|
+| tt | 4.5 GHz | 7.1e-5 % | -13.46 dBm | -29.8 dBc | -10.8 dBc | 32.3 mA |
+| tt | 9.2 GHz | 1.1e-4 % | -13.97 dBm | -26.0 dBc | -13.9 dBc | 32.3 mA |
+| ss_cold | 4.5 GHz | 1.9e-5 % | -13.92 dBm | -27.4 dBc | -11.0 dBc | 30.1 mA |
+| ss_cold | 9.2 GHz | 1.2e-4 % | -14.50 dBm | -24.7 dBc | -14.6 dBc | 30.0 mA |
+| ff_hot | 4.5 GHz | 6.5e-5 % | -13.43 dBm | -32.4 dBc | -10.7 dBc | 34.1 mA |
+| ff_hot | 9.2 GHz | 9.8e-5 % | -13.87 dBm | -27.4 dBc | -13.4 dBc | 34.1 mA |
+
+The 2/3 fin tone is held to -20 dBc and the output power to -17 dBm; fin,
+the square wave's third harmonic, is printed only. RATIO toggled from 0 to 1
+while locked at 6.0 GHz keeps every LO period within 0.2 % of 3/fin, and the
+ratio in the window after the change is within 0.0064 % of fin/3 (ss_cold,
+worst). The change from 1 to 0 was not run.
+
+With IBIAS open and RFIN off, the supply current at 3.3 V after 4 us is 3.6,
+3.2 and 4.1 uA (tt, ss_cold, ff_hot) at either RATIO level, and the gate
+line ends within 3 uV of ground. About 3.5 uA of it flows in the input
+followers' 1.5 Mohm keepers. When IBIAS steps from open to 100 uA with VCC at
+3.3 V and the input present, the divider locks 34.5 to 35.6 ns after the
+step and divides within 0.0018 %, the largest Vce is 1.263 V and every
+sg13_lv_nmos terminal pair stays within its corner's vlogic (1.184, 1.068
+and 1.299 V, tt, ss_cold and ff_hot).
+
+The division holds from -10 to +2 dBm at the band edges. In CI each level
+and edge runs at one corner (ratio error at most 1.8e-4 %); all three
+corners were run once outside CI on the circuit before the selector and
+power-down circuits (doc/notes/input-window.md), where every spur and output
+power figure also met the specification's limits at both levels. At +2 dBm
+and 3.3 V the input pair's largest Vbc is 0.49, 0.46 and 0.44 V and its
+least Vce after power-up 0.48, 0.44 and 0.41 V (ss_cold, tt, ff_hot); the
+largest Vce of any npn13G2 is 1.388 V (ss_cold). The least input that
+divides at tt, found by `make sensitivity` on that earlier circuit, runs
+from -23 dBm at 4.5 GHz to -47 dBm at 8.5 GHz (doc/sensitivity.csv).
+
+![Sensitivity, tt](plots/sensitivity.png)
+
+## 14. Verification
+
+Every figure of sections 4 to 8, 11 and 12 comes from one CI run (section 13 names its own): `.ci/run`
 on a clean clone of commit 22167fb (2026-12-23, HOME unset), which ran the
 Python tests (103 passed, one listed miss) and `signoff run` on each
 configuration in signoff/. All three gave SIGNOFF PASS: enf_gilbert (DRC,
@@ -299,7 +345,7 @@ function_tt to 154 %, and the Q-tail fault lifts the model's 4/3 fin to
 figures of sections 9 and 10 come from `make datasheet-benches`, and the
 sweep of section 11 from `make sweep`, both outside CI.
 
-## 14. Not covered
+## 15. Not covered
 
 - Phase noise and the noise that the switching folds down: ngspice has no
   periodic noise analysis (section 10 is a small-signal estimate).
@@ -309,7 +355,9 @@ sweep of section 11 from `make sweep`, both outside CI.
 - Corners beyond the three of section 3: the four crossings were run once
   outside CI (doc/crossings.md), and five block Vbc figures there lie 6 to
   61 mV over the +0.3 V level budget that no row holds.
-- A tuning-search sequencer and a second ratio: they come in a later release,
-  so the trim code is set from outside and the design holds no logic.
+- A tuning-search sequencer: it comes in a later release, so the trim code is
+  set from outside and the design holds no logic.
 - Supply ripple at frequencies other than 250 MHz, and inputs other than a
-  single tone at -4 dBm.
+  single tone from -10 to +2 dBm (section 13).
+- With RFIN absent the divider loop runs free near 2.5 to 2.7 GHz of LO, and
+  RFOUT carries that tone (doc/notes/free-running-loop.md).

@@ -35,3 +35,8 @@ stopped with too small a time step 18 ns after IBIAS fell, while the loop
 still ran free at a 5 ns largest step. At 1 ns (and at 2 ns) the same deck
 runs to its end; the bench now takes 1 ns, and ff_hot gives 4.11 uA at both
 RATIO levels.
+
+The stress bench's least Vce after the ramp (vce_min_v, printed, no row) is
+now set by these junction devices, whose base is tied to the emitter, so
+their Vce is their reverse Vcb (0.04 to 0.06 V at +2 dBm in the closing CI
+run of bb859eb); the input pair's own least Vce there is 0.41 to 0.48 V.
