@@ -51,4 +51,5 @@ xrp1   VCC   vtop  GND     rppd w=2.25u l=25.85u b=0                            
 xmpd   vtop  IBIAS vppf GND sg13_hv_nmos w=45u  l=0.5u ng=9 as=7.7p ad=7.7p ps=60u pd=60u        ; power-down switch, Ron about 50 ohm at 2.1 V Vgs
 xrp2   vppf  GND   GND     rppd w=2.25u l=2.65u b=0                                               ; 333 ohm: 0.3 V at 3.0 V
 xcp    vppf  GND   cap_cmim w=30u l=30u                                                           ; 1.35 pF: 300 ohm x 1.35 pF = 0.4 ns
+cw_vtop vtop GND   5f                                                                            ; wire estimate
 .ends enf_bias

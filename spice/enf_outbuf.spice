@@ -101,8 +101,8 @@ xccas vcas VCC  cap_cmim w=36.5u l=36.5u   ; 2.0 pF to VCC, RC = 1.67 ns <= 2 ns
 cbp   VCC  GND  0.2p                       ; cap_cmim bottom-plate estimate, 10 %
 
 * wire estimates
-cw_er  er   GND 8f  ; wire estimate, two pairs
-cw_ed  ed   GND 8f  ; wire estimate, two pairs
+cw_er  er   GND 8f  ; wire estimate, two pairs and two neutralising devices
+cw_ed  ed   GND 8f  ; wire estimate, two pairs and two neutralising devices
 cw_t   tail GND 10f ; wire estimate
 cw_tl  tlo  GND 10f ; wire estimate
 cw_o   RFOUT GND 20f ; wire estimate
@@ -113,4 +113,9 @@ cw_fqp fqp  GND 5f  ; wire estimate
 cw_fqn fqn  GND 5f  ; wire estimate
 cw_gc  gc   GND 3f  ; wire estimate
 cw_gl  gl   GND 3f  ; wire estimate
+cw_sc  sel_c GND 10f ; wire estimate, across the selector
+cw_sl  sel_l GND 10f ; wire estimate, across the selector
+cw_vbs vbs  GND 5f  ; wire estimate
+cw_ssc ssc  GND 2f  ; wire estimate
+cw_ssl ssl  GND 2f  ; wire estimate
 .ends enf_outbuf
