@@ -36,7 +36,7 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 ## 2. Results
 
 The table below is signoff's `spec/table.md` from the closing `.ci/run` on a
-clean clone of commit bb859eb (2026-12-24, an 8-core machine, verdict SIGNOFF
+clean clone of commit 9df8a30 (2026-12-24, an 8-core machine, verdict SIGNOFF
 PASS for all three configurations, section 5). The last column, which
 signoff's table does not have, is added here. Every transistor row simulates
 the drawn core extracted (enf_ppf and enf_gilbert, capacitance only) with the
@@ -50,56 +50,56 @@ same netlists. The supply current is 32.4 mA at 3.0 V, typical, with the LO foll
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.00020965 | % | tt | 0.00020965 | 0.00020965 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00032691 | % | ss_cold | 0.00020965 | 0.00032691 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0002032 | % | tt | 0.0002032 | 0.0002032 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00033581 | % | ss_cold | 0.0002032 | 0.00033581 | met on the schematic | extracted core |
 | Supply current at 3.0 V, typical, dividing | at most 40 | 32.395 | mA | tt | 32.395 | 32.395 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00013862 | % | tt point=high9.2 | 2.7641e-05 | 0.00013862 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -38.485 | dBc | ss_cold point=high9.2 | -59.044 | -38.485 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -39.599 | dBc | ss_cold point=high9.2 | -47.777 | -39.599 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.03 | dBc | ss_cold point=high6.5 | -41.591 | -25.03 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.152 | dBm | ff_hot point=high9.2 | -15.152 | -14.531 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.554 | dBc | ss_cold | -44.694 | -43.554 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 2.8893 | dB | ss_cold point=high9.2 sample 2 | 0.37244 | 2.8893 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00077981 | % | ss_cold setting=low4.5_i7q7 | 3.8177e-05 | 0.00077981 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3804 | V | ss_cold vdd=3.3 | 1.1674 | 1.3804 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00022253 | % | tt point=high9.2 sample 2 | 4.994e-05 | 0.00022253 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -28.872 | dBc | tt point=high9.2 sample 4 | -38.676 | -28.872 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.104 | dBc | tt point=high9.2 sample 4 | -47.458 | -32.104 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -25.479 | dBc | tt point=high9.2 sample 5 | -36.257 | -25.479 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -41.656 | dBc | tt point=high9.2 | -51.389 | -41.656 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -42.064 | dBc | tt point=high9.2 | -47.777 | -42.064 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -26.959 | dBc | tt point=high6.5 | -41.591 | -26.959 | met on the schematic (stretch) | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00013717 | % | tt point=high9.2 | 2.7288e-05 | 0.00013717 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -38.492 | dBc | ss_cold point=high9.2 | -59.03 | -38.492 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -39.601 | dBc | ss_cold point=high9.2 | -47.81 | -39.601 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.034 | dBc | ss_cold point=high6.5 | -41.5 | -25.034 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.152 | dBm | ff_hot point=high9.2 | -15.152 | -14.532 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.709 | dBc | ss_cold | -44.851 | -43.709 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.576 | dB | ss_cold point=high9.2 sample 2 | 0.18948 | 1.576 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00077165 | % | ss_cold setting=low4.5_i7q7 | 7.2643e-05 | 0.00077165 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3805 | V | ss_cold vdd=3.3 | 1.1674 | 1.3805 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00021991 | % | tt point=high9.2 sample 2 | 5.0219e-05 | 0.00021991 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -28.877 | dBc | tt point=high9.2 sample 4 | -38.669 | -28.877 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.114 | dBc | tt point=high9.2 sample 4 | -47.435 | -32.114 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -25.456 | dBc | tt point=high9.2 sample 5 | -36.189 | -25.456 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -41.661 | dBc | tt point=high9.2 | -51.406 | -41.661 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -42.067 | dBc | tt point=high9.2 | -47.81 | -42.067 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -26.965 | dBc | tt point=high6.5 | -41.5 | -26.965 | met on the schematic (stretch) | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1773 | V | tt vdd=3.3 | 1.1773 | 1.1773 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0613 | V | ss_cold vdd=3.3 | 1.0613 | 1.0613 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2925 | V | ff_hot vdd=3.3 | 1.2925 | 1.2925 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
 | Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.1822 |  | ff_hot point=low4.5 | 0.16295 | 0.1822 | met on the schematic | extracted core |
-| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -26.493 | dBc | ss_cold point=high9.2 | -26.493 | -26.493 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3828 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1708 | 1.3828 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -26.496 | dBc | ss_cold point=high9.2 | -26.496 | -26.496 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3828 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1707 | 1.3828 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1785 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1785 | 1.1785 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0622 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0622 | 1.0622 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2938 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2938 | 1.2938 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -36.465 | dBc | tt point=high9.2 | -36.465 | -36.465 | met on the schematic | model (block runs on the extracted core) |
-| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 4.3566e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 4.3566e-05 | 4.3566e-05 | met on the schematic | extracted core |
-| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00017818 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00017818 | 0.00017818 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00016753 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00016753 | 0.00016753 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00015997 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00015997 | 0.00015997 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3879 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1747 | 1.3879 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -36.796 | dBc | tt point=high9.2 | -36.796 | -36.796 | met on the schematic | model (block runs on the extracted core) |
+| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 4.3592e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 4.3592e-05 | 4.3592e-05 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00017882 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00017882 | 0.00017882 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00016758 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00016758 | 0.00016758 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00016185 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00016185 | 0.00016185 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.388 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1747 | 1.388 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.1777 | V | tt pin_dbm=2 vdd=3.3 | 1.1777 | 1.1777 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | at most 1.32 | 1.293 | V | ff_hot pin_dbm=2 vdd=3.3 | 1.293 | 1.293 | met on the schematic | extracted core |
-| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1101 | uA | ff_hot ratio=1 vdd=3.3 | 3.1958 | 4.1101 | met on the schematic | extracted core |
-| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0020656 | mV | tt ratio=1 vdd=3.3 | 0.0014143 | 0.0020656 | met on the schematic | extracted core |
-| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0017784 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00043192 | 0.0017784 | met on the schematic | extracted core |
-| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.6 | ns | ff_hot setting=low4.5_i7q7 vdd=3.3 | 34.499 | 35.6 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2629 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0793 | 1.2629 | met on the schematic | extracted core |
+| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1101 | uA | ff_hot ratio=1 vdd=3.3 | 3.1959 | 4.1101 | met on the schematic | extracted core |
+| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0020642 | mV | tt ratio=1 vdd=3.3 | 0.0014132 | 0.0020642 | met on the schematic | extracted core |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0017897 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.0004861 | 0.0017897 | met on the schematic | extracted core |
+| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.52 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 | 34.499 | 35.52 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2642 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0802 | 1.2642 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | at most 1.2 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 | 1.1787 | 1.1841 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0629 | 1.0682 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 | 1.2939 | 1.2991 | met on the schematic | extracted core |
-| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00011807 | % | ss_cold point=high9.2 | 1.87e-05 | 0.00011807 | met on the schematic | extracted core |
-| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.5 | dBm | ss_cold point=high9.2 | -14.5 | -13.433 | met on the schematic | extracted core |
-| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.729 | dBc | ss_cold point=high9.2 | -32.389 | -24.729 | met on the schematic | extracted core |
-| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | at most 0.01 | 0.0063823 | % | ss_cold | 0.0009798 | 0.0063823 | met on the schematic | extracted core |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00011807 | % | ss_cold point=high9.2 | 2.1239e-05 | 0.00011807 | met on the schematic | extracted core |
+| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.501 | dBm | ss_cold point=high9.2 | -14.501 | -13.434 | met on the schematic | extracted core |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.737 | dBc | ss_cold point=high9.2 | -32.437 | -24.737 | met on the schematic | extracted core |
+| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | at most 0.01 | 0.0084434 | % | ss_cold | 0.0011409 | 0.0084434 | met on the schematic | extracted core |
 
 The trim codes that the AC search picked on the extracted filter in the same
 run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
@@ -264,12 +264,12 @@ to missed.
 | q_tail.patch | the Q Gilbert cell's tail sink at a quarter of its width | model_image (the model's fitted Q gain falls and its 4/3 fin rises over -10 dBc; the loop runs' own transistor image moves with it) |
 | gilbert_emitter_strap.patch | one quad emitter strap left out of layout/enf_gilbert.tcl | lvs of the enf_gilbert configuration |
 
-The closing CI run, `.ci/run` on a clean clone of bb859eb with HOME empty,
-on an 8-core machine (AMD EPYC, 2026-12-24), took 36.8 minutes of wall time:
+The closing CI run, `.ci/run` on a clean clone of 9df8a30 with HOME empty,
+on an 8-core machine (AMD EPYC, 2026-12-24), took 35.4 minutes of wall time (exit status 0):
 179 pytest cases passed and one listed xfail, and enf_gilbert, enf_ppf and
 ennfrac each gave SIGNOFF PASS (ennfrac: 47 of 47 spec items, both planted
-faults caught). The ennfrac rows took 31.5 minutes and its two planted
-faults 4.2 minutes after them. `benches/cpu_table.py`, which `make test`
+faults caught). The ennfrac rows took 30.5 minutes and its two planted
+faults 3.8 minutes after them. `benches/cpu_table.py`, which `make test`
 runs at its end, read the CPU time of each bench at the typical corner from
 that run's ngspice logs, listed below. A spurs or third_mode run holds its
 trim search and one transient, and its figure per ns includes the search. A
@@ -280,39 +280,39 @@ cores.
 | bench | runs at tt | CPU s a run | CPU s a simulated ns |
 |---|---|---|---|
 | bias_loop | 1 | 1 | AC only |
-| enable | 2 | 94 | 1.28 |
+| enable | 2 | 90 | 1.24 |
 | function | 1 | 119 | 1.30 |
-| mode_switch | 1 | 72 | 1.51 |
-| model | 1 | 406 | 3.03 |
-| ripple | 1 | 93 | 2.90 |
-| spurs | 4 | 120 | 3.21 |
-| standby | 2 | 27 | 0.01 |
-| startup | 8 | 134 | 1.46 |
-| stress | 3 | 123 | 1.53 |
-| third_mode | 2 | 103 | 2.85 |
+| mode_switch | 1 | 70 | 1.46 |
+| model | 1 | 390 | 2.91 |
+| ripple | 1 | 114 | 3.58 |
+| spurs | 4 | 118 | 3.14 |
+| standby | 2 | 21 | 0.01 |
+| startup | 8 | 118 | 1.28 |
+| stress | 3 | 116 | 1.46 |
+| third_mode | 2 | 92 | 2.57 |
 
-The whole sign-off took 235.3 CPU-minutes of ngspice in that run, split as
+The whole sign-off took 228.7 CPU-minutes of ngspice in that run, split as
 below (every corner, sample and fault).
 
 | configuration | part | runs | CPU min |
 |---|---|---|---|
 | enf_gilbert | gilbert | 3 | 0.9 |
-| enf_ppf | ppf_trim | 6 | 2.1 |
-| ennfrac | agree | 6 | 56.0 |
-| ennfrac | bias_loop | 3 | 0.1 |
-| ennfrac | enable | 6 | 9.8 |
-| ennfrac | fault lo_swap (function) | 1 | 1.5 |
-| ennfrac | fault q_tail (model) | 1 | 4.9 |
-| ennfrac | function | 3 | 6.2 |
+| enf_ppf | ppf_trim | 6 | 2.2 |
+| ennfrac | agree | 6 | 57.0 |
+| ennfrac | bias_loop | 3 | 0.0 |
+| ennfrac | enable | 6 | 9.6 |
+| ennfrac | fault lo_swap (function) | 1 | 1.4 |
+| ennfrac | fault q_tail (model) | 1 | 4.7 |
+| ennfrac | function | 3 | 6.1 |
 | ennfrac | mode_switch | 3 | 3.6 |
-| ennfrac | model | 1 | 6.8 |
-| ennfrac | neighbours | 1 | 7.8 |
-| ennfrac | ripple | 3 | 4.8 |
-| ennfrac | spurs | 22 | 42.6 |
-| ennfrac | standby | 6 | 2.5 |
-| ennfrac | startup | 24 | 56.3 |
-| ennfrac | stress | 9 | 19.2 |
-| ennfrac | third_mode | 6 | 10.5 |
+| ennfrac | model | 1 | 6.5 |
+| ennfrac | neighbours | 1 | 7.2 |
+| ennfrac | ripple | 3 | 5.7 |
+| ennfrac | spurs | 22 | 42.5 |
+| ennfrac | standby | 6 | 2.1 |
+| ennfrac | startup | 24 | 51.0 |
+| ennfrac | stress | 9 | 18.1 |
+| ennfrac | third_mode | 6 | 10.0 |
 
 The first release's sign-off (b7d3ac4) took 110 minutes of CI on another
 8-core machine (650 CPU-minutes of ngspice there), and 43 to 52 minutes on
@@ -320,16 +320,16 @@ the machine that measured 243. Per-core speed differs by about three times
 between these machines, so the trees are compared on this one: b7d3ac4 came
 to 721.0 CPU-minutes here, each bench once at tt side by side and weighted
 by the sign-off's run counts (doc/notes/run-time-against-b7d3ac4.md). The
-235.3 of bb859eb, with the new rows of the fin/3 mode, power-down, enable
-and the input window (about 40 CPU-minutes of them), is 32.6 % of that, under
+228.7 of 9df8a30, with the new rows of the fin/3 mode, power-down, enable
+and the input window (about 40 CPU-minutes of them), is 31.7 % of that, under
 the 62 % that 150 of 243 stands for. The cuts that made it are rows T1 to T6
 of doc/design_review.rst.
 
 The second release's budget of 150 CPU-minutes, taken as measured on the
-machine that runs CI, is not met on this machine (235.3), and it stands in
+machine that runs CI, is not met on this machine (228.7), and it stands in
 `signoff/pending`. On two cores of it the sign-off's ngspice alone would
-take at least 118 minutes, at CI's 120. The agree bench (56 of the 235) and
-the power-ups (startup, stress, function and enable, 91) cost most.
+take at least 114 minutes, within CI's 120 but with little room. The agree bench (57 of the 229)
+and the power-ups (startup, stress, function and enable, 85) cost most.
 
 ## 6. Drawn core
 

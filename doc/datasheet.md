@@ -288,7 +288,7 @@ pictures are generated from the built GDS by layout/plot_layout.py.
 ## 13. Modes, power-down and input window
 
 The figures of this section come from a later CI run than the rest: `.ci/run`
-on a clean clone of commit bb859eb (2026-12-24), whole circuit with the
+on a clean clone of commit 9df8a30 (2026-12-24), whole circuit with the
 extracted core, SIGNOFF PASS on all three configurations.
 
 With RATIO = 1 RFOUT carries fin/3. The fin/3-mode runs (bench third_mode,
@@ -296,25 +296,25 @@ after trim, -4 dBm) are listed below.
 
 | corner | input | ratio error | output power | 2/3 fin | fin | supply |
 |---|---|---|---|---|---|---|
-| tt | 4.5 GHz | 7.1e-5 % | -13.46 dBm | -29.8 dBc | -10.8 dBc | 32.3 mA |
+| tt | 4.5 GHz | 7.4e-5 % | -13.46 dBm | -29.8 dBc | -10.8 dBc | 32.3 mA |
 | tt | 9.2 GHz | 1.1e-4 % | -13.97 dBm | -26.0 dBc | -13.9 dBc | 32.3 mA |
-| ss_cold | 4.5 GHz | 1.9e-5 % | -13.92 dBm | -27.4 dBc | -11.0 dBc | 30.1 mA |
+| ss_cold | 4.5 GHz | 2.1e-5 % | -13.92 dBm | -27.4 dBc | -11.0 dBc | 30.1 mA |
 | ss_cold | 9.2 GHz | 1.2e-4 % | -14.50 dBm | -24.7 dBc | -14.6 dBc | 30.0 mA |
-| ff_hot | 4.5 GHz | 6.5e-5 % | -13.43 dBm | -32.4 dBc | -10.7 dBc | 34.1 mA |
+| ff_hot | 4.5 GHz | 6.6e-5 % | -13.43 dBm | -32.4 dBc | -10.7 dBc | 34.1 mA |
 | ff_hot | 9.2 GHz | 9.8e-5 % | -13.87 dBm | -27.4 dBc | -13.4 dBc | 34.1 mA |
 
 The 2/3 fin tone is held to -20 dBc and the output power to -17 dBm; fin,
 the square wave's third harmonic, is printed only. RATIO toggled from 0 to 1
 while locked at 6.0 GHz keeps every LO period within 0.2 % of 3/fin, and the
-ratio in the window after the change is within 0.0064 % of fin/3 (ss_cold,
+ratio in the window after the change is within 0.0085 % of fin/3 (ss_cold,
 worst). The change from 1 to 0 was not run.
 
 With IBIAS open and RFIN off, the supply current at 3.3 V after 4 us is 3.6,
 3.2 and 4.1 uA (tt, ss_cold, ff_hot) at either RATIO level, and the gate
 line ends within 3 uV of ground. About 3.5 uA of it flows in the input
 followers' 1.5 Mohm keepers. When IBIAS steps from open to 100 uA with VCC at
-3.3 V and the input present, the divider locks 34.5 to 35.6 ns after the
-step and divides within 0.0018 %, the largest Vce is 1.263 V and every
+3.3 V and the input present, the divider locks 34.5 to 35.5 ns after the
+step and divides within 0.0018 %, the largest Vce is 1.264 V and every
 sg13_lv_nmos terminal pair stays within its corner's vlogic (1.184, 1.068
 and 1.299 V, tt, ss_cold and ff_hot).
 

@@ -28,7 +28,7 @@ fin/3 2.4 dB lower at RFOUT than the model does from the same clock lines
 (-30.32 against -27.87 dBc), so some direct path to RFOUT remains that the
 model does not carry. The 2/3 fin tone of the fin/3 mode did not improve
 (-24.73 against -25.66 dBc at ss_cold, 9.2 GHz), so it is not this leak but
-LO I's own second harmonic. mode_switch at ss_cold reads 0.0064 %.
+LO I's own second harmonic. mode_switch at ss_cold reads 0.0064 % (0.0084 % in the closing CI run of 9df8a30, with the wire estimates of the mode-control nets added).
 
 The standby bench failed in the same CI run at ff_hot, RATIO = 1: ngspice
 stopped with too small a time step 18 ns after IBIAS fell, while the loop
