@@ -70,6 +70,13 @@ sensitivity: layout
 	$(PYTHON) benches/sensitivity.py --publish build/sensitivity --circuit "$(SENSITIVITY_CIRCUIT)" || status=1; \
 	exit $$status
 
+# the spurs bench on 30 mismatch samples at tt, 9.2 GHz, extracted core, outside CI
+.PHONY: mismatch
+mismatch: layout
+	rm -rf build/mismatch
+	signoff sim $(CONFIG) spurs --corner tt --at point=high9.2 --samples 30 --out build/mismatch -j $(JOBS)
+	$(PYTHON) benches/mismatch_table.py build/mismatch $$(git rev-parse --short HEAD)
+
 # datasheet curves, outside CI: return loss and noise at the three corners,
 # then the typical spurs and startup runs whose tables the plots read
 DATASHEET := benches/datasheet.toml

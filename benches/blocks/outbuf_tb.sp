@@ -1,4 +1,4 @@
-* outbuf_tb.sp   block bench of enf_outbuf: output power at 6.13 GHz, Vce
+* outbuf_tb.sp   block bench of enf_outbuf: output power at 6.13 GHz, Vce, 2 fout floor
 .include ../../spice/enf_outbuf.spice
 
 * fout and per-side amplitude at the follower bases (0.2 V diff pk)
@@ -62,6 +62,14 @@ let pout_dbm = 10*log10(pw/1e-3)
 echo "pout_dbm = $&pout_dbm"
 let x = a1*1000
 echo "vout_pk_mv = $&x"
+* 2 fout on the symmetric drive: the stage's own floor of the 4/3 fin tone
+let vc2 = v(out)*cos(4*pi*f0*time)
+let vs2 = v(out)*sin(4*pi*f0*time)
+meas tran ic2 INTEG vc2 FROM=60n TO=69.788n
+meas tran is2 INTEG vs2 FROM=60n TO=69.788n
+let a2 = 2*sqrt(ic2^2 + is2^2)/(69.788e-9 - 60e-9)
+let x = 20*log10(a2/a1)
+echo "second_dbc = $&x"
 meas tran idd AVG i(vmeas) FROM=60n TO=69.788n
 let x = idd*1000
 echo "idd_ma = $&x"

@@ -130,15 +130,20 @@ def phasors(time, signal, fin, start, periods):
     return spectrum[[k * periods for k in range(5)]]
 
 
-def run_case(name, fin, devices, values):
-    """One block run with every device set to values[(path, param)]; its figures."""
+def block_deck(name, fin, devices, values):
+    """The block deck with every device set to values[(path, param)], writing NAME.txt."""
     commands = []
     for path, kind, _ in devices:
         for param in KINDS[kind][2]:
             commands.append(f"alter {reference(path, kind, param)} = {values[(path, param)]:.10g}")
     commands += [f"alter @c.xco{name}.c1[scale] = 1" for name in ("ip", "in", "qp", "qn")]
     commands += [f"tran 1p {STOP_NS}n 0 2p", f"wrdata {name}.txt " + " ".join(SAVES)]
-    bench.run(name, block_lines(fin) + [".save " + " ".join(SAVES)] + bench.control(commands))
+    return block_lines(fin) + [".save " + " ".join(SAVES)] + bench.control(commands)
+
+
+def run_case(name, fin, devices, values):
+    """One block run with every device set to values[(path, param)]; its figures."""
+    bench.run(name, block_deck(name, fin, devices, values))
     table = read_table(bench.folder() / f"{name}.txt")
     time = column(table, "time")
     lo_i = column(table, "v(loip)") - column(table, "v(loin)")
