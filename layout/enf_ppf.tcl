@@ -16,9 +16,11 @@
 #   of the same branch at the far side. The Q fixed caps are placed so that
 #   the Q branches share a centroid with every unit on; the I fixed caps,
 #   larger, sit next to the crossover of the A and B top-plate buses, and
-#   the I branches' centroids lie 3.7 um apart along x.
+#   the I branches' centroids lie 2.9 um apart along x with every unit on.
 #   Each unit's switch and 20 k bias resistor sit in the device row beside
-#   its cap, outer units outward, inner units toward y = 0.
+#   its cap, outer units outward, inner units toward y = 0. The I array's
+#   units (cap and switch) are 1.35 times the Q array's on the same pitch;
+#   the taller I switch keeps its gate end where the Q switch has it.
 
 set Y        33.0
 set PITCH     5.4
@@ -128,10 +130,14 @@ proc lplace {frame cell x y} {
 # ---------------------------------------------------------------------------
 # devices from the kit's generators
 # ---------------------------------------------------------------------------
+# unit switches: Q bank 6 um (Ron 200 ohm tt), I bank 8.1 um (148 ohm)
 set SWITCH  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 6 l 0.13 nf 1 guard 0 botc 0]
+set SWITCH_I [magic::gencell_makecell sg13g2::sg13_lv_nmos w 8.1 l 0.13 nf 1 guard 0 botc 0]
 set RSWITCH [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 4 guard 0 botc 0 conn_gates 1]
+# unit caps: Q 14.0 fF, I 18.9 fF; fixed caps: I 112 fF, Q 41 fF
 set UNITCAP [magic::gencell_makecell sg13g2::cap_cmim w 3.0 l 3.0 guard 0]
-set FIXED_I [magic::gencell_makecell sg13g2::cap_cmim w 8.0 l 8.0 guard 0]
+set UNITCAP_I [magic::gencell_makecell sg13g2::cap_cmim w 3.5 l 3.5 guard 0]
+set FIXED_I [magic::gencell_makecell sg13g2::cap_cmim w 8.6 l 8.6 guard 0]
 set FIXED_Q [magic::gencell_makecell sg13g2::cap_cmim w 5.2 l 5.2 guard 0]
 set OUTCAP  [magic::gencell_makecell sg13g2::cap_cmim w 18.3 l 18.3 guard 0]
 set DECAP   [magic::gencell_makecell sg13g2::cap_cmim w 25.8 l 25.8 guard 0]
@@ -140,9 +146,11 @@ set INCAP   [magic::gencell_makecell sg13g2::cap_cmim w 31.6 l 31.6 guard 0 wmax
 # 20 k unit bias and 50 k pull-downs: straight segments in series
 set RBIAS   [magic::gencell_makecell sg13g2::rppd w 0.5 l 19 bar 0 guard 0]
 set RPULL   [magic::gencell_makecell sg13g2::rppd w 0.5 l 24.25 bar 0 guard 0]
-set RFIXED  [magic::gencell_makecell sg13g2::rppd w 2 l 1.38 bar 0 guard 0]
-set RSEG    [magic::gencell_makecell sg13g2::rppd w 1 l 1.54 bar 0 guard 0]
-# Q branches: same lengths at 3/4 width, 4/3 of the I branches' R
+# I branches: 195 ohm fixed, 427 ohm range segment
+set RFIXED  [magic::gencell_makecell sg13g2::rppd w 2.2 l 1.38 bar 0 guard 0]
+set RSEG    [magic::gencell_makecell sg13g2::rppd w 1.1 l 1.54 bar 0 guard 0]
+# Q branches: same lengths at 1.5/2.2 of the width, 1.47 times the I
+# branches' R (287 and 627 ohm)
 set RFIXEDQ [magic::gencell_makecell sg13g2::rppd w 1.5 l 1.38 bar 0 guard 0]
 set RSEGQ   [magic::gencell_makecell sg13g2::rppd w 0.75 l 1.54 bar 0 guard 0]
 set RISLAND [magic::gencell_makecell sg13g2::rppd w 2 l 4.55 bar 0 guard 0]
@@ -155,9 +163,9 @@ box values 0 0 0 0
 # ---------------------------------------------------------------------------
 # Drawn in the cap's frame with the devices on the +y side and the switch on
 # the -x side. lo: 1 = na line, 2 = nb line; bit picks the gate line.
-proc unit {frame lo bit} {
-    global SWITCH RBIAS
-    lplace $frame $SWITCH -1.5 9.37
+proc unit {frame lo bit switch ysw} {
+    global RBIAS
+    lplace $frame $switch -1.5 $ysw
     lplace $frame $RBIAS   0.3 16.41
     lplace $frame $RBIAS   1.7 16.41
 
@@ -217,10 +225,12 @@ proc row_lines {y0 sy codes} {
 # ---------------------------------------------------------------------------
 # g = +1 draws the I array at y0 > 0, g = -1 its mirror image (Q) below.
 # A: branch whose units fill the outer row on the left (I: 1, Q: 2);
+# unitcap, wu: the array's unit cap and its side; switch, ysw: its unit
+# switch and that switch's centre above the cap;
 # loA, loB: LO line of each branch's units and fixed cap; xf: distance of
 # the fixed caps from the axis, next to it unless given.
-proc cap_array {y0 g fixed side codes loA loB {xf {}}} {
-    global UNITCAP PITCH COL1 CHAN XGND XOUT
+proc cap_array {y0 g unitcap wu switch ysw fixed side codes loA loB {xf {}}} {
+    global PITCH COL1 CHAN XGND XOUT
     set outer [expr {$y0 + $g * 2.7}]
     set inner [expr {$y0 - $g * 2.7}]
 
@@ -234,14 +244,14 @@ proc cap_array {y0 g fixed side codes loA loB {xf {}}} {
     foreach sx {1 -1} {
         for {set k 0} {$k < 5} {incr k} {
             set x [expr {-$sx * ($COL1 + $PITCH * $k)}]
-            place $UNITCAP $x $outer
-            place $UNITCAP $x $inner
+            place $unitcap $x $outer
+            place $unitcap $x $inner
 
             # outer slot: A on the left, B on the right
             set bit [lindex $bits $k]
             if {$bit ne "-"} {
                 set lo [expr {$sx == 1 ? $loA : $loB}]
-                unit [list $x $outer $sx $g] $lo $bit
+                unit [list $x $outer $sx $g] $lo $bit $switch $ysw
                 via via6 $x $outer
                 rect m7 [expr {$x - 1.0}] $outer [expr {$x + 1.0}] [expr {$y0 + $g * 8.0}]
             }
@@ -250,12 +260,12 @@ proc cap_array {y0 g fixed side codes loA loB {xf {}}} {
             set bit [lindex $inbit $k]
             if {$bit ne "-"} {
                 set lo [expr {$sx == 1 ? $loB : $loA}]
-                unit [list $x $inner $sx [expr {-$g}]] $lo $bit
+                unit [list $x $inner $sx [expr {-$g}]] $lo $bit $switch $ysw
                 via via6 $x $inner
                 rect m7 [expr {$x - 1.0}] $inner [expr {$x + 1.0}] [expr {$y0 - $g * 8.0}]
             }
         }
-        dummies $y0 $g [expr {-$sx}]
+        dummies $y0 $g [expr {-$sx}] $wu
     }
 
     # top-plate buses: outer left A, outer right B, inner left B, inner right A
@@ -293,14 +303,15 @@ proc cap_array {y0 g fixed side codes loA loB {xf {}}} {
 }
 
 # Dummy caps at the outer end (both rows) and beside bit 0 in the inner row:
-# both plates tied to GND, so LVS drops them.
-proc dummies {y0 g sx} {
+# both plates tied to GND, so LVS drops them. wu: unit side; the stack down
+# from TopMetal2 keeps its TopMetal1 space to the last unit's plate.
+proc dummies {y0 g sx wu} {
     global PITCH COL1 XGND
     set outer [expr {$y0 + $g * 2.7}]
     set inner [expr {$y0 - $g * 2.7}]
     set x4 [expr {$sx * ($COL1 + 3 * $PITCH)}]
     set x5 [expr {$sx * ($COL1 + 4 * $PITCH)}]
-    set xe [expr {$x5 + $sx * 3.95}]
+    set xe [expr {$x5 + $sx * ($wu + 0.95)}]
 
     # bottom plates joined in Metal5, carried out past the array end
     rect m5 [expr {$x4 + $sx * 2.0}] [expr {$inner - 1.0}] [expr {$x5 - $sx * 2.0}] [expr {$inner + 1.0}]
@@ -320,7 +331,7 @@ proc dummies {y0 g sx} {
 }
 
 # ---------------------------------------------------------------------------
-# range part of one branch: switch, segment, fixed R (I 470 and 215 ohm, Q 4/3 of those)
+# range part of one branch: switch, segment, fixed R (I 427 and 195 ohm, Q 1.47 times those)
 # ---------------------------------------------------------------------------
 # Drawn with the array on the +x side; sx = -1 mirrors it for nb branches.
 proc range_part {x0 y0 sx sy xtrunk fbus rseg rfixed} {
@@ -371,9 +382,11 @@ proc range_part {x0 y0 sx sy xtrunk fbus rseg rfixed} {
 # ---------------------------------------------------------------------------
 # The Q fixed caps sit where their moment about the axis equals that of
 # the bit-0 unit on the other side (41.4 fF x 11.28 um = 14.0 fF x 33.4 um),
-# so both Q branches share their centroid with every unit on.
-cap_array  $Y  1 $FIXED_I 9.2 {CI0 CI1 CI2} 2 1
-cap_array -$Y -1 $FIXED_Q 6.4 {CQ0 CQ1 CQ2} 1 2 11.28
+# so both Q branches share their centroid with every unit on. The I units'
+# switches (8.1 um) sit 1.05 um lower than the Q units' (6 um), so that
+# both reach their gate line at the same height.
+cap_array  $Y  1 $UNITCAP_I 3.5 $SWITCH_I 8.32 $FIXED_I 9.8 {CI0 CI1 CI2} 2 1
+cap_array -$Y -1 $UNITCAP 3.0 $SWITCH 9.37 $FIXED_Q 6.4 {CQ0 CQ1 CQ2} 1 2 11.28
 
 # range parts: branch 1 and 2 from na (left), 3 and 4 from nb (right)
 range_part -$XRPART  $Y  1  1 $XNA [expr {$Y + 7.0}] $RSEG  $RFIXED
