@@ -29,4 +29,5 @@ centre back. The Q code stays at 0 to 2 in both
 views, as in ppf-iq-amplitude-and-code-centre.md.
 
 The Q bank was re-centred later by the Q branches' impedance level
-(q-bank-centre.md).
+(q-bank-centre.md), and the I bank by a larger I step and the I
+branches' R (i-bank-centre.md).

@@ -47,4 +47,4 @@ spurs --corner tt,ss_cold,ff_hot --at point=high9.2,low4.5 --samples 0` on
 the new filter. The image at 9.2 GHz moved from -29.2 to -47.4 dBc at tt,
 -27.0 to -30.3 dBc at ss_cold and -33.5 to -29.9 dBc at ff_hot (same runs).
 CI stays at 7 at ff_hot, the end of the I bank, where the RC spread of the
-corners puts it.
+corners puts it. The I bank was re-centred later (i-bank-centre.md).
