@@ -74,9 +74,33 @@ xrdum VCC  cdum  GND rppd w=10u l=1.65u b=0 ; equal dummy 50 ohm, balances the p
 * cascode
 xcr   RFOUT vcas er   GND npn13G2 Nx=4     ; 5 mA peak, 1.25 mA/emitter
 xcd   cdum  vcas ed   GND npn13G2 Nx=4     ; matched to xcr
-* clock-line pair (RATIO = 0)
-xpn   er   INN  tail GND npn13G2 Nx=4      ; 5 mA peak, 1.25 mA/emitter
-xpp   ed   INP  tail GND npn13G2 Nx=4      ; matched to xpn
+* clock-line pair (RATIO = 0), AC coupled
+* The clock lines carry the mixer-load followers' offset (about 8 mV rms
+* over mismatch, note clock-line-duty), which moved RFOUT's duty by up to
+* 2 %. The pair's bases take the clock through xccp/xccn and sit on one
+* bias node, so only the pair's own offset reaches RFOUT's crossings: four
+* Nx=1 instances a side halve it against one Nx=4 (14 raised the stage's
+* own 2 fout by 4.5 dB through their collector capacitance).
+xccp  bp   INP  cap_cmim w=27.5u l=27.5u    ; 1.15 pF >= 10 x the base's 0.1 pF; bottom plate at the followers
+xccn  bn   INN  cap_cmim w=27.5u l=27.5u    ; matched to xccp
+xrbp  vbb  bp   GND rppd w=1u l=3.55u b=0   ; 1 k: 1.15 pF + 0.1 pF -> 1.25 ns
+xrbn  vbb  bn   GND rppd w=1u l=3.55u b=0   ; matched to xrbp
+xpna  er   bn   tail GND npn13G2 Nx=1       ; 5 mA peak, 1.25 mA an instance
+xpnb  er   bn   tail GND npn13G2 Nx=1
+xpnc  er   bn   tail GND npn13G2 Nx=1
+xpnd  er   bn   tail GND npn13G2 Nx=1
+xppa  ed   bp   tail GND npn13G2 Nx=1       ; matched to xpna
+xppb  ed   bp   tail GND npn13G2 Nx=1
+xppc  ed   bp   tail GND npn13G2 Nx=1
+xppd  ed   bp   tail GND npn13G2 Nx=1
+* bias node: a replica of the clock lines' level, VCC - 0.36 V - Vbe, at
+* 0.3 mA; 30 mV above them, which the sink's headroom at 2.7 V can use
+xrbb  VCC  nbb  GND rppd w=1u l=4.35u b=0   ; 1.2 k, 0.36 V at 0.3 mA
+xqbb  nbb  nbb  vbb  GND npn13G2 Nx=1       ; diode
+xmbb  vbb  vbn  GND  GND sg13_hv_nmos w=9u l=0.5u ng=3 as=2.04p ad=1.02p ps=13.4u pd=6.68u ; 300 uA
+xcbb  vbb  VCC  cap_cmim w=18.3u l=18.3u    ; 0.5 pF to VCC, as the clock lines' reference
+cbpc  INP  GND  0.115p                      ; xccp bottom-plate estimate, 10 %
+cbpn  INN  GND  0.115p                      ; xccn bottom-plate estimate, 10 %
 * LO I pair (RATIO = 1)
 xsn   er   fin  tlo  GND npn13G2 Nx=4      ; matched to xpn
 xsp   ed   fip  tlo  GND npn13G2 Nx=4      ; matched to xpn
@@ -86,8 +110,14 @@ xsp   ed   fip  tlo  GND npn13G2 Nx=4      ; matched to xpn
 * fin/3 mode. Each base also drives the opposite collector through the
 * base-collector junction of a matched device with base and emitter tied,
 * so that the leak reaches er and ed in common mode only.
-xnpn  ed   INN  INN  GND npn13G2 Nx=4      ; cancels xpp's Cbc
-xnpp  er   INP  INP  GND npn13G2 Nx=4      ; cancels xpn's Cbc
+xnpna ed   bn   bn   GND npn13G2 Nx=1      ; cancel xppa-d's Cbc
+xnpnb ed   bn   bn   GND npn13G2 Nx=1
+xnpnc ed   bn   bn   GND npn13G2 Nx=1
+xnpnd ed   bn   bn   GND npn13G2 Nx=1
+xnppa er   bp   bp   GND npn13G2 Nx=1      ; cancel xpna-d's Cbc
+xnppb er   bp   bp   GND npn13G2 Nx=1
+xnppc er   bp   bp   GND npn13G2 Nx=1
+xnppd er   bp   bp   GND npn13G2 Nx=1
 xnsn  ed   fin  fin  GND npn13G2 Nx=4      ; cancels xsp's Cbc
 xnsp  er   fip  fip  GND npn13G2 Nx=4      ; cancels xsn's Cbc
 * tail sinks, 50 x 100 uA each, 3 um fingers as in the vbn reference;
@@ -111,6 +141,8 @@ cw_fip fip  GND 5f  ; wire estimate
 cw_fin fin  GND 5f  ; wire estimate
 cw_fqp fqp  GND 5f  ; wire estimate
 cw_fqn fqn  GND 5f  ; wire estimate
+cw_bp  bp   GND 5f  ; wire estimate
+cw_bn  bn   GND 5f  ; wire estimate
 cw_gc  gc   GND 3f  ; wire estimate
 cw_gl  gl   GND 3f  ; wire estimate
 cw_sc  sel_c GND 10f ; wire estimate, across the selector

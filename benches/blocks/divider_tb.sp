@@ -56,6 +56,115 @@ cwqn  LOQN 0 20f                          ; wire estimate
 set num_threads=1
 * one run: tag, clock frequency
 * run 3g0
+* 2.25 GHz: fin/2 at 4.5 GHz in, which the start-up walk passes; a divider that
+* double-toggles there makes fclk = fin/2 self-consistent
+  alterparam fck=2.25g
+  reset
+  tran 1p 75n 50n 2p
+  let vi = v(LOIP)-v(LOIN)
+  let vq = v(LOQP)-v(LOQN)
+  let vck = v(CKP)-v(CKN)
+  meas tran tp10 TRIG vi VAL=0 TD=60n RISE=1 TARG vi VAL=0 TD=60n RISE=11
+  meas tran tc20 TRIG vck VAL=0 TD=60n RISE=1 TARG vck VAL=0 TD=60n RISE=21
+  meas tran ti WHEN vi=0 RISE=2 TD=60n
+  meas tran tq WHEN vq=0 RISE=2 TD=60n
+  meas tran lohi MAX v(LOIP) FROM=60n TO=75n
+  meas tran lolo MIN v(LOIP) FROM=60n TO=75n
+  meas tran lqhi MAX v(LOQN) FROM=60n TO=75n
+  meas tran lqlo MIN v(LOQN) FROM=60n TO=75n
+  meas tran lodp MAX vi FROM=60n TO=75n
+  meas tran vcc  AVG v(VCC) FROM=60n TO=75n
+  meas tran idd  AVG i(vmeas) FROM=60n TO=75n
+  let tper = tp10/10
+  let fout = 1/tper
+  let ratio = fout/(1/(tc20/20))
+  let dt = tq - ti
+  let dtw = dt - tper*floor(dt/tper + 0.5)
+  let fghz = fout/1e9
+  echo "fout_ghz_2g25 = $&fghz" 
+  let r_err = (ratio - 0.5)/0.5*100
+  echo "ratio_err_pct_2g25 = $&r_err"
+  let x = lohi - vcc
+  echo "lo_high_v_2g25 = $&x"
+  let x = lolo - vcc
+  echo "lo_low_v_2g25 = $&x"
+  let x = lqhi - vcc
+  echo "loq_high_v_2g25 = $&x"
+  let x = lqlo - vcc
+  echo "loq_low_v_2g25 = $&x"
+  echo "lo_diff_pk_v_2g25 = $&lodp"
+  meas tran ckdp MAX vck FROM=60n TO=75n
+  echo "ck_diff_pk_v_2g25 = $&ckdp"
+  let x = dtw*1e12
+  echo "iq_q_lag_ps_2g25 = $&x"
+  let x = dtw/tper*360
+  echo "iq_q_lag_deg_2g25 = $&x"
+  let x = idd*1000
+  echo "idd_ma_2g25 = $&x"
+* Vce and Vbc of the 12 divider npn13G2 (settled window 50-75 ns)
+  let vce = vector(12)
+  let vbc = vector(12)
+  let vcn = vector(12)
+  let vtl = vector(2)
+* latch xm
+  let et = v(xdiv.xm.et)
+  let eh = v(xdiv.xm.eh)
+  let tl = v(xdiv.xm.tail)
+  let qp = v(LOIP)
+  let qn = v(LOIN)
+  let vce[0] = vecmax(qn - et)
+  let vcn[0] = vecmin(qn - et)
+  let vce[1] = vecmax(qp - et)
+  let vcn[1] = vecmin(qp - et)
+  let vce[2] = vecmax(qn - eh)
+  let vcn[2] = vecmin(qn - eh)
+  let vce[3] = vecmax(qp - eh)
+  let vcn[3] = vecmin(qp - eh)
+  let vce[4] = vecmax(et - tl)
+  let vcn[4] = vecmin(et - tl)
+  let vce[5] = vecmax(eh - tl)
+  let vcn[5] = vecmin(eh - tl)
+  let vbc[0] = vecmax(v(LOQN) - qn)
+  let vbc[1] = vecmax(v(LOQP) - qp)
+  let vbc[2] = vecmax(qp - qn)
+  let vbc[3] = vecmax(qn - qp)
+  let vbc[4] = vecmax(v(CKP) - et)
+  let vbc[5] = vecmax(v(CKN) - eh)
+  let vtl[0] = vecmin(tl)
+* latch xs
+  let et = v(xdiv.xs.et)
+  let eh = v(xdiv.xs.eh)
+  let tl = v(xdiv.xs.tail)
+  let qp = v(LOQP)
+  let qn = v(LOQN)
+  let vce[6] = vecmax(qn - et)
+  let vcn[6] = vecmin(qn - et)
+  let vce[7] = vecmax(qp - et)
+  let vcn[7] = vecmin(qp - et)
+  let vce[8] = vecmax(qn - eh)
+  let vcn[8] = vecmin(qn - eh)
+  let vce[9] = vecmax(qp - eh)
+  let vcn[9] = vecmin(qp - eh)
+  let vce[10] = vecmax(et - tl)
+  let vcn[10] = vecmin(et - tl)
+  let vce[11] = vecmax(eh - tl)
+  let vcn[11] = vecmin(eh - tl)
+  let vbc[6] = vecmax(v(LOIP) - qn)
+  let vbc[7] = vecmax(v(LOIN) - qp)
+  let vbc[8] = vecmax(qp - qn)
+  let vbc[9] = vecmax(qn - qp)
+  let vbc[10] = vecmax(v(CKN) - et)
+  let vbc[11] = vecmax(v(CKP) - eh)
+  let vtl[1] = vecmin(tl)
+  let vcemax = vecmax(vce)
+  echo "vce_max_v_2g25 = $&vcemax"
+  let vcemin = vecmin(vcn)
+  echo "vce_min_v_2g25 = $&vcemin"
+  let vtmin = vecmin(vtl)
+  echo "tail_vds_min_v_2g25 = $&vtmin"
+  let vbcmax = vecmax(vbc)
+  echo "vbc_max_v_2g25 = $&vbcmax"
+* run 6g2
   alterparam fck=3.0g
   reset
   tran 1p 75n 50n 2p
@@ -91,6 +200,8 @@ set num_threads=1
   let x = lqlo - vcc
   echo "loq_low_v_3g0 = $&x"
   echo "lo_diff_pk_v_3g0 = $&lodp"
+  meas tran ckdp MAX vck FROM=60n TO=75n
+  echo "ck_diff_pk_v_3g0 = $&ckdp"
   let x = dtw*1e12
   echo "iq_q_lag_ps_3g0 = $&x"
   let x = dtw/tper*360
