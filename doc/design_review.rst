@@ -12,7 +12,8 @@ ennfrac design review findings
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases by hand arithmetic. A second review of the plan added
 cases S1 to S3, a review of the first circuit added C1 to C6, and the review
-of the second release's plan added M1 to M5. T1 to T7 are the run-time cuts
+of the second release's plan added M1 to M5, and a review of the 4/3 fin
+tone under mismatch added D1 to D6. T1 to T7 are the run-time cuts
 made against M4, each with the comparison that admitted it. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. Every run named here is a bench of
 ``signoff/ennfrac.toml`` or a pytest case of ``enfmeas``; a row that is not
@@ -280,6 +281,68 @@ covered yet says so and is listed in ``signoff/pending``.
        ``_ss_cold`` and ``_ff_hot`` (stress at +2 dBm, 3.3 V, every
        corner), which print vbc_max_v and vce_min_v;
        ``doc/notes/input-window.md``.
+   * - D1
+     - The 4/3 fin tone under mismatch is not reached by the trim: one of
+       30 samples read -14.8 dBc at the chosen code and -16.0 dBc at the
+       best of its four neighbours.
+     - serious
+     - The cause was found (D2) and removed: the output pair is AC coupled
+       from the clock lines, so their offset no longer moves RFOUT's
+       crossings.
+     - Row ``image_mismatch_margin`` (the six samples of
+       ``image_mismatch``, at most -25 dBc); ``make mismatch`` (30
+       samples, outside CI) writes ``doc/mismatch.csv`` and the README's
+       table; ``doc/notes/clock-line-duty.md``.
+   * - D2
+     - At a limited output the 2 fout tone is the duty error whatever moves
+       the crossings, so their correlation names no cause.
+     - serious
+     - The spurs bench prints the clock lines' mean, fundamental, 2 fout
+       phasor and duty at zero, and RFOUT's duty; the block bench
+       ``blk_duty`` gives one device group its draw at a time.
+     - ``blk_duty`` on the five worst of 30 samples (outside CI): the
+       mixer-load followers moved the clock mean by 11 to 15 mV, every
+       other group by at most 7 mV (``doc/notes/clock-line-duty.md``);
+       pytest cases of ``enfmeas.duty``.
+   * - D3
+     - A 0.5 % duty budget at RFOUT fails on the nominal die, and the output
+       stage has a 2 fout floor of its own.
+     - serious
+     - Budget by cause; the tone itself at most -25 dBc over 30 samples,
+       nominal floor included.
+     - ``blk_outbuf`` prints second_dbc on a symmetric drive (schematic, tt:
+       -24.1 dBc before the fix, -24.4 dBc after,
+       ``doc/notes/clock-line-duty.md``); in the nominal whole circuit the
+       clock's own 2 fout cancels most of that floor; row
+       ``image_mismatch_margin``.
+   * - D4
+     - One Nx=2 or Nx=4 device is one instance (3.7 mV rms); 14 Nx=1 a side
+       would slow the latches' clock pairs.
+     - serious
+     - The output pair only is split, into four Nx=1 a side: fourteen
+       raised the stage's own 2 fout from -24.1 to -19.6 dBc and eight to
+       -21.6 dBc, through their collector capacitance, while four keep it
+       (-23.9 dBc) at half the offset. The latches keep their size.
+     - ``blk_outbuf`` variants recorded in ``doc/notes/clock-line-duty.md``;
+       the 30-sample run.
+   * - D5
+     - A coupling's loss on the slow clock could let the divider
+       double-toggle and lock at fclk = fin/2.
+     - serious
+     - Only the output pair is coupled, with the bottom plate on the
+       followers' side; the latches keep a DC-coupled clock, which the
+       couplings' plates load (the clock fell by about 6 %).
+     - ``blk_divider`` now also runs at 2.25 GHz: at ff_hot on a 125 mV
+       clock (below the 126.9 mV that -10 dBm gives at 4.5 GHz) it divides
+       at 2.25 and 3.0 GHz; rows ``startup`` (low4.5, ff_hot among them)
+       and ``window_low_low4.5``.
+   * - D6
+     - Group draws in CI would not fit the run-time budget.
+     - serious
+     - Group draws stay outside CI; CI prints the clock figures from the
+       spurs transient it already runs.
+     - ``benches/cpu_table.py`` total at the end of ``make test``;
+       ``make mismatch`` and ``blk_duty`` outside CI.
    * - T1
      - The spurs bench ran four transients at the neighbouring codes that no
        row read, at every point, corner and sample.

@@ -23,7 +23,7 @@ sg13_lv_nmos, rppd and cap_cmim devices.
                                                      │ LO I, LO Q           ▼ clock lines
                                                      ▼                       │
                                          LO followers (I used, Q dummy)      │
-                                                     └──► 2:1 selector ◄─────┘
+                                                     └──► 2:1 selector ◄─AC──┘
                                                           RATIO: 0 clock, 1 LO I
                                                           └─► cascode ─► RFOUT   (enf_outbuf)
  IBIAS ─► enf_bias: gate line vbn, vb_in, vb_gm, vppf (switched by IBIAS; open = power-down)
@@ -148,6 +148,7 @@ tests import and calls `make test`. The other targets are listed below.
 | `make sweep` | runs the real-number model over both ranges in 50 MHz steps at the three corners, each with its own block runs and trim code, and writes doc/sweep.csv and doc/sweep.md (outside CI) |
 | `make datasheet-benches` | runs the input return loss and output noise benches of benches/datasheet.toml at the three corners into build/datasheet (outside CI) |
 | `make sensitivity` | finds the least input power that divides at tt in 0.5 GHz steps over both ranges, by bisection to 1 dB, and writes doc/sensitivity.csv and doc/plots/sensitivity.png (outside CI) |
+| `make mismatch` | runs the spurs bench on 30 mismatch samples at tt, 9.2 GHz, extracted core, and writes doc/mismatch.csv and the worst and median of each figure (outside CI; JOBS=8 runs eight samples at once) |
 | `make datasheet-runs` | runs the spurs bench at tt (low4.5 and high9.2, no samples) and one startup at tt (low4.5_i0q7), whose tables the plots read |
 | `make datasheet-plots` | writes s11.png, iq_error_vs_code.png, lock.png and sweep.png in doc/plots/ from those runs, doc/sweep.csv and the sign-off's values.csv (needs matplotlib) |
 
@@ -160,13 +161,17 @@ failed stands in `signoff/pending`.
 While designing, one bench runs at one corner with
 `signoff sim signoff/ennfrac.toml BENCH --corner tt` (add `--at point=high9.2`
 or `--at setting=low4.5_i0q7` where the rows name one). The block benches
-`blk_frontend`, `blk_mixer`, `blk_divider`, `blk_outbuf`, `blk_selector` and `blk_third`
+`blk_frontend`, `blk_mixer`, `blk_divider`, `blk_outbuf`, `blk_selector`, `blk_third` and `blk_duty`
 under `benches/blocks/` are run this way by hand, the first four also by `make crossings`; no
 row of the sign-off uses them. `blk_selector` runs the selector and LO followers
 on a divider's LO with RATIO toggled and prints Vce and Vbc of each of their
 devices in both modes. `blk_third` takes `--samples N` and sets each
 device group of the mixer and divider loop to that sample's draw in turn
-(doc/notes/third-mismatch-source.md).
+(doc/notes/third-mismatch-source.md). `blk_duty` does the same for every kit
+device of each group (mixer loads, gm pairs, quads, followers, each latch,
+output stage, selector, bias) and prints the 4/3 fin tone, RFOUT's duty and
+the clock lines' figures; `--at draws=15+22` keeps it to the samples named
+(doc/notes/clock-line-duty.md).
 
 ## 4. Pins
 
@@ -207,7 +212,7 @@ through 1 kohm. The benches are listed below.
 | bench | kind | what it runs | prints |
 |---|---|---|---|
 | function | deck + post | power-up (VCC ramp 50 ns) at 6.0 GHz, low range, code 4/4, 92 ns | ratio_error_pct, idd_ma, lock_ns |
-| spurs | command | AC trim search (the 15 code pairs of the cross through code 4 swept, the other 49 composed from them, the near-best swept too), then the whole circuit from its operating point with the chosen code, 40 ns (32 ns at 9.2 GHz) | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q |
+| spurs | command | AC trim search (the 15 code pairs of the cross through code 4 swept, the other 49 composed from them, the near-best swept too), then the whole circuit from its operating point with the chosen code, 40 ns (32 ns at 9.2 GHz) | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q; RFOUT's duty_pct, and the clock lines' mean, fundamental, 2 fout tone (dB, phase, in-phase part in mV) and duty at zero |
 | neighbours | command | the same trim search, then four runs side by side with CI or CQ moved by one step | image at each neighbouring code, image_max_dbc |
 | ripple | command | trim, then 30 mVpp 250 MHz on VCC at 6.0 GHz, 16 ns window | sideband_dbc |
 | startup | command | power-up at a band edge with extreme codes, no trim, 100 ns (84 ns at 9.2 GHz) | ratio_error_pct, lock_ns |
