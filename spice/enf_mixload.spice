@@ -17,8 +17,16 @@ xcd   nc    GND  cap_cmim w=36.5u l=36.5u       ; 2 pF, RC 0.15 ns (<= 2 ns)
 * cap_cmim bottom plate (MINUS) is GND itself: no estimate needed
 
 * emitter followers
-xq7   nc    OUTP CKP  GND  npn13G2 Nx=2         ; 2 mA, near peak fT
-xq8   nc    OUTN CKN  GND  npn13G2 Nx=2         ; 2 mA, near peak fT
+* four Nx=1 instances a side: one Nx=2 instance moved the clock lines'
+* mean by up to 15 mV over mismatch (note clock-line-duty)
+xq7a  nc    OUTP CKP  GND  npn13G2 Nx=1         ; 2 mA in four
+xq7b  nc    OUTP CKP  GND  npn13G2 Nx=1
+xq7c  nc    OUTP CKP  GND  npn13G2 Nx=1
+xq7d  nc    OUTP CKP  GND  npn13G2 Nx=1
+xq8a  nc    OUTN CKN  GND  npn13G2 Nx=1         ; matched to xq7a-d
+xq8b  nc    OUTN CKN  GND  npn13G2 Nx=1
+xq8c  nc    OUTN CKN  GND  npn13G2 Nx=1
+xq8d  nc    OUTN CKN  GND  npn13G2 Nx=1
 * 3 um fingers as the vbn diode: wider ones run 15-25 % low
 xm7   CKP   vbn  GND  GND  sg13_hv_nmos w=60u l=0.5u ng=20
 +     as=12.3p ad=11.4p ps=74.2u pd=67.6u       ; 2 mA = 20 x IBIAS

@@ -47,7 +47,7 @@ GROUPS = [
     ("quad_i", "xirm.xgi", lambda name, nets: len(nets) > 1 and nets[1] in ("lop", "lon")),
     ("gm_q", "xirm.xgq", lambda name, nets: len(nets) > 1 and nets[1] in ("rfp", "rfn")),
     ("quad_q", "xirm.xgq", lambda name, nets: len(nets) > 1 and nets[1] in ("lop", "lon")),
-    ("followers", "xirm.xl", lambda name, nets: name in ("xq7", "xq8", "xm7", "xm8", "xrc")),
+    ("followers", "xirm.xl", lambda name, nets: name.startswith(("xq7", "xq8")) or name in ("xm7", "xm8", "xrc")),
     ("latch_m", "xdiv.xm", ALL),
     ("latch_s", "xdiv.xs", ALL),
     ("output", "xout", lambda name, nets: name in ("xpp", "xpn", "xcr", "xcd", "xrout", "xrdum", "xmt")),
