@@ -127,9 +127,26 @@ and `make sensitivity` gives the least input that divides at tt, from -23
 dBm at 4.5 GHz to -47 dBm at 8.5 GHz (doc/sensitivity.csv, run at dcddf87
 on the circuit of ad0825e, also before those circuits; not rerun since).
 
-Once, outside CI, the spurs bench ran 30 mismatch samples at tt, 9.2 GHz on
-the schematic with the eight-instance gm pairs: fin/3 was -25.9 dBc at worst
-and -34.4 dBc at the median (doc/notes/third-mismatch-source.md).
+Outside CI, `make mismatch` runs the spurs bench on 30 mismatch samples at tt,
+9.2 GHz, extracted core, and writes one row a sample to doc/mismatch.csv. The
+table below gives its worst and median figures on the circuit of 658b030
+(the run of doc/notes/clock-line-duty.md). The 4/3 fin tone stays at or under
+-25 dBc in every sample, since the output pair takes the clock lines through
+AC couplings and their offset no longer moves RFOUT's crossings.
+
+| figure | worst | sample | median |
+|---|---|---|---|
+| ratio error % | 0.0003602 | 3 | 0.0001059 |
+| fin/3 dBc | -24.46 | 8 | -30.99 |
+| fin dBc | -30.23 | 16 | -35.3 |
+| 4/3 fin dBc | -26.13 | 24 | -32.4 |
+| pout dBm | -15.77 | 21 | -15 |
+| RFOUT duty % | 51.12 | 21 | 50.07 |
+| clock mean mV | 12.52 | 14 | 0.4048 |
+| clock fundamental mV | 117.4 | 27 | 134.1 |
+| clock 2 fout dB | -20.36 | 20 | -23.21 |
+| clock 2 fout in phase mV | -7.649 | 30 | -1.756 |
+| clock duty % | 52.96 | 14 | 49.96 |
 
 ## 3. Use
 
@@ -362,14 +379,15 @@ planted fault `tests/faults/gilbert_emitter_strap.patch` leaves one quad
 emitter strap out of the script, and LVS catches it.
 
 In enf_ppf the I and Q capacitor arrays are stacked, the Q array drawn as the
-mirror of the I array with its own fixed capacitor and resistor sizes (the Q
-branches run at 4/3 of the I branches' impedance level). Within each array
+mirror of the I array with its own fixed capacitor, unit and resistor sizes
+(the Q branches run at 1.47 times the I branches' resistance, and the I
+units are 1.35 times the Q units, doc/notes/i-bank-centre.md). Within each array
 the two branches of a pair (1 and 3, 2 and 4) are mirror images, and bits 1
 and 2 of the two banks share a centroid exactly. The Q fixed capacitors sit
 where they balance the bit-0 unit on the other side, so the Q branches share
 a centroid with every unit on; the larger I fixed capacitors sit next to the
-bus crossover on the axis, and the I branches' centroids lie 3.7 um apart
-along x (computed from the script's placements). na and nb
+bus crossover on the axis, and with every unit on the I branches' centroids
+lie 2.9 um apart along x (computed from the script's placements). na and nb
 feed every branch from the centre line, the range segments and their
 switches are mirrored, dummy unit capacitors (both plates on GND) fill the
 arrays, and the coupling capacitors sit at the edges.

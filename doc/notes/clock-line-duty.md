@@ -92,15 +92,18 @@ sink), decoupled to VCC as the clock lines' own reference is. The pair is
 four Nx=1 instances a side in place of one Nx=4 (half the offset at the
 same floor), with four Nx=1 neutralising devices a side. The latches keep
 their DC-coupled clock and their size, since the block runs show them at
-or under the nominal floor, and the followers keep their size, since more
-instances would load the mixer output and the clock lines. The supply
-rises by 0.3 mA.
+or under the nominal floor. The supply rises by 0.3 mA.
+
+The latches still see the followers' offset, which turns into an LO
+quadrature error and a 2 fout tone on the clock lines that the coupling
+passes. Each mixer-load follower (spice/enf_mixload.spice) is therefore
+four Nx=1 instances in place of one Nx=2, at the same 2 mA.
 
 ## 4. Measured with the fix
 
-The same 30-sample spurs run on the fixed circuit (a new draw, since the
-added devices move the kit's draws; sample N after is not sample N
-before):
+The same 30-sample spurs run with the coupled output pair alone, on the
+filter of 0b4ab81 (a new draw, since the added devices move the kit's
+draws; sample N after is not sample N before):
 
 | figure | before | after |
 |---|---|---|
@@ -115,11 +118,26 @@ before):
 | clock fundamental | 127 to 160 mV | 120 to 150 mV |
 | nominal 4/3 fin | -41.5 dBc | -42.9 dBc |
 
-The clock lines still carry the followers' offset, and the latches still
-see it: the worst samples after the fix are those with the largest
-in-phase 2 fout on the clock lines (sample 12: -10.8 mV), which the
-coupling passes. The clock amplitude fell by about 6 % under the couplings'
-bottom plates.
+The clock lines still carried the followers' offset, and the latches saw
+it: the worst samples were those with the largest in-phase 2 fout on the
+clock lines (sample 12: -10.8 mV), which the coupling passes. The clock
+amplitude fell by about 6 % under the couplings' bottom plates.
+
+With the re-centred I bank (i-bank-centre.md) the same run read -25.56 dBc
+at worst (`make mismatch` at f4281fc), a margin of 0.56 dB. The followers
+of four Nx=1 instances then gave the figures below (`make mismatch` on the
+circuit of 658b030, doc/mismatch.csv), so they were kept.
+
+| figure | coupled pair, f4281fc | and four-instance followers, 658b030 |
+|---|---|---|
+| 4/3 fin, worst | -25.56 dBc | -26.13 dBc |
+| 4/3 fin, median | -30.97 dBc | -32.40 dBc |
+| clock mean, largest | 17.95 mV | 12.52 mV |
+| clock duty at zero, furthest from 50 % | 45.45 % | 52.96 % |
+| clock 2 fout, in-phase part, largest | -8.51 mV | -7.65 mV |
+| clock fundamental, median | 130.4 mV | 134.1 mV |
+| pout, median | -15.15 dBm | -15.00 dBm |
+| fin/3, worst | -24.74 dBc | -24.46 dBc |
 
 The couplings load the clock lines with their bottom plates, and a
 divider that double-toggles on a slow clock would make fclk = fin/2
