@@ -66,7 +66,7 @@ outside CI (doc/crossings.md).
 
 ## 4. Electrical characteristics
 
-The table below is signoff's spec/table.md of the CI run named in section 14.
+The table below is signoff's spec/table.md of the CI run named in section 15.
 Every transistor row simulates the drawn core extracted (enf_ppf and
 enf_gilbert, capacitance only) with the other blocks as schematics; signoff
 writes "on the schematic" in its status column because those other blocks
@@ -74,35 +74,57 @@ have no layout. The last column says where each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 9.3537e-05 | % | tt | 9.3537e-05 | 9.3537e-05 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00037695 | % | ss_cold | 6.5776e-06 | 0.00037695 | met on the schematic | extracted core |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 27.908 | mA | tt | 27.908 | 27.908 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 4.2359e-05 | % | tt point=low4.5 | 9.6221e-06 | 4.2359e-05 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -38.919 | dBc | ss_cold point=high9.2 | -58.41 | -38.919 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -41.731 | dBc | ss_cold point=high9.2 | -50.082 | -41.731 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.773 | dBc | ss_cold point=high6.5 | -34.377 | -25.773 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.434 | dBm | ff_hot point=high9.2 | -14.434 | -14.032 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -46.344 | dBc | ss_cold | -47.523 | -46.344 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 0.58759 | dB | tt point=high9.2 sample 2 | 0.24035 | 0.58759 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0018554 | % | ss_cold setting=low4.5_i0q7 | 6.2943e-06 | 0.0018554 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3738 | V | ss_cold vdd=3.3 | 1.1601 | 1.3738 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00010826 | % | tt point=high9.2 sample 5 | 7.049e-06 | 0.00010826 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -32.092 | dBc | tt point=high9.2 sample 4 | -38.572 | -32.092 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -34.005 | dBc | tt point=high9.2 sample 6 | -58.392 | -34.005 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -19.936 | dBc | tt point=high9.2 sample 5 | -46.855 | -19.936 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -42.39 | dBc | tt point=high9.2 | -52.09 | -42.39 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -44.93 | dBc | tt point=high9.2 | -49.966 | -44.93 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -28.884 | dBc | tt point=high6.5 | -34.377 | -28.884 | met on the schematic (stretch) | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.00028943 | % | tt | 0.00028943 | 0.00028943 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00034232 | % | ss_cold | 0.00016676 | 0.00034232 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 32.709 | mA | tt | 32.709 | 32.709 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00025255 | % | ss_cold point=high9.2 | 1.5606e-06 | 0.00025255 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -37.771 | dBc | ss_cold point=high9.2 | -57.547 | -37.771 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -39.224 | dBc | ss_cold point=high9.2 | -48.978 | -39.224 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.136 | dBc | ss_cold point=high6.5 | -34.681 | -25.136 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.494 | dBm | ff_hot point=high9.2 | -15.494 | -14.769 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.385 | dBc | ss_cold | -44.437 | -43.385 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.6752 | dB | ss_cold point=high9.2 sample 2 | 0.034364 | 1.6752 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00066754 | % | ss_cold setting=low4.5_i0q7 | 5.4412e-05 | 0.00066754 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3806 | V | ss_cold vdd=3.3 | 1.1675 | 1.3806 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00036017 | % | tt point=high9.2 sample 3 | 3.4665e-05 | 0.00036017 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -27.529 | dBc | tt point=high9.2 sample 4 | -37.94 | -27.529 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -31.087 | dBc | tt point=high9.2 sample 4 | -46.911 | -31.087 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -30.164 | dBc | tt point=high9.2 sample 4 | -43.521 | -30.164 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -40.535 | dBc | tt point=high9.2 | -52.559 | -40.535 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -41.385 | dBc | tt point=high9.2 | -48.978 | -41.385 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -26.271 | dBc | tt point=high6.5 | -33.102 | -26.271 | met on the schematic (stretch) | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2928 | V | ff_hot vdd=3.3 | 1.2928 | 1.2928 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
-| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.17276 |  | ff_hot point=low4.5 | 0.15941 | 0.17276 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3782 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1647 | 1.3782 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1791 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1791 | 1.1791 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0627 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0627 | 1.0627 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2945 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2945 | 1.2945 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -28.163 | dBc | tt point=high9.2 | -28.163 | -28.163 | met on the schematic | model (block runs on the extracted core) |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.1826 |  | ff_hot point=low4.5 | 0.16284 | 0.1826 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.485 | dBc | ss_cold point=high9.2 | -27.485 | -27.485 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -30.164 | dBc | tt point=high9.2 sample 4 | -43.521 | -30.164 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3829 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1708 | 1.3829 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1784 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1784 | 1.1784 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0621 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0621 | 1.0621 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2938 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2938 | 1.2938 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.588 | dBc | tt point=high9.2 | -33.588 | -33.588 | met on the schematic | model (block runs on the extracted core) |
+| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 5.4649e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 5.4649e-05 | 5.4649e-05 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00015788 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00015788 | 0.00015788 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 7.3008e-05 | % | ff_hot pin_dbm=2 point=low4.5 | 7.3008e-05 | 7.3008e-05 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00031391 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00031391 | 0.00031391 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.388 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1749 | 1.388 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.178 | V | tt pin_dbm=2 vdd=3.3 | 1.178 | 1.178 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0618 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0618 | 1.0618 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2933 | V | ff_hot pin_dbm=2 vdd=3.3 | 1.2933 | 1.2933 | met on the schematic | extracted core |
+| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1126 | uA | ff_hot ratio=1 vdd=3.3 | 3.1972 | 4.1126 | met on the schematic | extracted core |
+| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0017854 | mV | tt ratio=1 vdd=3.3 | 0.0012052 | 0.0017854 | met on the schematic | extracted core |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0025833 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00023142 | 0.0025833 | met on the schematic | extracted core |
+| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.523 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 | 34.515 | 35.523 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2642 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0794 | 1.2642 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | at most 1.2 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 | 1.1795 | 1.1841 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0636 | 1.0682 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 | 1.2946 | 1.2991 | met on the schematic | extracted core |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00024045 | % | ss_cold point=high9.2 | 3.6775e-06 | 0.00024045 | met on the schematic | extracted core |
+| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.501 | dBm | ss_cold point=high9.2 | -14.501 | -13.422 | met on the schematic | extracted core |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.591 | dBc | ss_cold point=high9.2 | -32.145 | -24.591 | met on the schematic | extracted core |
+| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | at most 0.01 | 0.0073461 | % | ss_cold | 0.0007987 | 0.0073461 | met on the schematic | extracted core |
 
 ## 5. Trim codes
 
@@ -114,20 +136,21 @@ brackets.
 
 | corner | low range (4.5 to 6.5 GHz) | high range (6.5 to 9.2 GHz) |
 |---|---|---|
-| tt | 4/1 (0.170) | 4/0 (0.163) |
-| ss_cold | 2/0 (0.169) | 1/0 (0.170) |
-| ff_hot | 7/1 (0.173) | 6/2 (0.159) |
+| tt | 3/3 (0.175) | 2/5 (0.168) |
+| ss_cold | 2/2 (0.174) | 1/4 (0.163) |
+| ff_hot | 5/4 (0.183) | 4/6 (0.169) |
 
-The codes at the ends of the banks (CQ = 0 at tt and ss_cold, CI = 7 at
-ff_hot in the low range) leave the trim no span in that direction at those
-corners; every trim row is met. A production part takes its code from a
-tuning search, which is not part of this release.
+Both codes lie within 1 to 6 at every corner and range, so each bank keeps at
+least one step beyond the choice; every trim row is met. A production part
+takes its code from a tuning search, which is not part of this release.
 
-Under mismatch the chosen code moves by a step or so (3/1 at tt in the high
-range for samples 1 and 2 of the agreement runs, against 4/0 nominal). The I/Q
-error against code at tt is plotted below (generated by
+Under mismatch the chosen code moves by a step or so (at tt in the high range
+the 30 samples of section 14 chose 3/3 in 16 and 2/5 in 14, against 2/5
+nominal, doc/mismatch.csv).
+The I/Q error against code at tt is plotted below (generated by
 benches/datasheet_plots.py from spurs runs at tt, make datasheet-runs at
-commit bbf005c, the same circuits as the CI run).
+commit bbf005c). That run predates the re-centring of both banks, so its
+curves sit about one code higher than the table above; it was not rerun.
 
 ![I/Q error against code, tt](plots/iq_error_vs_code.png)
 
@@ -331,21 +354,50 @@ from -23 dBm at 4.5 GHz to -47 dBm at 8.5 GHz (doc/sensitivity.csv).
 
 ![Sensitivity, tt](plots/sensitivity.png)
 
-## 14. Verification
+## 14. Spurs under mismatch
 
-Every figure of sections 4 to 8, 11 and 12 comes from one CI run (section 13 names its own): `.ci/run`
-on a clean clone of commit 22167fb (2026-12-23, HOME unset), which ran the
-Python tests (103 passed, one listed miss) and `signoff run` on each
+4/3 fin is twice fout, so any offset that moves RFOUT's crossings puts a tone
+there. The output pair therefore takes the clock lines through 1.15 pF
+couplings onto one bias node, and each side of the pair, and each clock
+follower, is four Nx=1 instances. The spurs bench prints RFOUT's duty and the
+clock lines' mean, fundamental and 2 fout tone with every spur run.
+
+The table below gives the worst and median of 30 mismatch samples at tt,
+9.2 GHz, -4 dBm, after each sample's own trim (`make mismatch` on the circuit
+of 658b030, extracted core, doc/mismatch.csv). CI holds the 4/3 fin tone on
+six of these samples to -25 dBc (row image_mismatch_margin).
+
+| figure | worst | sample | median |
+|---|---|---|---|
+| ratio error % | 0.0003602 | 3 | 0.0001059 |
+| fin/3 dBc | -24.46 | 8 | -30.99 |
+| fin dBc | -30.23 | 16 | -35.3 |
+| 4/3 fin dBc | -26.13 | 24 | -32.4 |
+| pout dBm | -15.77 | 21 | -15 |
+| RFOUT duty % | 51.12 | 21 | 50.07 |
+| clock mean mV | 12.52 | 14 | 0.4048 |
+| clock fundamental mV | 117.4 | 27 | 134.1 |
+| clock 2 fout dB | -20.36 | 20 | -23.21 |
+| clock 2 fout in phase mV | -7.649 | 30 | -1.756 |
+| clock duty % | 52.96 | 14 | 49.96 |
+
+## 15. Verification
+
+The figures of sections 4 and 5 come from the closing CI run of this release:
+`.ci/run` on a clean clone of commit 4d7de94 (2026-12-24, HOME empty), which
+ran the Python tests (185 passed, one listed miss) and `signoff run` on each
 configuration in signoff/. All three gave SIGNOFF PASS: enf_gilbert (DRC,
 LVS, extraction, its row and its layout fault), enf_ppf (DRC, LVS,
-extraction and its row) and ennfrac (26 rows at their corners and samples,
-and both planted circuit faults caught: the LO swap turns the ratio error of
-function_tt to 154 %, and the Q-tail fault lifts the model's 4/3 fin to
--8.5 dBc while the loop runs' own transistor image reads -8.7 dBc). The
-figures of sections 9 and 10 come from `make datasheet-benches`, and the
-sweep of section 11 from `make sweep`, both outside CI.
+extraction and its row) and ennfrac (48 rows at their corners and samples,
+and both planted circuit faults caught). Sections 6 to 8, 11 and 12 come
+from an earlier CI run, on a clean clone of commit 22167fb (2026-12-23),
+before the selector, the power-down circuits, the AC-coupled output pair
+and the re-centred trim banks; they were not rerun. Section 13 names its
+own run (9df8a30) and section 14 its `make mismatch` run. The figures of
+sections 9 and 10 come from `make datasheet-benches`, and the sweep of
+section 11 from `make sweep`, both outside CI.
 
-## 15. Not covered
+## 16. Not covered
 
 - Phase noise and the noise that the switching folds down: ngspice has no
   periodic noise analysis (section 10 is a small-signal estimate).
@@ -359,5 +411,9 @@ sweep of section 11 from `make sweep`, both outside CI.
   set from outside and the design holds no logic.
 - Supply ripple at frequencies other than 250 MHz, and inputs other than a
   single tone from -10 to +2 dBm (section 13).
+- The output stage's own 2 fout: on a symmetric sine drive blk_outbuf reads
+  it at -24.4 dBc (tt, schematic), and in the whole circuit the clock's own
+  2 fout cancels most of it; no row holds the floor alone
+  (doc/notes/clock-line-duty.md).
 - With RFIN absent the divider loop runs free near 2.5 to 2.7 GHz of LO, and
   RFOUT carries that tone (doc/notes/free-running-loop.md).
