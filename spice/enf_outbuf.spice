@@ -5,7 +5,7 @@
 * Stack: pair Vce = Vcas - Vbe - (Vin - Vbe) and cascode Vce = Vout - Vcas
 * + Vbe split the 2 Vbe + 0.3 V from VCC to the pair emitters, each <= 1.3 V.
 * Supply in either mode: 5 mA tail, 4 x 1 mA followers, 0.3 mA cascode
-* string, at most 66 uA of mode control.
+* string, 0.3 mA bias replica, at most 66 uA of mode control.
 *
 * RATIO steers the 5 mA at the sink gates, not by a pair under the tails.
 * At 2.7 V, ss_cold, the clock pair's tail sits at VCC - 0.36 - 2 Vbe,
@@ -143,6 +143,8 @@ cw_fqp fqp  GND 5f  ; wire estimate
 cw_fqn fqn  GND 5f  ; wire estimate
 cw_bp  bp   GND 5f  ; wire estimate
 cw_bn  bn   GND 5f  ; wire estimate
+cw_vbb vbb  GND 10f ; wire estimate, to both bias resistors
+cw_nbb nbb  GND 2f  ; wire estimate
 cw_gc  gc   GND 3f  ; wire estimate
 cw_gl  gl   GND 3f  ; wire estimate
 cw_sc  sel_c GND 10f ; wire estimate, across the selector
