@@ -334,7 +334,7 @@ covered yet says so and is listed in ``signoff/pending``.
        couplings' plates load (the clock fell by about 6 %).
      - ``blk_divider`` now also runs at 2.25 GHz: at ff_hot on a 121 mV
        clock (below the 124.3 mV that -10 dBm gives at 4.5 GHz in the
-       closing CI run of 4d7de94) it divides at 2.25 and 3.0 GHz; rows
+       closing CI run of eaf86cc) it divides at 2.25 and 3.0 GHz; rows
        ``startup`` (low4.5, ff_hot among them) and ``window_low_low4.5``.
    * - D6
      - Group draws in CI would not fit the run-time budget.

@@ -142,7 +142,7 @@ circuit of 658b030, doc/mismatch.csv), so they were kept.
 The couplings load the clock lines with their bottom plates, and a
 divider that double-toggles on a slow clock would make fclk = fin/2
 self-consistent. At 4.5 GHz, -10 dBm, ff_hot, the clock lines carry
-124.3 mV peak in the closing CI run of 4d7de94 (spurs, window_low_low4.5
+124.3 mV peak in the closing CI run of eaf86cc (spurs, window_low_low4.5
 row; 126.9 mV with the coupled pair alone). blk_divider, which now also runs
 at 2.25 GHz (fin/2 at 4.5 GHz, which the start-up walk passes), read ratio
 errors of 3.7e-4 % at 2.25 GHz and 3.2e-4 % at 3.0 GHz at ff_hot on a clock
@@ -155,59 +155,59 @@ window rows are met in the closing CI run below.
 
 The table below gives every row's worst figure in the closing CI run of
 9df8a30 (before the fix and the I bank's re-centring) and in the closing CI
-run of 4d7de94 (`.ci/run` on a clean clone, extracted core, SIGNOFF PASS on
+run of eaf86cc (`.ci/run` on a clean clone, extracted core, SIGNOFF PASS on
 all three configurations). Every row is met in both.
 
 | row | before (9df8a30) | after | unit | where, after |
 |---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | 0.0002032 | 0.00028943 | % | tt |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | 0.00033581 | 0.00034232 | % | ss_cold |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | 0.00020965 | 0.00028935 | % | tt |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | 0.00032691 | 0.00034218 | % | ss_cold |
 | Supply current at 3.0 V, typical, dividing | 32.395 | 32.709 | mA | tt |
-| Correct division at -4 dBm, after trim (extracted core) | 0.00013717 | 0.00025255 | % | ss_cold point=high9.2 |
-| 1/3 fin tone at the output (extracted core) | -38.492 | -37.771 | dBc | ss_cold point=high9.2 |
-| fin tone at the output (extracted core) | -39.601 | -39.224 | dBc | ss_cold point=high9.2 |
-| 4/3 fin image at the output | -25.034 | -25.136 | dBc | ss_cold point=high6.5 |
+| Correct division at -4 dBm, after trim (extracted core) | 0.00013862 | 0.00025254 | % | ss_cold point=high9.2 |
+| 1/3 fin tone at the output (extracted core) | -38.485 | -37.77 | dBc | ss_cold point=high9.2 |
+| fin tone at the output (extracted core) | -39.599 | -39.224 | dBc | ss_cold point=high9.2 |
+| 4/3 fin image at the output | -25.03 | -25.136 | dBc | ss_cold point=high6.5 |
 | Output power into 50 ohm at 9.2 GHz in | -15.152 | -15.494 | dBm | ff_hot point=high9.2 |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | -43.709 | -43.385 | dBc | ss_cold |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | 1.576 | 1.6752 | dB | ss_cold point=high9.2 sample 2 |
-| Locks from power-up with the input present, at extreme codes and band edges | 0.00077165 | 0.00066754 | % | ss_cold setting=low4.5_i0q7 |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | 1.3805 | 1.3806 | V | ss_cold vdd=3.3 |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | 0.00021991 | 0.00036017 | % | tt point=high9.2 sample 3 |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | -28.877 | -27.529 | dBc | tt point=high9.2 sample 4 |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | -32.114 | -31.087 | dBc | tt point=high9.2 sample 4 |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | -25.456 | -30.164 | dBc | tt point=high9.2 sample 4 |
-| 1/3 fin tone, typical (stretch) | -41.661 | -40.535 | dBc | tt point=high9.2 |
-| fin tone, typical (stretch) | -42.067 | -41.385 | dBc | tt point=high9.2 |
-| 4/3 fin image, typical (stretch) | -26.965 | -26.271 | dBc | tt point=high6.5 |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | -43.554 | -43.4 | dBc | ss_cold |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | 2.8893 | 1.6753 | dB | ss_cold point=high9.2 sample 2 |
+| Locks from power-up with the input present, at extreme codes and band edges | 0.00077981 | 0.00066756 | % | ss_cold setting=low4.5_i0q7 |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | 1.3804 | 1.3806 | V | ss_cold vdd=3.3 |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | 0.00022253 | 0.00036017 | % | tt point=high9.2 sample 3 |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | -28.872 | -27.529 | dBc | tt point=high9.2 sample 4 |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | -32.104 | -31.087 | dBc | tt point=high9.2 sample 4 |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | -25.479 | -30.164 | dBc | tt point=high9.2 sample 4 |
+| 1/3 fin tone, typical (stretch) | -41.656 | -40.535 | dBc | tt point=high9.2 |
+| fin tone, typical (stretch) | -42.064 | -41.385 | dBc | tt point=high9.2 |
+| 4/3 fin image, typical (stretch) | -26.959 | -26.271 | dBc | tt point=high6.5 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | 1.1773 | 1.1775 | V | tt vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | 1.0613 | 1.0615 | V | ss_cold vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | 1.2925 | 1.2928 | V | ff_hot vdd=3.3 |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | 0 | 0 | dB | tt |
 | Worst I/Q error over the range's band after the AC trim search | 0.1822 | 0.1826 |  | ff_hot point=low4.5 |
-| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | -26.496 | -27.485 | dBc | ss_cold point=high9.2 |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | -26.493 | -27.485 | dBc | ss_cold point=high9.2 |
 | 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | new row | -30.164 | dBc | tt point=high9.2 sample 4 |
 | Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | 1.3828 | 1.3829 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | 1.1785 | 1.1784 | V | tt setting=high9.2_i0q0 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | 1.0622 | 1.0621 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | 1.2938 | 1.2938 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | -36.796 | -33.588 | dBc | tt point=high9.2 |
-| Correct division at -10 dBm, 4.5 GHz, after trim | 4.3592e-05 | 5.4649e-05 | % | ff_hot pin_dbm=-10 point=low4.5 |
-| Correct division at -10 dBm, 9.2 GHz, after trim | 0.00017882 | 0.00015788 | % | ss_cold pin_dbm=-10 point=high9.2 |
-| Correct division at +2 dBm, 4.5 GHz, after trim | 0.00016758 | 7.3008e-05 | % | ff_hot pin_dbm=2 point=low4.5 |
-| Correct division at +2 dBm, 9.2 GHz, after trim | 0.00016185 | 0.00031391 | % | ss_cold pin_dbm=2 point=high9.2 |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | 1.388 | 1.388 | V | ss_cold pin_dbm=2 vdd=3.3 |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | -36.465 | -33.588 | dBc | tt point=high9.2 |
+| Correct division at -10 dBm, 4.5 GHz, after trim | 4.3566e-05 | 5.4651e-05 | % | ff_hot pin_dbm=-10 point=low4.5 |
+| Correct division at -10 dBm, 9.2 GHz, after trim | 0.00017818 | 0.00015788 | % | ss_cold pin_dbm=-10 point=high9.2 |
+| Correct division at +2 dBm, 4.5 GHz, after trim | 0.00016753 | 7.3014e-05 | % | ff_hot pin_dbm=2 point=low4.5 |
+| Correct division at +2 dBm, 9.2 GHz, after trim | 0.00015997 | 0.00031391 | % | ss_cold pin_dbm=2 point=high9.2 |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | 1.3879 | 1.388 | V | ss_cold pin_dbm=2 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | 1.1777 | 1.178 | V | tt pin_dbm=2 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | 1.0615 | 1.0618 | V | ss_cold pin_dbm=2 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | 1.293 | 1.2933 | V | ff_hot pin_dbm=2 vdd=3.3 |
 | Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | 4.1101 | 4.1126 | uA | ff_hot ratio=1 vdd=3.3 |
-| Gate line at the end of the standby run, IBIAS open, 3.3 V | 0.0020642 | 0.0017854 | mV | tt ratio=1 vdd=3.3 |
-| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | 0.0017897 | 0.0025833 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 |
-| Lock time after IBIAS steps from open to 100 uA, 3.3 V | 35.52 | 35.523 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 |
-| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | 1.2642 | 1.2642 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 |
+| Gate line at the end of the standby run, IBIAS open, 3.3 V | 0.0020656 | 0.0017852 | mV | tt ratio=1 vdd=3.3 |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | 0.0017784 | 0.0025835 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 |
+| Lock time after IBIAS steps from open to 100 uA, 3.3 V | 35.6 | 35.523 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | 1.2629 | 1.2642 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | 1.1841 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | 1.0682 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | 1.2991 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 |
-| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | 0.00011807 | 0.00024045 | % | ss_cold point=high9.2 |
-| Output power into 50 ohm with RATIO = 1, band edges | -14.501 | -14.501 | dBm | ss_cold point=high9.2 |
-| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | -24.737 | -24.591 | dBc | ss_cold point=high9.2 |
-| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | 0.0084434 | 0.0073461 | % | ss_cold |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | 0.00011807 | 0.00024044 | % | ss_cold point=high9.2 |
+| Output power into 50 ohm with RATIO = 1, band edges | -14.5 | -14.501 | dBm | ss_cold point=high9.2 |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | -24.729 | -24.591 | dBc | ss_cold point=high9.2 |
+| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | 0.0063823 | 0.0073461 | % | ss_cold |
