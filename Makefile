@@ -13,7 +13,7 @@ DRAWN   := enf_gilbert enf_ppf
 # function bench at the typical corner
 all: function
 
-function:
+function: layout
 	signoff sim $(CONFIG) function --corner tt
 
 # the README's test command, run by CI

@@ -19,7 +19,9 @@ def body():
         lines = bench.circuit(fin, range_pin, code[0], code[1], start="op")
         return {"whole": bench.transient_deck("whole", lines, bench.settled_stop_ns(fin), bench.OUTPUT_NODES)}
 
-    parameters, table, code, binary = model_blocks.extract(fin, range_pin, bench.report, beside=whole_deck)
+    # fin/3 does not depend on the supply terms, so the ripple loop run is left out
+    parameters, table, code, binary = model_blocks.extract(fin, range_pin, bench.report, beside=whole_deck,
+                                                           loops=("loop", "loop_i", "loop_q"))
     model_blocks.write_parameters(bench.folder() / "enf_model.par", parameters, table)
     model = model_blocks.model_figures(binary, parameters, table)
     whole = bench.lock_and_tones(bench.read_table(bench.folder() / "whole.txt"), fin)

@@ -56,6 +56,7 @@ RIPPLE_DIVISOR = 36             # ripple at fin/36: 4 periods in the 48-period w
 BOLTZMANN_OVER_Q = 8.617333e-5
 MODEL_STEPS_PER_RF = 64
 MODEL_SETTLE_NS = 4
+ALL_LOOPS = ("loop", "loop_i", "loop_q", "loop_ripple")
 
 
 # ---------------------------------------------------------------------------
@@ -637,8 +638,12 @@ class Fit:
 # ---------------------------------------------------------------------------
 # parameters of one corner and sample
 # ---------------------------------------------------------------------------
-def extract(fin, range_pin, report, trim_name="trim", beside=None):
+def extract(fin, range_pin, report, trim_name="trim", beside=None, loops=ALL_LOOPS):
     """Every block run at fin; returns (parameters, filter table, code, compiled model).
+
+    loops names the loop runs made: all four for the whole model, or the nominal run alone
+    where only the model's fin/3 is read (see the agree bench); without the raised runs
+    the fit has the nominal run only, and without the ripple run the supply terms stay 0.
 
     beside(code), where given, returns more decks {name: lines} that need only the
     trimmed code: they run alongside the block runs, and extract waits for them."""
@@ -652,16 +657,18 @@ def extract(fin, range_pin, report, trim_name="trim", beside=None):
     try:
         front_i, front_q = blocks.front(code)
         source = blocks.source()
-        found = blocks.loops({"loop": (None, 0.0),
-                              "loop_i": ({"i": (RAISE - 1) * emf_level * gain_i * front_i}, 0.0),
-                              "loop_q": ({"q": (RAISE - 1) * emf_level * gain_q * front_q}, 0.0),
-                              "loop_ripple": (None, RIPPLE_PEAK)})
+        plans = {"loop": (None, 0.0),
+                 "loop_i": ({"i": (RAISE - 1) * emf_level * gain_i * front_i}, 0.0),
+                 "loop_q": ({"q": (RAISE - 1) * emf_level * gain_q * front_q}, 0.0),
+                 "loop_ripple": (None, RIPPLE_PEAK)}
+        found = blocks.loops({name: plans[name] for name in loops})
     finally:
         for job in started:
             bench.reap(job)
     for job in started:
         bench.finish(job)
-    nominal, raised_i, raised_q, rippled = (found[name] for name in ("loop", "loop_i", "loop_q", "loop_ripple"))
+    nominal = found["loop"]
+    raised = [found[name] for name in ("loop_i", "loop_q") if name in found]
 
     temperature = float(bench.setting("temp"))
     thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
@@ -688,21 +695,23 @@ def extract(fin, range_pin, report, trim_name="trim", beside=None):
              "out_swing": out_swing, "out_linear": out_linear,
              "out_pole": NO_POLE, "out_tail": 0.0, "out_rf_re": 0.0, "out_rf_im": 0.0}
     binary = compile_model()
-    fit = Fit(binary, fixed, [nominal, raised_i, raised_q], fin)
+    fit = Fit(binary, fixed, [nominal] + raised, fin)
     values, clock_error, out_error = fit.run(start)
     parameters = dict(fixed, **values)
 
     # supply: amplitude and delay per volt from the ripple run's sidebands (sin() on
     # VCC, so the ripple's phasor is -j times its peak)
-    parameters["supply_gain"], parameters["supply_delay"] = supply_sensitivity(
-        *rippled["sidebands"], -1j * RIPPLE_PEAK, 2 * fin / 3)
+    if "loop_ripple" in found:
+        parameters["supply_gain"], parameters["supply_delay"] = supply_sensitivity(
+            *found["loop_ripple"]["sidebands"], -1j * RIPPLE_PEAK, 2 * fin / 3)
 
     figures = {"s2d_out_ohm": source.real, "s2d_out_reactance_ohm": source.imag, "fit_runs": fit.count,
                "fit_clock_rms": float(np.sqrt(np.mean(clock_error ** 2))),
                "fit_out_rms_np": float(np.sqrt(np.mean(out_error ** 2)))}
     figures.update({f"model_{name}": value for name, value in parameters.items() if name not in ("fin", "step", "source_emf")})
-    for label, found in (("loop", nominal), ("loop_i", raised_i), ("loop_q", raised_q)):
-        figures.update({f"{label}_{key}": found["out_dbc"][key] for key in ("third_dbc", "fin_dbc", "image_dbc")})
+    for label in ("loop", "loop_i", "loop_q"):
+        if label in found:
+            figures.update({f"{label}_{key}": found[label]["out_dbc"][key] for key in ("third_dbc", "fin_dbc", "image_dbc")})
     figures["loop_pout_dbm"] = power_dbm(nominal["out_dbc"]["fout_v"])
     figures["loop_clock_third_dbc"] = dbc(abs(nominal["clock"][1]), abs(nominal["clock"][2]))
     figures["loop_clock_image_dbc"] = dbc(abs(nominal["clock"][4]), abs(nominal["clock"][2]))

@@ -28,7 +28,6 @@ sg13_lv_nmos, rppd and cap_cmim devices.
                                                           └─► cascode ─► RFOUT   (enf_outbuf)
  IBIAS ─► enf_bias: gate line vbn, vb_in, vb_gm, vppf (switched by IBIAS; open = power-down)
 ```
-```
 
 The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 `enf_div2` and `enf_top` only wire them.
