@@ -240,7 +240,7 @@ through 1 kohm. The benches are listed below.
 | ppf_trim | command (enf_ppf.toml) | the extracted filter between enf_s2d and both Gilbert cells, AC search over the 64 codes in each range | trim_error, code_i, code_q |
 | bias_loop | deck | closed-loop AC response of the gate-line follower loop | peaking_db |
 | model | command | the model's block runs at the row's point (trim search, front end, input buffer output impedance, four loop runs), the fit, and the model in Icarus through the filter table | image_dbc, third_dbc, fin_dbc, pout_dbm of the model, the loop runs' own transistor figures, every parameter |
-| agree | command | for one corner and mismatch sample: the model bench's runs and the model, then the whole circuit at 9.2 GHz after the same trim | third_delta_db, both fin/3 figures and both FFT floors |
+| agree | command | for one corner and mismatch sample: the model bench's runs less the ripple loop run (fin/3 does not use the supply terms) and the model, then the whole circuit at 9.2 GHz after the same trim | third_delta_db, both fin/3 figures and both FFT floors |
 
 The ratio is taken from interpolated zero crossings a whole number of fin/3
 periods apart (2M periods of fout, M of the LO), after a settle test that
