@@ -16,8 +16,10 @@ all: function
 function: layout
 	signoff sim $(CONFIG) function --corner tt
 
-# the README's test command, run by CI
-test: pytest signoff
+# the README's test command, run by CI; the CPU table comes last, with the
+# estimate for two cores from the CPU time of all that ran
+test:
+	$(PYTHON) benches/cpu_table.py --run build/signoff -- $(MAKE) --no-print-directory pytest signoff CPU_TABLE=no
 
 pytest:
 	$(PYTHON) -m pytest -q enfmeas layout/tests benches/tests
@@ -27,8 +29,10 @@ signoff: layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
-	echo "---- ngspice CPU time (benches/cpu_table.py) ----"; \
-	$(PYTHON) benches/cpu_table.py build/signoff || status=1; \
+	if [ "$(CPU_TABLE)" != no ]; then \
+	    echo "---- ngspice CPU time (benches/cpu_table.py) ----"; \
+	    $(PYTHON) benches/cpu_table.py build/signoff || status=1; \
+	fi; \
 	exit $$status
 
 # drawn blocks: Magic writes the GDS, gds_post.py adds the rppd markers;

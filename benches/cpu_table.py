@@ -9,11 +9,19 @@ configuration, rows, mismatch samples and planted faults included, with the
 total and the machine's core count. A run's time is its process's CPU time
 where the bench appended it to the log, else ngspice's analysis time.
 
+With --run, it first runs the command after "--" (CI's make of the tests and
+the sign-off), takes the CPU time of all that the command ran, and prints
+beside the total the wall time that two cores would need: the ngspice total
+over two, plus the rest of the command's CPU time taken as serial.
+
 usage: cpu_table.py [SIGNOFF_FOLDER]
+       cpu_table.py --run SIGNOFF_FOLDER -- COMMAND...
 """
 
 import os
 import re
+import resource
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -120,7 +128,20 @@ def cores():
         return os.cpu_count()
 
 
-def main(folder):
+def two_core_lines(ngspice_seconds, command_seconds):
+    """The two-core estimate: ngspice over two cores, the rest of the command serial."""
+    rest = command_seconds - ngspice_seconds
+    if rest < 0:
+        raise CpuError(f"the command's CPU time ({command_seconds / 60:.1f} min) is less than its ngspice logs' "
+                       f"({ngspice_seconds / 60:.1f} min): some runs were not waited for, and no estimate is made")
+    estimate = ngspice_seconds / 2 + rest
+    return [f"CPU time of the whole command: {command_seconds / 60:.1f} min, of which ngspice {ngspice_seconds / 60:.1f}"
+            f" and the rest {rest / 60:.1f}",
+            f"estimate for two cores: {estimate / 60:.1f} min (ngspice {ngspice_seconds / 60:.1f} / 2 + the rest"
+            f" {rest / 60:.1f})"]
+
+
+def main(folder, command_seconds=None):
     folder = Path(folder)
     lines = []
     spec = folder / "ennfrac" / "spec"
@@ -136,12 +157,41 @@ def main(folder):
     lines += ["", f"ngspice runs timed by their process's CPU time: {kinds.get('cpu', 0)}; by ngspice's analysis "
               f"time (wall-clock, an upper bound), the decks that signoff runs: {kinds.get('analysis', 0)}",
               f"total ngspice CPU: {total / 60:.1f} min on a machine with {cores()} cores"]
+    if command_seconds is not None:
+        lines += two_core_lines(total, command_seconds)
     print("\n".join(lines))
 
 
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def command_cpu(command):
+    """(status, CPU seconds) of a command and every process that it ran and waited for."""
+    before = children_seconds()
+    status = subprocess.call(command)
+    return status, children_seconds() - before
+
+
+def run_and_table(folder, command):
+    """Runs the command, then prints the tables with the two-core estimate; the command's status."""
+    status, seconds = command_cpu(command)
+    sys.stdout.flush()
+    print("---- ngspice CPU time (benches/cpu_table.py) ----")
+    main(folder, seconds)
+    return status
+
+
 if __name__ == "__main__":
+    arguments = sys.argv[1:]
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+        if arguments[:1] == ["--run"]:
+            if len(arguments) < 4 or arguments[2] != "--":
+                print("usage: cpu_table.py --run SIGNOFF_FOLDER -- COMMAND...", file=sys.stderr)
+                sys.exit(2)
+            sys.exit(run_and_table(arguments[1], arguments[3:]))
+        main(arguments[0] if arguments else "build/signoff")
     except (CpuError, OSError) as error:
         print(f"cpu_table: {error}", file=sys.stderr)
         sys.exit(1)

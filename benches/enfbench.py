@@ -49,6 +49,11 @@ POWER_UP_WINDOW_NS = 68
 # From the operating point the quads start with the LO static, and npn13G2 self-heating
 # (about 5 ns) relaxes from there: three time constants before the window.
 SETTLE_NS = 16
+# Looser absolute tolerances in the transients: 0.1 uA is a thousandth of the least
+# bias branch, and 100 uV under every tone read. On the spurs run at tt, 9.2 GHz,
+# they took 17 % of the iterations away and moved no figure by 0.01 dB; 1 uA moved
+# the image by 0.4 dB. The standby run, which reads microamperes, keeps the defaults.
+TRANSIENT_TOLERANCES = ".options abstol=1e-7 vntol=1e-4"
 # The direct Newton attempt at the whole circuit's operating point always fails and
 # gmin stepping finds it: skipping the attempt saves a quarter of a trim search's
 # iterations and gives the same AC results to the last digit.
@@ -289,15 +294,15 @@ def control(commands):
     return [".control", "set wr_singlescale", "set wr_vecnames", *commands, "rusage everything", ".endc"]
 
 
-def transient_deck(name, lines, stop_ns, saves, max_step_ps=MAX_STEP_PS):
+def transient_deck(name, lines, stop_ns, saves, max_step_ps=MAX_STEP_PS, tolerances=TRANSIENT_TOLERANCES):
     """A transient deck of the testbench that writes the saved nodes to NAME.txt."""
-    return lines + [".save " + " ".join(saves),
+    return lines + ([tolerances] if tolerances else []) + [".save " + " ".join(saves),
                     *control([f"tran 1p {stop_ns}n 0 {max_step_ps:.3g}p", f"wrdata {name}.txt " + " ".join(saves)])]
 
 
-def transient(name, lines, stop_ns, saves, max_step_ps=MAX_STEP_PS):
+def transient(name, lines, stop_ns, saves, max_step_ps=MAX_STEP_PS, tolerances=TRANSIENT_TOLERANCES):
     """A transient of the testbench, returning the table of the saved nodes."""
-    run(name, transient_deck(name, lines, stop_ns, saves, max_step_ps))
+    run(name, transient_deck(name, lines, stop_ns, saves, max_step_ps, tolerances))
     return read_table(folder() / f"{name}.txt")
 
 
@@ -306,13 +311,13 @@ def power_up_step_ps(fin):
 
 
 def power_up_stop_ns(fin):
-    """End of a power-up whose ratio is read: the window's opening and its 48 periods."""
-    return math.ceil(POWER_UP_WINDOW_NS + MAX_PERIODS * 3 / fin * 1e9)
+    """End of a power-up whose ratio is read: the window's opening and its 16 periods."""
+    return math.ceil(POWER_UP_WINDOW_NS + WINDOW_PERIODS * 3 / fin * 1e9)
 
 
-def settled_stop_ns(fin):
+def settled_stop_ns(fin, periods=None):
     """End of a run from the operating point: the settling allowance and the window, at most 40 ns."""
-    return min(40, math.ceil(SETTLE_NS + MAX_PERIODS * 3 / fin * 1e9))
+    return min(40, math.ceil(SETTLE_NS + (periods or WINDOW_PERIODS) * 3 / fin * 1e9))
 
 
 def trim_deck(range_pin, codes, name):
@@ -400,19 +405,24 @@ def main(body):
 OUTPUT_NODES = ["v(load)", "v(xdut.loip)", "v(xdut.loin)"]
 MAX_PERIODS = 48        # one slipped cycle then reads at least 1/(2*48) = 1.04 %
 MIN_PERIODS = 16
+# Spectra and power-ups read 16 periods: against 48 on the 4fd818e runs, every tone
+# moved by 0.18 dB at most and every ratio error stayed under 0.0011 %
+# (doc/notes/run-time-and-output-2fout.md). The enable run keeps 48, since its
+# window opens while vb_gm still settles.
+WINDOW_PERIODS = 16
 
 
-def window(table, fin, settled_only=True):
+def window(table, fin, settled_only=True, most=MAX_PERIODS):
     """Settle time (s, or None) and the last whole fin/3 periods after it, as (settled, start, periods).
 
     With settled_only, a divider that has not settled before the window raises, so that
     no spur figure is ever taken from it.
     """
     return measurement_window(column(table, "time"), column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)"),
-                              fin, MIN_PERIODS, MAX_PERIODS, settled_only)
+                              fin, MIN_PERIODS, most, settled_only)
 
 
-def lock(table, fin, settled_only=False, harmonic=2):
+def lock(table, fin, settled_only=False, harmonic=2, most=MAX_PERIODS):
     """Ratio error and lock time, and the window's start.
 
     A run that never settles still gives its ratio over the last 16 fin/3 periods (a slip
@@ -422,7 +432,7 @@ def lock(table, fin, settled_only=False, harmonic=2):
     time = column(table, "time")
     out = column(table, "v(load)")
     divided = column(table, "v(xdut.loip)") - column(table, "v(xdut.loin)")
-    settled, start, periods = window(table, fin, settled_only)
+    settled, start, periods = window(table, fin, settled_only, most)
     if settled is None or settled > start:
         print(f"settle test: the divider has not settled before the window at {start * 1e9:.2f} ns")
     stop = start + periods * 3 / fin
@@ -433,13 +443,13 @@ def lock(table, fin, settled_only=False, harmonic=2):
     return figures, start
 
 
-def lock_and_tones(table, fin, harmonic=2):
+def lock_and_tones(table, fin, harmonic=2, most=WINDOW_PERIODS):
     """Figures of one locked run: ratio error, lock time, spurs and output power.
 
     Only a settled divider gives them; otherwise MeasurementError stops the bench.
     harmonic is the output's harmonic of fin/3, as in lock().
     """
-    figures, start = lock(table, fin, settled_only=True, harmonic=harmonic)
+    figures, start = lock(table, fin, settled_only=True, harmonic=harmonic, most=most)
     tones = spurs(column(table, "time"), column(table, "v(load)"), fin, start, figures["window_periods"], harmonic)
     figures.update({name: value for name, value in tones.items() if name != "fout_v"})
     figures["pout_dbm"] = power_dbm(tones["fout_v"])

@@ -36,16 +36,17 @@ rload  load    0  50
 
 xdut vcc 0 rfin rfout ibias range ratio ci0 ci1 ci2 cq0 cq1 cq2 enf_top
 
-* the ratio window opens 18 ns after the ramp (68 ns) and holds 48 periods;
-* 24 steps an input period, as the command benches' power-ups
+* the ratio window opens 18 ns after the ramp (68 ns) and holds 16 periods;
+* 24 steps an input period and the tolerances of the command benches' power-ups
+.options abstol=1e-7 vntol=1e-4
 .save v(load) v(xdut.loip) v(xdut.loin) i(vcc)
-.tran 1p 92n 0 6.94p
+.tran 1p 76n 0 6.94p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran idd_avg avg i(vcc) from=72n to=92n
+meas tran idd_avg avg i(vcc) from=68n to=76n
 let idd_ma = -1000*idd_avg
 print idd_ma
 wrdata function.txt v(load) v(xdut.loip) v(xdut.loin)

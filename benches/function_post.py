@@ -13,7 +13,7 @@ FIN = 6.0e9
 
 def body():
     table = read_table(bench.folder() / "function.txt")
-    figures, _ = bench.lock(table, FIN)
+    figures, _ = bench.lock(table, FIN, most=bench.WINDOW_PERIODS)
     bench.report(figures)
 
 

@@ -321,9 +321,9 @@ class Blocks:
 
     def loop_deck(self, name, step=None, ripple=0.0):
         lines = loop_lines(self.fin, self.pins, self.drive, step, ripple)
-        commands = self.settings() + [f"tran 1p {bench.settled_stop_ns(self.fin)}n 0 {bench.MAX_STEP_PS}p",
+        commands = self.settings() + [f"tran 1p {bench.settled_stop_ns(self.fin, WINDOW_PERIODS)}n 0 {bench.MAX_STEP_PS}p",
                                       f"wrdata {name}.txt " + " ".join(LOOP_SAVES)]
-        return lines + [".save " + " ".join(LOOP_SAVES)] + bench.control(commands)
+        return lines + [bench.TRANSIENT_TOLERANCES, ".save " + " ".join(LOOP_SAVES)] + bench.control(commands)
 
     def loops(self, runs):
         """The loop runs {name: (step, ripple)}, side by side; returns {name: measurements}."""

@@ -97,8 +97,9 @@ def trial_deck(search, level):
     lines = bench.circuit(search.fin, search.range_pin, *search.code, start="op", emf=bench.source_emf(level))
     stop_ns = bench.SETTLE_NS + WINDOW_PERIODS * 3 / search.fin * 1e9
     name = trial_name(search, level)
+    # the published curve was taken with the default tolerances
     return name, bench.transient_deck(name, lines, f"{stop_ns:.4f}", bench.OUTPUT_NODES,
-                                      bench.power_up_step_ps(search.fin))
+                                      bench.power_up_step_ps(search.fin), tolerances=None)
 
 
 def judge(search, level, name):

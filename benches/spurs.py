@@ -23,7 +23,7 @@ def measure(fin, range_pin, code_i, code_q, name, emf=bench.SOURCE_EMF_V):
     table = bench.transient(name, lines, bench.settled_stop_ns(fin), bench.OUTPUT_NODES + CLOCK_NODES)
     figures = bench.lock_and_tones(table, fin)
 
-    _, start, periods = bench.window(table, fin)
+    _, start, periods = bench.window(table, fin, most=bench.WINDOW_PERIODS)
     time = column(table, "time")
     clock = column(table, "v(xdut.ckp)") - column(table, "v(xdut.ckn)")
     figures["duty_pct"] = duty_pct(time, column(table, "v(load)"), fin, start, periods)

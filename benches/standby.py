@@ -24,7 +24,7 @@ def body():
     ratio = bench.ratio_pin()
     print(f"RATIO = {ratio}")
     lines = bench.circuit(FIN, 0, 4, 4, start="op", emf=0, ibias=BIAS_SOURCE, ratio=ratio)
-    table = bench.transient("standby", lines, STOP_US * 1000, SAVES, MAX_STEP_PS)
+    table = bench.transient("standby", lines, STOP_US * 1000, SAVES, MAX_STEP_PS, tolerances=None)
     time = column(table, "time")
     current = supply_current_at_end(time, column(table, "i(vcc)"), TAIL_US * 1e-6)
 

@@ -13,7 +13,7 @@ def body():
     lines = bench.circuit(fin, range_pin, code_i, code_q, start="ramp")
     table = bench.transient("startup", lines, bench.power_up_stop_ns(fin), bench.OUTPUT_NODES,
                             bench.power_up_step_ps(fin))
-    figures, _ = bench.lock(table, fin)
+    figures, _ = bench.lock(table, fin, most=bench.WINDOW_PERIODS)
     bench.report(figures)
 
 

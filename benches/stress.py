@@ -19,8 +19,10 @@ from enfmeas.stress import largest, largest_vce
 from enfmeas.waves import column
 
 FIN = 6.0e9
-# power-up to 50 ns, lock by 41 ns, then 30 ns of locked operation
-STOP_NS = 80
+# power-up to 50 ns, lock by 41 ns, then 20 ns of locked operation; every
+# largest voltage falls at the ramp's end, and the 4fd818e runs cut at 70 ns
+# read each within 0.3 mV of the 80 ns ones
+STOP_NS = 70
 
 
 def conditions():

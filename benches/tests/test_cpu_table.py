@@ -71,3 +71,28 @@ def test_no_logs_fails(tmp_path):
     (tmp_path / "ennfrac/spec").mkdir(parents=True)
     with pytest.raises(cpu_table.CpuError, match="no ngspice log"):
         cpu_table.collect(tmp_path)
+
+
+def test_two_core_estimate(signoff, capsys):
+    cpu_table.main(signoff, command_seconds=606 + 120)
+    printed = capsys.readouterr().out
+    assert "estimate for two cores: 7.0 min (ngspice 10.1 / 2 + the rest 2.0)" in printed
+
+
+def test_two_core_estimate_refuses_missing_runs(signoff):
+    with pytest.raises(cpu_table.CpuError, match="not waited for"):
+        cpu_table.main(signoff, command_seconds=300)
+
+
+def test_command_cpu_counts_its_children():
+    burn = "import time\nend = time.process_time() + 0.5\nwhile time.process_time() < end: pass\n"
+    status, seconds = cpu_table.command_cpu([sys.executable, "-c", burn + "raise SystemExit(3)"])
+    assert status == 3
+    assert 0.45 <= seconds < 5
+
+
+def test_run_prints_the_estimate(tmp_path, capsys):
+    ngspice_log(tmp_path / "ennfrac/spec/function/tt/run.log", 0.001)
+    status = cpu_table.run_and_table(tmp_path, [sys.executable, "-c", "pass"])
+    assert status == 0
+    assert "estimate for two cores:" in capsys.readouterr().out

@@ -226,14 +226,14 @@ through 1 kohm. The benches are listed below.
 
 | bench | kind | what it runs | prints |
 |---|---|---|---|
-| function | deck + post | power-up (VCC ramp 50 ns) at 6.0 GHz, low range, code 4/4, 92 ns | ratio_error_pct, idd_ma, lock_ns |
-| spurs | command | AC trim search (the 15 code pairs of the cross through code 4 swept, the other 49 composed from them, the near-best swept too), then the whole circuit from its operating point with the chosen code, 40 ns (32 ns at 9.2 GHz) | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q; RFOUT's duty_pct, and the clock lines' mean, fundamental, 2 fout tone (dB, phase, in-phase part in mV) and duty at zero |
+| function | deck + post | power-up (VCC ramp 50 ns) at 6.0 GHz, low range, code 4/4, 76 ns | ratio_error_pct, idd_ma, lock_ns |
+| spurs | command | AC trim search (the 15 code pairs of the cross through code 4 swept, the other 49 composed from them, the near-best swept too), then the whole circuit from its operating point with the chosen code, 16 ns and 16 fin/3 periods (22 ns at 9.2 GHz, 27 ns at 4.5 GHz) | ratio_error_pct, third_dbc, fin_dbc, image_dbc, pout_dbm, floor_dbc, code_i, code_q; RFOUT's duty_pct, and the clock lines' mean, fundamental, 2 fout tone (dB, phase, in-phase part in mV) and duty at zero |
 | neighbours | command | the same trim search, then four runs side by side with CI or CQ moved by one step | image at each neighbouring code, image_max_dbc |
 | ripple | command | trim, then 30 mVpp 250 MHz on VCC at 6.0 GHz, 16 ns window | sideband_dbc |
-| startup | command | power-up at a band edge with extreme codes, no trim, 100 ns (84 ns at 9.2 GHz) | ratio_error_pct, lock_ns |
-| stress | command | power-up to lock at the row's supply and input level (6.0 GHz, low range, code 4/4, or the row's setting), 80 ns | vce_max_v, lv_max_v, vbc_max_v, vce_min_v after the ramp, and the devices that set them |
+| startup | command | power-up at a band edge with extreme codes, no trim, 79 ns (74 ns at 9.2 GHz) | ratio_error_pct, lock_ns |
+| stress | command | power-up to lock at the row's supply and input level (6.0 GHz, low range, code 4/4, or the row's setting), 70 ns | vce_max_v, lv_max_v, vbc_max_v, vce_min_v after the ramp, and the devices that set them |
 | third_mode | command | the trim search, then the whole circuit from its operating point with RATIO = 1 | ratio_error_pct against fin/3, pout_dbm, second_dbc (2/3 fin), fin_dbc, idd_ma |
-| mode_switch | command | trim at 6.0 GHz, low range, then from the operating point RATIO 0 to 1 while locked, a window of 16 fin/3 periods before the edge and one 14 ns after it | the ratio error in each window and their worst |
+| mode_switch | command | trim at 6.0 GHz, low range, then from the operating point RATIO 0 to 1 and back to 0 while locked, a window of 16 fin/3 periods before the first edge and one 14 ns after each edge | the ratio error in each of the three windows and their worst |
 | standby | command | from the operating point IBIAS falls to 0 (open) with RFIN off, 4 us | idd_standby_ua at the end, vbn_end_mv |
 | enable | command | from the power-down operating point with VCC and RFIN on, IBIAS steps 0 to 100 uA in 1 ns, at the row's setting | ratio_error_pct, lock_ns from the step, vce_max_v, lv_max_v, the island's least voltage |
 | gilbert | deck (enf_gilbert.toml) | one extracted cell driven through the filter's branch impedance and latch-like LO sources into enf_mixload, 9.2 GHz | conv_gain_db |
@@ -244,8 +244,10 @@ through 1 kohm. The benches are listed below.
 
 The ratio is taken from interpolated zero crossings a whole number of fin/3
 periods apart (2M periods of fout, M of the LO), after a settle test that
-requires every LO period to lie within 0.2 % of 3/fin to the end of the run;
-at most 48 periods are used, so one slipped cycle reads at least 1 %. Spurs
+requires every LO period to lie within 0.2 % of 3/fin to the end of the run.
+The window holds the last 16 periods of a spectrum or a power-up, so one
+slipped cycle reads at least 3 %, and at most 48 in the enable run, whose
+window opens while the gm bias still settles. Spurs
 come from a transform over the same window of whole fin/3 periods, and only
 from a divider that settled before that window: otherwise the spurs and
 ripple benches stop with the reason, and no spur figure is printed. In a
@@ -258,7 +260,9 @@ the KLU solver. A spectrum takes a 3 ps largest step; a power-up, which reads
 only the ratio, the lock time and device voltages, takes 24 steps an input
 period (9.3 ps at 4.5 GHz, 4.5 ps at 9.2 GHz). The step count of every transient is its length
 over that step, so these choices set the run time; they were admitted by the
-before-and-after runs in doc/notes/solver-settings.md.
+before-and-after runs in doc/notes/solver-settings.md. Every transient but the
+standby run's also takes abstol 1e-7 and vntol 1e-4, which took 9 to 17 % of
+the Newton iterations away (doc/notes/run-time-and-output-2fout.md).
 
 The real-number model, model/enf_model.sv, runs in Icarus (iverilog -g2012,
 no warning) and reads its parameters from a file that the model and agree
