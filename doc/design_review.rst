@@ -14,7 +14,8 @@ working concrete cases by hand arithmetic. A second review of the plan added
 cases S1 to S3, a review of the first circuit added C1 to C6, and the review
 of the second release's plan added M1 to M5, and a review of the 4/3 fin
 tone under mismatch added D1 to D6. T1 to T7 are the run-time cuts
-made against M4, each with the comparison that admitted it. Each row gives the failing case, its severity, the fix and the
+made against M4, each with the comparison that admitted it. A review of the
+drawing and run-time plan added E1 to E5. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. Every run named here is a bench of
 ``signoff/ennfrac.toml`` or a pytest case of ``enfmeas``; a row that is not
 covered yet says so and is listed in ``signoff/pending``.
@@ -410,3 +411,59 @@ covered yet says so and is listed in ``signoff/pending``.
        by up to 2.33 dB, so the window stays at 48 periods.
      - ``doc/notes/loop-run-window.md`` (agree and model at the three
        corners, both windows side by side).
+   * - E1
+     - The sign-off does not fit two cores of the slower machine (275.5
+       CPU-minutes of ngspice at 4fd818e there), and each drawn leaf makes
+       every transient slower.
+     - serious
+     - Cuts before drawing, each measured against 4fd818e on one machine:
+       16-period windows in spectra and power-ups, stress to 70 ns,
+       abstol 1e-7 and vntol 1e-4 in transients, the agree bench without
+       its ripple loop run. The budget is 0.60 of 4fd818e's CPU; each
+       leaf's extraction is to be timed on the 4 ns spurs deck before the
+       next is drawn.
+     - ``benches/cpu_table.py`` at the end of ``make test`` (total and the
+       two-core estimate); ``doc/notes/run-time-and-output-2fout.md``
+       (every lever, kept or rejected, with its figures). Not met yet:
+       ``budget-cpu-0.60`` in ``signoff/pending``.
+   * - E2
+     - The clock chain's block rows cannot fail where the loop fails: an
+       ideal 0 to 5 mA square gives about 0.3 V pk against a 0.12 V
+       limit, and the latch row left out the start-up walk's clocks and
+       the upper-sideband guard.
+     - serious
+     - The rows of the drawn loop: the mixer load driven by the extracted
+       Gilbert cells at -10 dBm, the latch over the walk's clocks and
+       refusing 0.1 V pk from 9 to 18.4 GHz, LO I/Q within 0.5 degrees.
+     - Not built yet: the enf_latch and enf_mixload configurations of the
+       loop's drawing (``loop-drawn`` in ``signoff/pending``).
+   * - E3
+     - The output stage's own 2 fout (-24.4 dBc at tt on a symmetric drive)
+       is held by no row, and the nominal image is that tone cancelled by
+       the clock lines' own 2 fout.
+     - serious
+     - Tried, not applied: a 0.8 mA bleed under the RFOUT-side cascode and
+       0.32 pF from the tail to its emitter bring the stage's own tone to
+       -36.8, -37.8 and -35.0 dBc (blk_outbuf, tt, ss_cold, ff_hot), but
+       the whole circuit's 4/3 fin is then set by the clock lines' own
+       2 fout, the filter's residual at the trimmed code, and the 6-sample
+       row ``image_mismatch_margin`` fails.
+     - ``doc/notes/outbuf-own-2fout.md`` (block and whole-circuit runs,
+       30 samples with and without the change); ``outbuf-own-2fout`` in
+       ``signoff/pending``.
+   * - E4
+     - Each changed or extracted netlist deals the mismatch samples anew.
+     - serious
+     - A mismatch row that moves by more than 1 dB across a netlist change
+       is judged on the 30-sample run before a cause is named.
+     - ``make mismatch`` before and after each change; the 30-sample runs
+       with and without the output-stage change are in
+       ``doc/notes/outbuf-own-2fout.md``.
+   * - E5
+     - The sequencer's pass figure would fail a correct sequencer, and its
+       runs would not fit the budget.
+     - serious (Release 3)
+     - Compare with the AC code at the operating fin; fin/3 divided by 16,
+       CI and CQ decided together, within about 60 ns of lock; runs
+       counted before landing; its translator fed from the LO Q followers.
+     - The sequencer's own rows, when it is built (Release 3).

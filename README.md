@@ -127,24 +127,32 @@ on the circuit of ad0825e, also before those circuits; not rerun since).
 
 Outside CI, `make mismatch` runs the spurs bench on 30 mismatch samples at tt,
 9.2 GHz, extracted core, and writes one row a sample to doc/mismatch.csv. The
-table below gives its worst and median figures on the circuit of 658b030
-(the run of doc/notes/clock-line-duty.md). The 4/3 fin tone stays at or under
+table below gives its worst and median figures at f1433f9 (the circuit of
+4fd818e with the 16-period spectrum window). The 4/3 fin tone stays under
 -25 dBc in every sample, since the output pair takes the clock lines through
-AC couplings and their offset no longer moves RFOUT's crossings.
+AC couplings and their offset no longer moves RFOUT's crossings. The
+circuit of 658b030 read the same figures within 0.04 dB on the 48-period
+window.
 
 | figure | worst | sample | median |
 |---|---|---|---|
-| ratio error % | 0.0003602 | 3 | 0.0001059 |
-| fin/3 dBc | -24.46 | 8 | -30.99 |
-| fin dBc | -30.23 | 16 | -35.3 |
-| 4/3 fin dBc | -26.13 | 24 | -32.4 |
+| ratio error % | 0.0006882 | 15 | 0.0003562 |
+| fin/3 dBc | -24.42 | 8 | -30.96 |
+| fin dBc | -30.19 | 16 | -35.29 |
+| 4/3 fin dBc | -26.12 | 24 | -32.39 |
 | pout dBm | -15.77 | 21 | -15 |
-| RFOUT duty % | 51.12 | 21 | 50.07 |
-| clock mean mV | 12.52 | 14 | 0.4048 |
-| clock fundamental mV | 117.4 | 27 | 134.1 |
-| clock 2 fout dB | -20.36 | 20 | -23.21 |
-| clock 2 fout in phase mV | -7.649 | 30 | -1.756 |
-| clock duty % | 52.96 | 14 | 49.96 |
+| RFOUT duty % | 51.13 | 21 | 50.07 |
+| clock mean mV | 12.52 | 14 | 0.4136 |
+| clock fundamental mV | 117.3 | 27 | 134.1 |
+| clock 2 fout dB | -20.36 | 20 | -23.22 |
+| clock 2 fout in phase mV | -7.653 | 30 | -1.762 |
+| clock duty % | 52.96 | 14 | 49.97 |
+
+The same run with the output stage's own 2 fout taken down to -37 dBc
+(a change tried and not applied) read the 4/3 fin tone at -21.4 dBc worst
+and -25.4 dBc median: the stage's own tone cancels most of the clock lines'
+in-phase 2 fout, which the filter's residual at the trimmed code sets
+(doc/notes/outbuf-own-2fout.md).
 
 ## 3. Use
 

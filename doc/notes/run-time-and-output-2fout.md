@@ -37,25 +37,57 @@ agree bench's extraction and fit in Python and Icarus on that run's own
 ngspice logs and tables, and a truncation of each run's waveform at an
 earlier stop time gives exactly what a shorter run would have written.
 
-| lever | effect on figures | CPU saved | kept |
+Each lever was then run on one bench at one corner with `signoff sim` and
+compared with the 4fd818e run by ngspice's own count of Newton iterations,
+which, unlike CPU seconds, does not depend on how loaded the machine is (with
+six to fourteen processes on the 8 cores a run's CPU time per iteration moved
+by up to a third).
+
+| lever | effect on figures | iterations | kept |
 |---|---|---|---|
-| agree without the ripple loop run | the model's fin/3 and third_delta_db equal to every printed digit at all six samples (the supply terms act only with ripple on VCC) | 50 s a run, 5.0 min in all | yes |
+| agree without the ripple loop run | the model's fin/3 and third_delta_db equal to every printed digit at all six samples (the supply terms act only with ripple on VCC) | 36 000 of 210 000 a sample | yes |
+| spectra read 16 fin/3 periods, not 48 (spurs, third_mode, neighbours, agree's whole-circuit run: 22 ns at 9.2 GHz, 27 at 4.5, 24 at 6.5, in place of 32 to 40) | on the waveforms of all 22 spurs, 6 third_mode, 4 neighbours and 6 agree runs: every tone and pout within 0.18 dB, ratio errors at most 9.1e-4 % (at most 3.6e-4 % before), FFT floors up to 10 dB higher and still 55 dB or more under each tone | spurs at tt, 9.2 GHz: 38 842 to 26 824 | yes |
+| power-ups read 16 periods from 68 ns (startup 79 ns at 4.5 GHz and 74 at 9.2, function 76 ns, in place of 100, 84 and 92) | startup ratio errors at most 0.0010 % over the 24 runs (0.00067 % before), lock times equal; function at tt 0.0014 % (0.00029 % before), idd 32.68 mA (32.71) | startup at tt, low4.5_i0q7: 41 250 to 27 040 with the tolerances below | yes |
+| stress to 70 ns, not 80 | on the 9 stress runs' waveforms every largest Vce, Vbc and lv voltage within 0.3 mV (each falls at the ramp's end, 50 ns); the least Vce after 60 ns within 0.9 mV | stress at tt, 3.3 V: 42 491 to 30 791 with the tolerances | yes |
+| abstol 1e-7 and vntol 1e-4 in every transient but standby's | spurs at tt, 9.2 GHz: every tone within 0.01 dB; the agree loop runs rerun at all six samples: model fin/3 within 0.035 dB; the other benches at tt within their printed digits (table below) | 13 % (abstol 1e-8) and 17 % (1e-7) on that spurs run; 9 % on the loop runs | yes |
+| abstol 1e-6 | spurs at tt, 9.2 GHz: image moved 0.40 dB, fin/3 0.16 dB | 20 % | no |
+| reltol 2e-3 | no figure moved by 0.01 dB | 2.5 % | no (too little) |
+| enable reads 16 or 24 periods | ratio error at ss_cold 0.0048 % (16) and 0.0044 % (24) against 0.0026 %: the window opens 48 ns after the step, while vb_gm still settles | 15 to 26 % of each enable run | no |
+| a power-up window opened at 62 or 58 ns, not 68 | startup ratio errors up to 0.0022 % (62 ns) and 0.0104 % (58 ns), over the 0.01 % row, against 0.0010 %: the delays still settle after lock | 8 to 14 % | no |
+| 8 or 10 ns of settling from the operating point, not 16 | spurs fin/3 moved by up to 1.48 dB (8 ns) and 0.85 dB (10 ns) | a third of each spectrum | no |
+| the agree loop runs with 10 or 12 ns of settling | model fin/3 moved by up to 1.9 dB | 19 % of each loop run | no |
+| the operating point held balanced (LO I and LO Q shorted by a switch that opens 10 ps into the run) | the slow drift after the start is the same as from the one-sided point: fin/3 -41.64 dB 4 ns in, -40.56 dB at 16 ns, -40.49 dB at 24 ns, against -41.62, -40.58 and -40.51 | none, since the settling stays | no |
 | agree's fit on the nominal loop run alone | third_delta_db moved by up to 2.5 dB (ff_hot sample 1: 0.31 to 2.77 dB) | 150 s a run | no |
 | agree's fit on the nominal run and one raised run | up to 1.4 dB (ss_cold sample 2 with loop_i: 1.68 to 3.08 dB, over the row) | 100 s a run | no |
 | agree's loop runs with a 16 or 24-period window | third_delta_db moved by up to 0.77 dB (tt sample 1: 0.53 to 0.95 dB) | about a third of each loop run | no |
-| spurs runs with a 16-period window (22 to 27 ns in place of 32 to 40) | fin/3, fin, image and pout within 0.18 dB at all 22 runs; ratio errors up to 6.1e-4 % against 3.6e-4 %; FFT floor up to 10 dB higher, still 55 dB or more under each tone | about a third of each transient | not yet applied |
-| power-ups with a 16-period window from 68 ns (79 ns at 4.5 GHz, 74 at 9.2) | startup ratio errors at most 0.0010 % over the 24 runs (0.00067 % before), lock times equal | 12 to 21 % of each startup run | not yet applied |
 | 16 steps an input period in power-ups | ratio error 0.0037 % at tt, low4.5_i0q7 (0.0004 % at 24 steps) | 26 % | no |
-| abstol 1e-8, vntol 1e-4 | startup at tt, low4.5_i0q7: 9 % fewer iterations, ratio equal within 5e-6 %, lock one LO period later | 9 % | not yet applied |
 | bypass=1 | no change in iterations | none | no |
 
-A profile of a short whole-circuit power-up (perf) gave 30 % of the time in
-the PSP MOS model, 5 % in the kit's resistor model and 39 % in ngspice
-itself, so the lv switches and hv sinks, not the HBTs, cost most per step.
+The figures of the benches rerun at one corner with every kept lever, against
+the 4fd818e run (schematic leaves, extracted enf_ppf and enf_gilbert):
 
-The windows and tolerances above, together about 20 CPU-minutes, are not
-enough for 72.4: the estimate after them is about 100. The cut stays open in
-signoff/pending.
+| bench, corner, condition | 4fd818e | with the cuts | iterations |
+|---|---|---|---|
+| spurs, tt, high9.2 | fin/3 -40.53, fin -41.39, image -33.10 dBc, pout -14.83 dBm | -40.57, -41.42, -33.09, -14.83 | 0.69 of 4fd818e's (window alone) |
+| spurs, tt, high9.2, samples 1 to 6 | image worst -30.16 dBc (sample 4) | -30.16 | |
+| startup, tt, low4.5_i0q7 | 1.95e-4 %, lock 38.39 ns | 6.1e-4 %, 38.39 ns | 0.66 |
+| stress, tt, 3.3 V (6.0 GHz; high9.2_i0q0; +2 dBm) | Vce 1.2727, 1.2756, 1.2793 V | 1.2727, 1.2758, 1.2794 V | 0.72 |
+| enable, tt, high9.2_i7q7 | 8.9e-4 %, Vce 1.173 V | 9.0e-4 %, 1.173 V | 0.85 |
+| third_mode, tt, high9.2 | 2/3 fin -25.92 dBc, pout -13.97 dBm | -25.92, -13.98 | 0.63 |
+| neighbours, ss_cold, high9.2 | image_max -27.48 dBc | -27.46 | |
+| ripple, tt | sideband -44.450 dBc | -44.449 | |
+| model, tt, high9.2 | image -33.588, fin/3 -40.037 dBc | -33.591, -40.038 | |
+| agree, tt, samples 1 and 2 | 0.525, 0.368 dB | 0.541, 0.414 dB | 0.70 |
+| standby, tt, RATIO 1 | (defaults kept) | 3.62 uA | |
+
+From the iteration counts of these runs, the whole sign-off of the cut tree is
+estimated at about 83 CPU-minutes on this machine, 0.69 of 4fd818e's, with
+mode_switch's second edge (a third window) adding about a minute. The rest is
+spent where no lever measured here holds the figures: the 24 power-ups of the
+startup row, whose window must open 18 ns after the ramp, the six agree
+samples' three loop runs, whose fit needs 48 periods after 16 ns of settling,
+and the 16 ns of settling in front of every spectrum. The measured total of
+the closing run is in section 4.
 
 ## 3. The output stage's own 2 fout
 
@@ -84,13 +116,12 @@ phasor of the 2 fout tone at RFOUT against the fundamental, tt, 189 mV):
 | split tail, 40 ohm, 0.5 mA bleeds | -33.1 / -32.7 / -33.4, pout 2.5 dB lower | |
 | capacitor tail to RFOUT, 300 fF | -29.1 | 23.6 + 26.0j |
 
-So the tone comes from the cascode emitters' swing (the cascode turns off
-each half period, and the log of its Vbe puts 2 fout on er) and from the
-tail sink's drain capacitance, which the tail's 2 fout swing (25 mV at
-189 mV drive) charges. Keeping the cascodes on with a bleed and taking the
-capacitance off the tail reach -32 dBc, but a bleed costs supply (1 mA for
-0.5 mA a side, 33.7 of the plan's 34 mA) and no sink with less drain
-capacitance at the same current density fits the tail's 0.48 V at 2.7 V,
-ss_cold. Degeneration costs output power that the -17 dBm row (1.5 dB of
-margin) does not have. No change is made to spice/enf_outbuf.spice yet;
-the row stays open in signoff/pending.
+These first variants were made without regard to the whole circuit. The
+cascode emitters' swing (the cascode turns off each half period, and the log
+of its Vbe puts 2 fout on er) and the tail's 2 fout charge (25 mV of swing at
+189 mV drive into the sink) carry the tone. Keeping the cascodes on with a
+bleed and taking the tail's charge away reach -32 dBc, but a bleed on each
+side costs 1 mA of the plan's 34 mA and degeneration costs output power that
+the -17 dBm row (1.5 dB of margin) does not have. The second and third
+circuits, which keep both, and what they did to the whole circuit's image
+are in doc/notes/outbuf-own-2fout.md.
