@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 """Prints a Markdown table of each spec row's worst figure in two sign-off
 reports (build/signoff/NAME/report.json) and their difference. A row found
-in only one report is printed with a dash for the other.
+in only one report is printed with a dash for the other; a stretch row,
+which the report does not itemise, is printed without its limit and unit.
 
 usage: worst_table.py BEFORE_REPORT AFTER_REPORT [BEFORE_LABEL AFTER_LABEL]
 """
@@ -25,14 +26,15 @@ def rows(path):
         items = report["checks"]["spec"]["items"]
     except KeyError as missing:
         raise SystemExit(f"worst_table: {path} has no {missing}")
+    texts = {item["name"]: item.get("text", "") for item in items}
     found = {}
-    for item in items:
-        name = item["name"]
-        if f"spec.{name}" not in figures:
+    for key, value in figures.items():
+        if not key.startswith("spec."):
             continue
-        unit = UNIT.match(item.get("text", ""))
-        limit = re.search(r"\((at most [^)]*|at least [^)]*)\)", item.get("text", ""))
-        found[name] = (figures[f"spec.{name}"], unit[1] if unit else "", limit[1] if limit else "")
+        name = key[len("spec."):]
+        unit = UNIT.match(texts.get(name, ""))
+        limit = re.search(r"\((at most [^)]*|at least [^)]*)\)", texts.get(name, ""))
+        found[name] = (value, unit[1] if unit else "", limit[1] if limit else "(stretch, not itemised)")
     return found
 
 

@@ -424,7 +424,9 @@ covered yet says so and is listed in ``signoff/pending``.
        next is drawn.
      - ``benches/cpu_table.py`` at the end of ``make test`` (total and the
        two-core estimate); ``doc/notes/run-time-and-output-2fout.md``
-       (every lever, kept or rejected, with its figures). Not met yet:
+       (every lever, kept or rejected, with its figures). The closing CI
+       run of 5a11909 took 99.2 CPU-minutes, about 0.73 of 4fd818e's side
+       by side and 0.72 by Newton iterations, so the budget is not met yet:
        ``budget-cpu-0.60`` in ``signoff/pending``.
    * - E2
      - The clock chain's block rows cannot fail where the loop fails: an

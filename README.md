@@ -35,7 +35,7 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 ## 2. Results
 
 The table below is signoff's `spec/table.md` from the closing `.ci/run` on a
-clean clone of commit eaf86cc (2026-12-24, an 8-core machine, verdict SIGNOFF
+clean clone of commit 5a11909 (2026-12-24, an 8-core machine, verdict SIGNOFF
 PASS for all three configurations, section 5). The last column, which
 signoff's table does not have, is added here. Every transistor row simulates
 the drawn core extracted (enf_ppf and enf_gilbert, capacitance only) with the
@@ -49,57 +49,57 @@ same netlists. The supply current is 32.7 mA at 3.0 V, typical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.00028935 | % | tt | 0.00028935 | 0.00028935 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00034218 | % | ss_cold | 0.00016671 | 0.00034218 | met on the schematic | extracted core |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 32.709 | mA | tt | 32.709 | 32.709 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00025254 | % | ss_cold point=high9.2 | 1.57e-06 | 0.00025254 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -37.77 | dBc | ss_cold point=high9.2 | -57.546 | -37.77 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -39.224 | dBc | ss_cold point=high9.2 | -48.978 | -39.224 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.136 | dBc | ss_cold point=high6.5 | -34.681 | -25.136 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.494 | dBm | ff_hot point=high9.2 | -15.494 | -14.769 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.4 | dBc | ss_cold | -44.45 | -43.4 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.6753 | dB | ss_cold point=high9.2 sample 2 | 0.034368 | 1.6753 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00066756 | % | ss_cold setting=low4.5_i0q7 | 5.435e-05 | 0.00066756 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3806 | V | ss_cold vdd=3.3 | 1.1675 | 1.3806 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00036017 | % | tt point=high9.2 sample 3 | 3.4663e-05 | 0.00036017 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -27.529 | dBc | tt point=high9.2 sample 4 | -37.94 | -27.529 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -31.087 | dBc | tt point=high9.2 sample 4 | -46.911 | -31.087 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -30.164 | dBc | tt point=high9.2 sample 4 | -43.52 | -30.164 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -40.535 | dBc | tt point=high9.2 | -52.559 | -40.535 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -41.385 | dBc | tt point=high9.2 | -48.978 | -41.385 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -26.271 | dBc | tt point=high6.5 | -33.102 | -26.271 | met on the schematic (stretch) | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2928 | V | ff_hot vdd=3.3 | 1.2928 | 1.2928 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0014112 | % | tt | 0.0014112 | 0.0014112 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0017531 | % | ss_cold | 0.0011527 | 0.0017531 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 32.679 | mA | tt | 32.679 | 32.679 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00046084 | % | ss_cold point=high9.2 | 0.00010642 | 0.00046084 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -37.85 | dBc | ss_cold point=high9.2 | -57.518 | -37.85 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -39.288 | dBc | ss_cold point=high9.2 | -49.01 | -39.288 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.166 | dBc | ss_cold point=high6.5 | -34.668 | -25.166 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.497 | dBm | ff_hot point=high9.2 | -15.497 | -14.774 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.393 | dBc | ss_cold | -44.449 | -43.393 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.7517 | dB | ss_cold point=high9.2 sample 2 | 0.051044 | 1.7517 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00099605 | % | ss_cold setting=low4.5_i0q7 | 4.032e-05 | 0.00099605 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3805 | V | ss_cold vdd=3.3 | 1.1676 | 1.3805 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00058189 | % | tt point=high9.2 sample 6 | 0.00037294 | 0.00058189 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -27.529 | dBc | tt point=high9.2 sample 4 | -37.931 | -27.529 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -31.043 | dBc | tt point=high9.2 sample 4 | -46.86 | -31.043 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -40.576 | dBc | tt point=high9.2 | -52.9 | -40.576 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -41.416 | dBc | tt point=high9.2 | -49.01 | -41.416 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -26.273 | dBc | tt point=high6.5 | -33.091 | -26.273 | met on the schematic (stretch) | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1774 | V | tt vdd=3.3 | 1.1774 | 1.1774 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0614 | V | ss_cold vdd=3.3 | 1.0614 | 1.0614 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
 | Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.1826 |  | ff_hot point=low4.5 | 0.16284 | 0.1826 | met on the schematic | extracted core |
-| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.485 | dBc | ss_cold point=high9.2 | -27.485 | -27.485 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -30.164 | dBc | tt point=high9.2 sample 4 | -43.52 | -30.164 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3829 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1708 | 1.3829 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1784 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1784 | 1.1784 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0621 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0621 | 1.0621 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2938 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2938 | 1.2938 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.588 | dBc | tt point=high9.2 | -33.588 | -33.588 | met on the schematic | model (block runs on the extracted core) |
-| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 5.4651e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 5.4651e-05 | 5.4651e-05 | met on the schematic | extracted core |
-| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00015788 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00015788 | 0.00015788 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 7.3014e-05 | % | ff_hot pin_dbm=2 point=low4.5 | 7.3014e-05 | 7.3014e-05 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00031391 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00031391 | 0.00031391 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.388 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1749 | 1.388 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.178 | V | tt pin_dbm=2 vdd=3.3 | 1.178 | 1.178 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0618 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0618 | 1.0618 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.463 | dBc | ss_cold point=high9.2 | -27.463 | -27.463 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3828 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1707 | 1.3828 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1782 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1782 | 1.1782 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0618 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0618 | 1.0618 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2936 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2936 | 1.2936 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.59 | dBc | tt point=high9.2 | -33.59 | -33.59 | met on the schematic | model (block runs on the extracted core) |
+| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 6.4946e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 6.4946e-05 | 6.4946e-05 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.0002275 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.0002275 | 0.0002275 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00014336 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00014336 | 0.00014336 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00052089 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00052089 | 0.00052089 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3879 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1748 | 1.3879 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.1779 | V | tt pin_dbm=2 vdd=3.3 | 1.1779 | 1.1779 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0617 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0617 | 1.0617 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2933 | V | ff_hot pin_dbm=2 vdd=3.3 | 1.2933 | 1.2933 | met on the schematic | extracted core |
 | Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1126 | uA | ff_hot ratio=1 vdd=3.3 | 3.1972 | 4.1126 | met on the schematic | extracted core |
 | Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0017852 | mV | tt ratio=1 vdd=3.3 | 0.001205 | 0.0017852 | met on the schematic | extracted core |
-| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0025835 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00023157 | 0.0025835 | met on the schematic | extracted core |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0024628 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00022306 | 0.0024628 | met on the schematic | extracted core |
 | Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.523 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 | 34.515 | 35.523 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2642 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0794 | 1.2642 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2641 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0794 | 1.2641 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | at most 1.2 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 | 1.1795 | 1.1841 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0636 | 1.0682 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 | 1.2946 | 1.2991 | met on the schematic | extracted core |
-| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00024044 | % | ss_cold point=high9.2 | 3.6862e-06 | 0.00024044 | met on the schematic | extracted core |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00032917 | % | ff_hot point=high9.2 | 0.00010237 | 0.00032917 | met on the schematic | extracted core |
 | Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.501 | dBm | ss_cold point=high9.2 | -14.501 | -13.422 | met on the schematic | extracted core |
-| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.591 | dBc | ss_cold point=high9.2 | -32.145 | -24.591 | met on the schematic | extracted core |
-| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | at most 0.01 | 0.0073461 | % | ss_cold | 0.00079871 | 0.0073461 | met on the schematic | extracted core |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.587 | dBc | ss_cold point=high9.2 | -32.147 | -24.587 | met on the schematic | extracted core |
+| RATIO toggled 0 to 1 to 0 while locked, 6.0 GHz, low range: worst ratio error of the three windows | at most 0.01 | 0.0073476 | % | ss_cold | 0.00073337 | 0.0073476 | met on the schematic | extracted core |
 
 The trim codes that the AC search picked on the extracted filter in the same
 run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
@@ -113,7 +113,7 @@ run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
 Both codes lie within 1 to 6 at every corner and range, so each bank keeps at
 least one step beyond the choice (doc/notes/i-bank-centre.md). One code step off
 the choice (neighbours bench, ss_cold, 9.2 GHz, code 1/4) the image reads
--31.4, -27.5, -28.3 and -32.0 dBc for CI +1, CI -1, CQ +1 and CQ -1.
+-31.3, -27.5, -28.2 and -32.0 dBc for CI +1, CI -1, CQ +1 and CQ -1.
 
 In the fin/3 mode (third_mode, same run) the third harmonic of the fin/3
 output, fin, reads -10.7 to -14.6 dBc, as a limited square wave gives; no row
@@ -296,75 +296,71 @@ to missed.
 | q_tail.patch | the Q Gilbert cell's tail sink at a quarter of its width | model_image (the model's fitted Q gain falls and its 4/3 fin rises over -10 dBc; the loop runs' own transistor image moves with it) |
 | gilbert_emitter_strap.patch | one quad emitter strap left out of layout/enf_gilbert.tcl | lvs of the enf_gilbert configuration |
 
-The closing CI run, `.ci/run` on a clean clone of eaf86cc with HOME empty,
-on an 8-core machine (AMD EPYC, 2026-12-24), took 42.1 minutes of wall time (exit status 0):
-185 pytest cases passed and one listed xfail, and enf_gilbert, enf_ppf and
-ennfrac each gave SIGNOFF PASS (ennfrac: 48 of 48 spec items, both planted
-faults caught). The ennfrac rows took 36.5 minutes and its two planted
-faults 4.2 minutes after them. `benches/cpu_table.py`, which `make test`
-runs at its end, read the CPU time of each bench at the typical corner from
-that run's ngspice logs, listed below. A spurs or third_mode run holds its
-trim search and one transient, and its figure per ns includes the search. A
-model run holds the trim search, the front-end and output-impedance runs and
-four 32 ns loop runs. The figures were taken with the benches sharing the 8
-cores.
+The closing CI run, `.ci/run` on a clean clone of 5a11909 with HOME empty,
+on an 8-core machine (AMD EPYC, 2026-12-24), took 17.9 minutes of wall time
+(exit status 0). `make`, run first as a new user would, built the layouts and
+met function_tt; 192 pytest cases passed and one listed xfail; enf_gilbert,
+enf_ppf and ennfrac each gave SIGNOFF PASS (ennfrac: 48 of 48 spec items in
+826 s, both planted faults caught in 167 s). `benches/cpu_table.py`, which
+`make test` runs at its end, read the CPU time of each bench at the typical
+corner from that run's ngspice logs, listed below. A spurs or third_mode run
+holds its trim search and one transient, and its figure per ns includes the
+search. A model run holds the trim search, the front-end and output-impedance
+runs and four 32 ns loop runs. The figures were taken with the benches
+sharing the 8 cores.
 
 | bench | runs at tt | CPU s a run | CPU s a simulated ns |
 |---|---|---|---|
 | bias_loop | 1 | 1 | AC only |
-| enable | 2 | 114 | 1.57 |
-| function | 1 | 159 | 1.72 |
-| mode_switch | 1 | 80 | 1.66 |
-| model | 1 | 501 | 3.74 |
-| ripple | 1 | 136 | 4.25 |
-| spurs | 4 | 149 | 3.98 |
-| standby | 2 | 26 | 0.01 |
-| startup | 8 | 132 | 1.44 |
-| stress | 3 | 144 | 1.80 |
-| third_mode | 2 | 119 | 3.32 |
+| enable | 2 | 50 | 0.69 |
+| function | 1 | 45 | 0.59 |
+| mode_switch | 1 | 51 | 0.71 |
+| model | 1 | 228 | 1.70 |
+| ripple | 1 | 54 | 1.67 |
+| spurs | 4 | 39 | 1.62 |
+| standby | 2 | 13 | 0.00 |
+| startup | 8 | 55 | 0.72 |
+| stress | 3 | 51 | 0.73 |
+| third_mode | 2 | 38 | 1.53 |
 
-The whole sign-off took 275.5 CPU-minutes of ngspice in that run, split as
-below (every corner, sample and fault).
+The whole sign-off took 99.2 CPU-minutes of ngspice in that run, split as
+below (every corner, sample and fault), and the first `make` 0.6 more. All
+that `make test` ran took 113.8 CPU-minutes, so on two cores the run would
+take about 63.9 minutes of wall time (ngspice over two, the rest serial),
+under CI's 120.
 
 | configuration | part | runs | CPU min |
 |---|---|---|---|
-| enf_gilbert | gilbert | 3 | 1.2 |
-| enf_ppf | ppf_trim | 6 | 2.3 |
-| ennfrac | agree | 6 | 66.4 |
-| ennfrac | bias_loop | 3 | 0.1 |
-| ennfrac | enable | 6 | 12.3 |
-| ennfrac | fault lo_swap (function) | 1 | 1.7 |
-| ennfrac | fault q_tail (model) | 1 | 5.4 |
-| ennfrac | function | 3 | 8.0 |
-| ennfrac | mode_switch | 3 | 4.2 |
-| ennfrac | model | 1 | 8.3 |
-| ennfrac | neighbours | 1 | 10.0 |
-| ennfrac | ripple | 3 | 6.8 |
-| ennfrac | spurs | 22 | 53.5 |
-| ennfrac | standby | 6 | 2.6 |
-| ennfrac | startup | 24 | 58.0 |
-| ennfrac | stress | 9 | 22.9 |
-| ennfrac | third_mode | 6 | 11.9 |
+| enf_gilbert | gilbert | 3 | 0.6 |
+| enf_ppf | ppf_trim | 6 | 1.3 |
+| ennfrac | agree | 6 | 24.8 |
+| ennfrac | bias_loop | 3 | 0.0 |
+| ennfrac | enable | 6 | 5.3 |
+| ennfrac | fault lo_swap (function) | 1 | 0.7 |
+| ennfrac | fault q_tail (model) | 1 | 2.9 |
+| ennfrac | function | 3 | 2.3 |
+| ennfrac | mode_switch | 3 | 2.7 |
+| ennfrac | model | 1 | 3.8 |
+| ennfrac | neighbours | 1 | 2.6 |
+| ennfrac | ripple | 3 | 2.8 |
+| ennfrac | spurs | 22 | 15.1 |
+| ennfrac | standby | 6 | 1.3 |
+| ennfrac | startup | 24 | 21.1 |
+| ennfrac | stress | 9 | 8.2 |
+| ennfrac | third_mode | 6 | 3.7 |
 
-Against the run of 9df8a30 (228.7 CPU-minutes) each transient costs about a
-fifth more (a spurs run 149 s against 118 s, a startup 132 s against 118 s),
-because the AC-coupled output pair, its neutralising devices and the clock
-followers are now 19 more npn13G2 instances (doc/notes/clock-line-duty.md).
-
-The first release's sign-off (b7d3ac4) took 110 minutes of CI on another
-8-core machine (650 CPU-minutes of ngspice there), and 43 to 52 minutes on
-the machine that measured 243. Per-core speed differs by about three times
-between these machines, so the trees are compared on this one: b7d3ac4 came
-to 721.0 CPU-minutes here, each bench once at tt side by side and weighted
-by the sign-off's run counts (doc/notes/run-time-against-b7d3ac4.md). The
-275.5 of eaf86cc is 38.2 % of that, under the 62 % that 150 of 243 stands
-for. The cuts that made it are rows T1 to T6 of doc/design_review.rst.
-
-The second release's budget of 150 CPU-minutes, taken as measured on the
-machine that runs CI, is not met on this machine (275.5), and it stands in
-`signoff/pending`. On two cores of it the sign-off's ngspice alone would
-take at least 138 minutes, over CI's 120. The agree bench (66 of the 276)
-and the power-ups (startup, stress, function and enable, 101) cost most.
+Against 4fd818e, the release before these cuts, the sign-off's ngspice time
+was measured three ways on this machine (doc/notes/run-time-and-output-2fout.md):
+two full runs one after the other give 0.82 (120.7 against 99.2 CPU-minutes,
+with the machine about a sixth slower per iteration in the second), both
+trees side by side on four cores each give about 0.73, and ngspice's Newton
+iterations give 0.72. The cuts are 16-period windows in spectra and power-ups,
+stress to 70 ns, abstol 1e-7 and vntol 1e-4 in every transient but standby's,
+and the agree bench without its ripple loop run; every row's worst moved by
+at most 0.08 dB or 0.3 mV. The budget of 0.60 before more is drawn is not met,
+and it stands in `signoff/pending` with the levers tried and rejected. On the
+machine of the previous closing run, which read 2.28 times this machine's
+CPU time for the same tree, the two-core estimate would be near 146 minutes.
 
 ## 6. Drawn core
 
@@ -427,7 +423,10 @@ Everything not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints. One row is a 'tool:' row: signoff
 writes a row's text conditions into the header as `.param` lines, which
 ngspice rejects, so the benches include a copy of the header without them
-(doc/notes/header-text-parameters.md).
+(doc/notes/header-text-parameters.md). The others are the run-time budgets
+(section 5), the output stage's own 2 fout, which cannot come down before the
+filter's residual does (doc/notes/outbuf-own-2fout.md), and the leaves not
+drawn yet (enf_latch, enf_mixload, enf_outbuf, enf_s2d and enf_bias).
 
 The design contains no logic: each code bit switches its own group of filter
 units directly, so there is no decoder, register or sequencer. The

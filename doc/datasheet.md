@@ -74,57 +74,57 @@ have no layout. The last column says where each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.00028935 | % | tt | 0.00028935 | 0.00028935 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.00034218 | % | ss_cold | 0.00016671 | 0.00034218 | met on the schematic | extracted core |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 32.709 | mA | tt | 32.709 | 32.709 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00025254 | % | ss_cold point=high9.2 | 1.57e-06 | 0.00025254 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -37.77 | dBc | ss_cold point=high9.2 | -57.546 | -37.77 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -39.224 | dBc | ss_cold point=high9.2 | -48.978 | -39.224 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.136 | dBc | ss_cold point=high6.5 | -34.681 | -25.136 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.494 | dBm | ff_hot point=high9.2 | -15.494 | -14.769 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.4 | dBc | ss_cold | -44.45 | -43.4 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.6753 | dB | ss_cold point=high9.2 sample 2 | 0.034368 | 1.6753 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00066756 | % | ss_cold setting=low4.5_i0q7 | 5.435e-05 | 0.00066756 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3806 | V | ss_cold vdd=3.3 | 1.1675 | 1.3806 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00036017 | % | tt point=high9.2 sample 3 | 3.4663e-05 | 0.00036017 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -27.529 | dBc | tt point=high9.2 sample 4 | -37.94 | -27.529 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -31.087 | dBc | tt point=high9.2 sample 4 | -46.911 | -31.087 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -30.164 | dBc | tt point=high9.2 sample 4 | -43.52 | -30.164 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -40.535 | dBc | tt point=high9.2 | -52.559 | -40.535 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -41.385 | dBc | tt point=high9.2 | -48.978 | -41.385 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -26.271 | dBc | tt point=high6.5 | -33.102 | -26.271 | met on the schematic (stretch) | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1775 | V | tt vdd=3.3 | 1.1775 | 1.1775 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0615 | V | ss_cold vdd=3.3 | 1.0615 | 1.0615 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2928 | V | ff_hot vdd=3.3 | 1.2928 | 1.2928 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0014112 | % | tt | 0.0014112 | 0.0014112 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0017531 | % | ss_cold | 0.0011527 | 0.0017531 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 32.679 | mA | tt | 32.679 | 32.679 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00046084 | % | ss_cold point=high9.2 | 0.00010642 | 0.00046084 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -37.85 | dBc | ss_cold point=high9.2 | -57.518 | -37.85 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -39.288 | dBc | ss_cold point=high9.2 | -49.01 | -39.288 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -25.166 | dBc | ss_cold point=high6.5 | -34.668 | -25.166 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.497 | dBm | ff_hot point=high9.2 | -15.497 | -14.774 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.393 | dBc | ss_cold | -44.449 | -43.393 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.7517 | dB | ss_cold point=high9.2 sample 2 | 0.051044 | 1.7517 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00099605 | % | ss_cold setting=low4.5_i0q7 | 4.032e-05 | 0.00099605 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3805 | V | ss_cold vdd=3.3 | 1.1676 | 1.3805 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00058189 | % | tt point=high9.2 sample 6 | 0.00037294 | 0.00058189 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -27.529 | dBc | tt point=high9.2 sample 4 | -37.931 | -27.529 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -31.043 | dBc | tt point=high9.2 sample 4 | -46.86 | -31.043 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -40.576 | dBc | tt point=high9.2 | -52.9 | -40.576 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -41.416 | dBc | tt point=high9.2 | -49.01 | -41.416 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -26.273 | dBc | tt point=high6.5 | -33.091 | -26.273 | met on the schematic (stretch) | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1774 | V | tt vdd=3.3 | 1.1774 | 1.1774 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0614 | V | ss_cold vdd=3.3 | 1.0614 | 1.0614 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
 | Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.1826 |  | ff_hot point=low4.5 | 0.16284 | 0.1826 | met on the schematic | extracted core |
-| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.485 | dBc | ss_cold point=high9.2 | -27.485 | -27.485 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -30.164 | dBc | tt point=high9.2 sample 4 | -43.52 | -30.164 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3829 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1708 | 1.3829 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1784 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1784 | 1.1784 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0621 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0621 | 1.0621 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2938 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2938 | 1.2938 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.588 | dBc | tt point=high9.2 | -33.588 | -33.588 | met on the schematic | model (block runs on the extracted core) |
-| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 5.4651e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 5.4651e-05 | 5.4651e-05 | met on the schematic | extracted core |
-| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00015788 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00015788 | 0.00015788 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 7.3014e-05 | % | ff_hot pin_dbm=2 point=low4.5 | 7.3014e-05 | 7.3014e-05 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00031391 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00031391 | 0.00031391 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.388 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1749 | 1.388 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.178 | V | tt pin_dbm=2 vdd=3.3 | 1.178 | 1.178 | met on the schematic | extracted core |
-| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0618 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0618 | 1.0618 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.463 | dBc | ss_cold point=high9.2 | -27.463 | -27.463 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3828 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1707 | 1.3828 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1782 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1782 | 1.1782 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0618 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0618 | 1.0618 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2936 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2936 | 1.2936 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.59 | dBc | tt point=high9.2 | -33.59 | -33.59 | met on the schematic | model (block runs on the extracted core) |
+| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 6.4946e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 6.4946e-05 | 6.4946e-05 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.0002275 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.0002275 | 0.0002275 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00014336 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00014336 | 0.00014336 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00052089 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00052089 | 0.00052089 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3879 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1748 | 1.3879 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.1779 | V | tt pin_dbm=2 vdd=3.3 | 1.1779 | 1.1779 | met on the schematic | extracted core |
+| Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0617 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0617 | 1.0617 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2933 | V | ff_hot pin_dbm=2 vdd=3.3 | 1.2933 | 1.2933 | met on the schematic | extracted core |
 | Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1126 | uA | ff_hot ratio=1 vdd=3.3 | 3.1972 | 4.1126 | met on the schematic | extracted core |
 | Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0017852 | mV | tt ratio=1 vdd=3.3 | 0.001205 | 0.0017852 | met on the schematic | extracted core |
-| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0025835 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00023157 | 0.0025835 | met on the schematic | extracted core |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0024628 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00022306 | 0.0024628 | met on the schematic | extracted core |
 | Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.523 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 | 34.515 | 35.523 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2642 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0794 | 1.2642 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2641 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0794 | 1.2641 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | at most 1.2 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 | 1.1795 | 1.1841 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0636 | 1.0682 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 | 1.2946 | 1.2991 | met on the schematic | extracted core |
-| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00024044 | % | ss_cold point=high9.2 | 3.6862e-06 | 0.00024044 | met on the schematic | extracted core |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00032917 | % | ff_hot point=high9.2 | 0.00010237 | 0.00032917 | met on the schematic | extracted core |
 | Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.501 | dBm | ss_cold point=high9.2 | -14.501 | -13.422 | met on the schematic | extracted core |
-| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.591 | dBc | ss_cold point=high9.2 | -32.145 | -24.591 | met on the schematic | extracted core |
-| RATIO toggled 0 to 1 while locked, 6.0 GHz, low range: worst ratio error of both windows | at most 0.01 | 0.0073461 | % | ss_cold | 0.00079871 | 0.0073461 | met on the schematic | extracted core |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.587 | dBc | ss_cold point=high9.2 | -32.147 | -24.587 | met on the schematic | extracted core |
+| RATIO toggled 0 to 1 to 0 while locked, 6.0 GHz, low range: worst ratio error of the three windows | at most 0.01 | 0.0073476 | % | ss_cold | 0.00073337 | 0.0073476 | met on the schematic | extracted core |
 
 ## 5. Trim codes
 
@@ -328,9 +328,11 @@ after trim, -4 dBm) are listed below.
 
 The 2/3 fin tone is held to -20 dBc and the output power to -17 dBm; fin,
 the square wave's third harmonic, is printed only. RATIO toggled from 0 to 1
-while locked at 6.0 GHz keeps every LO period within 0.2 % of 3/fin, and the
-ratio in the window after the change is within 0.0085 % of fin/3 (ss_cold,
-worst). The change from 1 to 0 was not run.
+and back to 0 while locked at 6.0 GHz keeps every LO period within 0.2 % of
+3/fin. In the closing CI run (section 15) the ratio is within 0.0073 % of
+fin/3 in the window after the rise and within 0.0043 % of 2/3 fin in the
+window after the fall (ss_cold, the worst corner; the windows open 14 ns after
+each edge, while the test load's DC block recovers).
 
 With IBIAS open and RFIN off, the supply current at 3.3 V after 4 us is 3.6,
 3.2 and 4.1 uA (tt, ss_cold, ff_hot) at either RATIO level, and the gate
@@ -363,39 +365,48 @@ follower, is four Nx=1 instances. The spurs bench prints RFOUT's duty and the
 clock lines' mean, fundamental and 2 fout tone with every spur run.
 
 The table below gives the worst and median of 30 mismatch samples at tt,
-9.2 GHz, -4 dBm, after each sample's own trim (`make mismatch` on the circuit
-of 658b030, extracted core, doc/mismatch.csv). CI holds the 4/3 fin tone on
-six of these samples to -25 dBc (row image_mismatch_margin).
+9.2 GHz, -4 dBm, after each sample's own trim (`make mismatch` at f1433f9, the
+circuit of this release with a 16-period window, extracted core,
+doc/mismatch.csv). CI holds the 4/3 fin tone on six of these samples to
+-25 dBc (row image_mismatch_margin).
 
 | figure | worst | sample | median |
 |---|---|---|---|
-| ratio error % | 0.0003602 | 3 | 0.0001059 |
-| fin/3 dBc | -24.46 | 8 | -30.99 |
-| fin dBc | -30.23 | 16 | -35.3 |
-| 4/3 fin dBc | -26.13 | 24 | -32.4 |
+| ratio error % | 0.0006882 | 15 | 0.0003562 |
+| fin/3 dBc | -24.42 | 8 | -30.96 |
+| fin dBc | -30.19 | 16 | -35.29 |
+| 4/3 fin dBc | -26.12 | 24 | -32.39 |
 | pout dBm | -15.77 | 21 | -15 |
-| RFOUT duty % | 51.12 | 21 | 50.07 |
-| clock mean mV | 12.52 | 14 | 0.4048 |
-| clock fundamental mV | 117.4 | 27 | 134.1 |
-| clock 2 fout dB | -20.36 | 20 | -23.21 |
-| clock 2 fout in phase mV | -7.649 | 30 | -1.756 |
-| clock duty % | 52.96 | 14 | 49.96 |
+| RFOUT duty % | 51.13 | 21 | 50.07 |
+| clock mean mV | 12.52 | 14 | 0.4136 |
+| clock fundamental mV | 117.3 | 27 | 134.1 |
+| clock 2 fout dB | -20.36 | 20 | -23.22 |
+| clock 2 fout in phase mV | -7.653 | 30 | -1.762 |
+| clock duty % | 52.96 | 14 | 49.97 |
+
+The output stage makes a 2 fout tone of its own (-24.4 dBc at tt on a
+symmetric 189 mV drive, blk_outbuf), which at 9.2 GHz cancels most of the
+clock lines' in-phase 2 fout. A stage with that tone taken down to -37 dBc
+read the 4/3 fin tone at -21.4 dBc worst and -25.4 dBc median over the same
+30 samples, so the change is not in this release (doc/notes/outbuf-own-2fout.md).
 
 ## 15. Verification
 
 The figures of sections 4 and 5 come from the closing CI run of this release:
-`.ci/run` on a clean clone of commit eaf86cc (2026-12-24, HOME empty), which
-ran the Python tests (185 passed, one listed miss) and `signoff run` on each
-configuration in signoff/. All three gave SIGNOFF PASS: enf_gilbert (DRC,
-LVS, extraction, its row and its layout fault), enf_ppf (DRC, LVS,
-extraction and its row) and ennfrac (48 rows at their corners and samples,
-and both planted circuit faults caught). Sections 6 to 8, 11 and 12 come
-from an earlier CI run, on a clean clone of commit 22167fb (2026-12-23),
-before the selector, the power-down circuits, the AC-coupled output pair
-and the re-centred trim banks; they were not rerun. Section 13 names its
-own run (9df8a30) and section 14 its `make mismatch` run. The figures of
-sections 9 and 10 come from `make datasheet-benches`, and the sweep of
-section 11 from `make sweep`, both outside CI.
+`.ci/run` on a clean clone of commit 5a11909 (2026-12-24, HOME empty, an
+8-core machine, 17.9 minutes, exit status 0), which ran `make` (the function
+bench at tt, met), the Python tests (192 passed, one listed miss) and
+`signoff run` on each configuration in signoff/. All three gave SIGNOFF PASS:
+enf_gilbert (DRC, LVS, extraction, its row and its layout fault), enf_ppf
+(DRC, LVS, extraction and its row) and ennfrac (every row at its corners and
+samples, and both planted circuit faults caught). Sections 6 to 8, 11 and 12
+come from an earlier CI run, on a clean clone of commit 22167fb (2026-12-23),
+before the selector, the power-down circuits, the AC-coupled output pair and
+the re-centred trim banks; they were not rerun. Section 13 names its own run
+(9df8a30) except for the mode switch, which comes from the closing run, and
+section 14 its `make mismatch` run. The figures of sections 9 and 10 come
+from `make datasheet-benches`, and the sweep of section 11 from `make sweep`,
+both outside CI.
 
 ## 16. Not covered
 

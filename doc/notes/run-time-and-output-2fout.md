@@ -4,7 +4,7 @@
 
 `make signoff` on a clean clone of 4fd818e, 2026-12-24, an 8-core AMD EPYC
 machine (no SMT), nothing else running except a few single-process block
-decks of section 3: 21.6 min of wall time, SIGNOFF PASS on all three
+decks of section 4: 21.6 min of wall time, SIGNOFF PASS on all three
 configurations, 120.7 CPU-minutes of ngspice (benches/cpu_table.py). The
 same tree read 275.5 on the machine of the previous closing run. The parts:
 
@@ -87,9 +87,104 @@ spent where no lever measured here holds the figures: the 24 power-ups of the
 startup row, whose window must open 18 ns after the ramp, the six agree
 samples' three loop runs, whose fit needs 48 periods after 16 ns of settling,
 and the 16 ns of settling in front of every spectrum. The measured total of
-the closing run is in section 4.
+the closing run is in section 3.
 
-## 3. The output stage's own 2 fout
+## 3. The closing run, measured three ways
+
+The closing CI run (`.ci/run` on a clean clone of 5a11909, HOME empty, this
+machine, 17.9 min of wall time, exit 0, SIGNOFF PASS on all three
+configurations) took 99.2 CPU-minutes of ngspice for the sign-off, and 0.6
+more for the first `make`. Three comparisons with 4fd818e follow.
+
+- Full runs, one after the other: 120.7 against 99.2, 0.82. The machine was
+  not equally fast in both runs: the standby runs, whose decks did not change,
+  took 1.27 s per thousand Newton iterations in the first and 1.48 s in the
+  second, and most unchanged ratios moved by a similar amount.
+- Side by side: both trees' `make signoff` at the same time, each pinned to
+  four of the eight cores (taskset). The older tree there already had the
+  agree bench without its ripple loop run (4b034b7's benches on 4fd818e's
+  circuit): 129.1 against 99.1 CPU-minutes, 0.77. 4fd818e's six ripple loop
+  runs held 228 946 Newton iterations, 5.8 CPU-minutes at that run's agree
+  rate of 1.51 s per thousand, so 4fd818e itself comes to about 134.9, and the
+  ratio to about 0.73.
+- Newton iterations, which do not depend on the machine's speed: 5 809 236 in
+  the 4fd818e run against 4 182 163, 0.72. By part: spurs 0.60, neighbours
+  0.61, third_mode 0.64, function 0.68, startup 0.70, agree 0.70, stress
+  0.73, enable 0.84, ripple 0.88, model 0.92, mode_switch 1.27 (its third
+  window).
+
+So the cuts reach about 0.73 of 4fd818e's ngspice time, not 0.60, and
+budget-cpu-0.60 stays in signoff/pending with that figure. All that `make
+test` ran took 113.8 CPU-minutes, so cpu_table's estimate for two cores of
+this machine is 63.9 minutes. The machine of the eaf86cc run read 2.28 times
+this machine's CPU time for the same tree, which would put the two-core
+estimate there near 146 minutes, over CI's 120.
+
+Every row's worst in the 4fd818e run and in the closing run follows
+(`benches/worst_table.py` on both runs' report.json). Every dB figure is
+within 0.08 dB, every voltage within 0.3 mV, the supply current within
+0.03 mA. The ratio errors of the runs with the shorter window read higher
+(function 0.0018 % against 0.00034 %, startup 0.0010 % against 0.00067 %),
+since a 16-period window resolves the ratio three times more coarsely; each
+of them stays at least five times under its 0.01 % limit, and a slipped
+cycle still reads 3 % or more. The enable and mode_switch windows did not
+change, and their rows read as before.
+
+| row | limit | 4fd818e | 5a11909 | change | unit |
+|---|---|---|---|---|---|
+| function_tt | at most 0.01 | 0.00028935 | 0.0014112 | +0.001122 | % |
+| function | at most 0.01 | 0.00034218 | 0.0017531 | +0.001411 | % |
+| idd | at most 40 | 32.709 | 32.679 | -0.02951 | mA |
+| division | at most 0.01 | 0.00025254 | 0.00046084 | +0.0002083 | % |
+| third | at most -20 | -37.77 | -37.85 | -0.0792 | dBc |
+| fin | at most -20 | -39.224 | -39.288 | -0.0637 | dBc |
+| image | at most -10 | -25.136 | -25.166 | -0.0294 | dBc |
+| pout | at least -17 | -15.494 | -15.497 | -0.003 | dBm |
+| ripple | at most -35 | -43.4 | -43.393 | +0.0067 | dBc |
+| agree | at most 3 | 1.6753 | 1.7517 | +0.07643 | dB |
+| startup | at most 0.01 | 0.00066756 | 0.00099605 | +0.0003285 | % |
+| stress | at most 1.5 | 1.3806 | 1.3805 | -6e-05 | V |
+| division_mismatch | at most 0.01 | 0.00036017 | 0.00058189 | +0.0002217 | % |
+| third_mismatch | at most -20 | -27.529 | -27.529 | -0.0007 | dBc |
+| fin_mismatch | at most -20 | -31.087 | -31.043 | +0.0437 | dBc |
+| image_mismatch | at most -10 | -30.164 | -30.145 | +0.0191 | dBc |
+| third_stretch | (stretch, not itemised) | -40.535 | -40.576 | -0.0417 |  |
+| fin_stretch | (stretch, not itemised) | -41.385 | -41.416 | -0.0313 |  |
+| image_stretch | (stretch, not itemised) | -26.271 | -26.273 | -0.0014 |  |
+| lv_stress_tt | at most 1.2 | 1.1775 | 1.1774 | -9e-05 | V |
+| lv_stress_ss_cold | at most 1.08 | 1.0615 | 1.0614 | -0.00012 | V |
+| lv_stress_ff_hot | at most 1.32 | 1.2928 | 1.2927 | -5e-05 | V |
+| bias_loop_peaking | at most 2.3 | 0 | 0 | +0 | dB |
+| range_trim | at most 0.25 | 0.1826 | 0.1826 | +0 |  |
+| image_neighbours | at most -10 | -27.485 | -27.463 | +0.0217 | dBc |
+| image_mismatch_margin | at most -25 | -30.164 | -30.145 | +0.0191 | dBc |
+| stress_high9.2 | at most 1.5 | 1.3829 | 1.3828 | -7e-05 | V |
+| lv_stress_high9.2_tt | at most 1.2 | 1.1784 | 1.1782 | -0.00021 | V |
+| lv_stress_high9.2_ss_cold | at most 1.08 | 1.0621 | 1.0618 | -0.00029 | V |
+| lv_stress_high9.2_ff_hot | at most 1.32 | 1.2938 | 1.2936 | -0.00016 | V |
+| model_image | at most -10 | -33.588 | -33.59 | -0.0028 | dBc |
+| window_low_low4.5 | at most 0.01 | 5.4651e-05 | 6.4946e-05 | +1.03e-05 | % |
+| window_low_high9.2 | at most 0.01 | 0.00015788 | 0.0002275 | +6.962e-05 | % |
+| window_high_low4.5 | at most 0.01 | 7.3014e-05 | 0.00014336 | +7.034e-05 | % |
+| window_high_high9.2 | at most 0.01 | 0.00031391 | 0.00052089 | +0.000207 | % |
+| stress_overdrive | at most 1.5 | 1.388 | 1.3879 | -0.00012 | V |
+| stress_overdrive_lv_tt | at most 1.2 | 1.178 | 1.1779 | -0.00012 | V |
+| stress_overdrive_lv_ss_cold | at most 1.08 | 1.0618 | 1.0617 | -0.00011 | V |
+| stress_overdrive_lv_ff_hot | at most 1.32 | 1.2933 | 1.2933 | -7e-05 | V |
+| idd_standby | at most 10 | 4.1126 | 4.1126 | +0 | uA |
+| standby_vbn | at most 25 | 0.0017852 | 0.0017852 | +0 | mV |
+| enable | at most 0.01 | 0.0025835 | 0.0024628 | -0.0001207 | % |
+| enable_lock | at most 60 | 35.523 | 35.523 | +0 | ns |
+| enable_stress | at most 1.5 | 1.2642 | 1.2641 | -9e-05 | V |
+| enable_lv_tt | at most 1.2 | 1.1841 | 1.1841 | +0 | V |
+| enable_lv_ss_cold | at most 1.08 | 1.0682 | 1.0682 | +0 | V |
+| enable_lv_ff_hot | at most 1.32 | 1.2991 | 1.2991 | +0 | V |
+| ratio_third | at most 0.01 | 0.00024044 | 0.00032917 | +8.872e-05 | % |
+| pout_third | at least -17 | -14.501 | -14.501 | -0.0008 | dBm |
+| second_third | at most -20 | -24.591 | -24.587 | +0.0041 | dBc |
+| mode_switch | at most 0.01 | 0.0073461 | 0.0073476 | +1.52e-06 | % |
+
+## 4. The output stage's own 2 fout
 
 blk_outbuf (symmetric drive of 0.1 V a side at the follower bases, 189 mV pk
 at the stage's inputs, 6.13 GHz) reads -24.4 dBc at tt, -23.7 at ss_cold and
