@@ -10,11 +10,12 @@ DRAWN   := enf_gilbert enf_ppf
 
 .PHONY: all function test pytest signoff layout crossings sweep plots datasheet-benches datasheet-runs datasheet-plots clean
 
-# function bench at the typical corner
+# function bench at the typical corner; its run folder stays out of
+# build/signoff, whose ngspice logs cpu_table counts as the sign-off's
 all: function
 
 function: layout
-	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) function --corner tt --out build/function
 
 # the README's test command, run by CI; the CPU table comes last, with the
 # estimate for two cores from the CPU time of all that ran

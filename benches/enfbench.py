@@ -406,8 +406,8 @@ OUTPUT_NODES = ["v(load)", "v(xdut.loip)", "v(xdut.loin)"]
 MAX_PERIODS = 48        # one slipped cycle then reads at least 1/(2*48) = 1.04 %
 MIN_PERIODS = 16
 # Spectra and power-ups read 16 periods: against 48 on the 4fd818e runs, every tone
-# moved by 0.18 dB at most and every ratio error stayed under 0.0011 %
-# (doc/notes/run-time-and-output-2fout.md). The enable run keeps 48, since its
+# moved by 0.18 dB at most and every spurs and startup ratio error stayed under
+# 0.0011 %; function reads up to 0.0018 % (doc/notes/run-time-and-output-2fout.md). The enable run keeps 48, since its
 # window opens while vb_gm still settles.
 WINDOW_PERIODS = 16
 

@@ -326,8 +326,10 @@ sharing the 8 cores.
 The whole sign-off took 99.2 CPU-minutes of ngspice in that run, split as
 below (every corner, sample and fault), and the first `make` 0.6 more. All
 that `make test` ran took 113.8 CPU-minutes, so on two cores the run would
-take about 63.9 minutes of wall time (ngspice over two, the rest serial),
-under CI's 120.
+take about 64.2 minutes of wall time (ngspice 99.2 over two, the rest 14.6
+serial), under CI's 120. cpu_table printed 63.9 in that run, because the
+first `make` then wrote its run into build/signoff and its 0.6 minutes were
+counted as the command's; that run now goes to build/function.
 
 | configuration | part | runs | CPU min |
 |---|---|---|---|

@@ -115,8 +115,10 @@ more for the first `make`. Three comparisons with 4fd818e follow.
 
 So the cuts reach about 0.73 of 4fd818e's ngspice time, not 0.60, and
 budget-cpu-0.60 stays in signoff/pending with that figure. All that `make
-test` ran took 113.8 CPU-minutes, so cpu_table's estimate for two cores of
-this machine is 63.9 minutes. The machine of the eaf86cc run read 2.28 times
+test` ran took 113.8 CPU-minutes, so the estimate for two cores of this
+machine is 64.2 minutes (99.2 / 2 + 14.6); cpu_table printed 63.9, having
+counted the first `make`'s 0.6 CPU-minutes, which ran outside `make test`,
+as part of it. The machine of the eaf86cc run read 2.28 times
 this machine's CPU time for the same tree, which would put the two-core
 estimate there near 146 minutes, over CI's 120.
 
