@@ -329,7 +329,10 @@ that `make test` ran took 113.8 CPU-minutes, so on two cores the run would
 take about 64.2 minutes of wall time (ngspice 99.2 over two, the rest 14.6
 serial), under CI's 120. cpu_table printed 63.9 in that run, because the
 first `make` then wrote its run into build/signoff and its 0.6 minutes were
-counted as the command's; that run now goes to build/function.
+counted as the command's; that run now goes to build/function. A later
+`.ci/run` of the same benches (2d56ad6) read 110.1 CPU-minutes and 71.3
+minutes for two cores: this machine's speed varies by about a tenth between
+runs.
 
 | configuration | part | runs | CPU min |
 |---|---|---|---|

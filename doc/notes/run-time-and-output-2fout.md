@@ -118,7 +118,11 @@ budget-cpu-0.60 stays in signoff/pending with that figure. All that `make
 test` ran took 113.8 CPU-minutes, so the estimate for two cores of this
 machine is 64.2 minutes (99.2 / 2 + 14.6); cpu_table printed 63.9, having
 counted the first `make`'s 0.6 CPU-minutes, which ran outside `make test`,
-as part of it. The machine of the eaf86cc run read 2.28 times
+as part of it. `.ci/run` on a clean clone of 2d56ad6, whose benches are the
+same, read 110.1 CPU-minutes of ngspice and an estimate of 71.3 minutes
+(19.9 min of wall time, SIGNOFF PASS on all three): the same work costs about
+a tenth more or less from one run to the next on this machine, which is why
+the comparisons above lean on the side-by-side run and the iteration count. The machine of the eaf86cc run read 2.28 times
 this machine's CPU time for the same tree, which would put the two-core
 estimate there near 146 minutes, over CI's 120.
 
