@@ -469,3 +469,17 @@ covered yet says so and is listed in ``signoff/pending``.
        CI and CQ decided together, within about 60 ns of lock; runs
        counted before landing; its translator fed from the LO Q followers.
      - The sequencer's own rows, when it is built (Release 3).
+   * - P1
+     - Output power at slow process, 2.7 V, 85 C and 9.2 GHz read -17.73
+       dBm, since the mixer's gain falls with temperature; no locked corner
+       is slow and hot.
+     - serious
+     - Gilbert degeneration 20 to 6.7 ohm.
+     - Row ``pout_ss_hot``; ``doc/notes/pout-slow-hot.md``.
+   * - P1
+     - Output power at slow process, 2.7 V, 85 C and 9.2 GHz read -17.73
+       dBm, since the mixer's gain falls with temperature; no locked corner
+       is slow and hot.
+     - serious
+     - Gilbert degeneration 20 to 6.7 ohm.
+     - Row ``pout_ss_hot``; ``doc/notes/pout-slow-hot.md``.

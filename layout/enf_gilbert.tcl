@@ -44,7 +44,8 @@ set gm_half   [expr {([llength $gm_row] - 1) * $pitch / 2.0}]
 set quad_half [expr {([llength $quad_row] - 1) * $pitch / 2.0}]
 set x_riser   [expr {max($quad_half, $gm_half) + 4.1}]   ;# ca and cb rise beside both rows
 set x_drop    [expr {$gm_half + 3.0}]     ;# ea and eb drop to the degeneration resistors
-set x_res     [expr {$x_drop - 4.5}]      ;# degeneration resistors
+set degeneration_w 30.0                    ;# rppd width of each degeneration resistor
+set x_res     [expr {$x_drop + 0.5 - $degeneration_w / 2.0}]   ;# degeneration resistors, outer end under the drop
 set x_bias    [expr {$x_drop + 3.5}]      ;# base bias resistors
 set x_bias_dummy [expr {$x_bias + 2.0}]
 set y_res    -7.5
@@ -237,7 +238,7 @@ pin OUTN metal3 [expr {$x_out-0.25}] [expr {$track(out1)-0.25}] [expr {$x_out+0.
 # ---------------------------------------------------------------------------
 # degeneration, tail sink, base bias
 # ---------------------------------------------------------------------------
-set degeneration [magic::gencell_makecell sg13g2::rppd w 10 l 0.5 bar 0 guard 0]
+set degeneration [magic::gencell_makecell sg13g2::rppd w $degeneration_w l 0.5 bar 0 guard 0]
 set bias_res     [magic::gencell_makecell sg13g2::rppd w 1 l 12.6 bar 0 guard 0]
 set sink [magic::gencell_makecell sg13g2::sg13_hv_nmos w 3 l 0.5 nf 25 \
               guard 0 viagate 0 topc 1 botc 0 conn_gates 1]

@@ -32,8 +32,12 @@ xq2e  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
 xq2f  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
 xq2g  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
 xq2h  cb    RFN  eb   GND  npn13G2 Nx=1         ; xq2
-xre1  ea    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm: full conversion from 0.1 V pk
-xre2  eb    tail GND  rppd w=10u l=0.5u  b=0    ; 20 ohm
+* Degeneration of 6.7 ohm, not 20. The pair's re at 1.25 mA grows from
+* 16 ohm at -40 C to 25 ohm at 85 C, and with 20 ohm the conversion at
+* 85 C left 9.2 GHz output power under -17 dBm at slow, 2.7 V (note
+* pout-slow-hot). 6.7 ohm raises the pair's gain at 85 C by 3 dB.
+xre1  ea    tail GND  rppd w=30u l=0.5u  b=0    ; 6.7 ohm, about a quarter of re at 85 C
+xre2  eb    tail GND  rppd w=30u l=0.5u  b=0    ; 6.7 ohm
 
 * tail sink, 25 x IBIAS
 * 3 um fingers as the vbn diode: wider ones run 15-25 % low
