@@ -71,4 +71,18 @@ on the same samples, so the chosen value is better on all three. blk_outbuf
 drives the output stage from its own sources, so the stage's own 2 fout in
 signoff/pending is unchanged.
 
+`make mismatch` (30 samples, tt, 9.2 GHz) on the new circuit (67f7b7e)
+read the 4/3 fin tone at -27.10 dBc worst and -30.96 median, against -26.12
+and -32.39 at f1433f9 with 20 ohm. fin/3 read -26.55 worst (was -24.42), fin
+-30.18 (was -30.19), and pout -14.80 dBm worst (was -15.77).
+
+A full `signoff run signoff/ennfrac.toml` on 67f7b7e passed every row. Its
+agree row read 2.86 dB at ss_cold, sample 2, against 1.75 dB with 20 ohm and
+a limit of 3 dB. In that sample the trim search chose code 1/4 where it had
+chosen 1/3, and the model's loop runs then read fin/3 at -29.30 dBc against
+-30.81, while the whole circuit read -32.19 against -32.59 dBc. The gap is
+between the model's loop runs and the whole circuit, not in the fit, which
+follows its loop runs within 0.1 dB. 10 ohm read 3.04 dB on the same sample
+and 8 ohm 2.83 dB (agree at ss_cold, both samples).
+
 The row pout_ss_hot of signoff/ennfrac.toml now holds this corner.
