@@ -85,4 +85,7 @@ between the model's loop runs and the whole circuit, not in the fit, which
 follows its loop runs within 0.1 dB. 10 ohm read 3.04 dB on the same sample
 and 8 ohm 2.83 dB (agree at ss_cold, both samples).
 
-The row pout_ss_hot of signoff/ennfrac.toml now holds this corner.
+The other hot crossings at 2.7 V read more on the new circuit (spurs,
+9.2 GHz): -15.70 dBm at tt and -15.51 dBm at ff with bcs passives, so slow
+and hot stays the worst corner for output power. The row pout_ss_hot of
+signoff/ennfrac.toml holds it.
