@@ -35,7 +35,7 @@ The leaf blocks are `spice/enf_*.spice`, one subcircuit a file; `enf_irm`,
 ## 2. Results
 
 The table below is signoff's `spec/table.md` from the closing `.ci/run` on a
-clean clone of commit 5a11909 (2026-12-24, an 8-core machine, verdict SIGNOFF
+clean clone of commit 51e7954 (2026-12-25, an 8-core machine, verdict SIGNOFF
 PASS for all three configurations, section 5). The last column, which
 signoff's table does not have, is added here. Every transistor row simulates
 the drawn core extracted (enf_ppf and enf_gilbert, capacitance only) with the
@@ -49,74 +49,75 @@ same netlists. The supply current is 32.7 mA at 3.0 V, typical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0014112 | % | tt | 0.0014112 | 0.0014112 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0017531 | % | ss_cold | 0.0011527 | 0.0017531 | met on the schematic | extracted core |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 32.679 | mA | tt | 32.679 | 32.679 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00046084 | % | ss_cold point=high9.2 | 0.00010642 | 0.00046084 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -37.85 | dBc | ss_cold point=high9.2 | -57.518 | -37.85 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -39.288 | dBc | ss_cold point=high9.2 | -49.01 | -39.288 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.166 | dBc | ss_cold point=high6.5 | -34.668 | -25.166 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.497 | dBm | ff_hot point=high9.2 | -15.497 | -14.774 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.393 | dBc | ss_cold | -44.449 | -43.393 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.7517 | dB | ss_cold point=high9.2 sample 2 | 0.051044 | 1.7517 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00099605 | % | ss_cold setting=low4.5_i0q7 | 4.032e-05 | 0.00099605 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3805 | V | ss_cold vdd=3.3 | 1.1676 | 1.3805 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00058189 | % | tt point=high9.2 sample 6 | 0.00037294 | 0.00058189 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -27.529 | dBc | tt point=high9.2 sample 4 | -37.931 | -27.529 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -31.043 | dBc | tt point=high9.2 sample 4 | -46.86 | -31.043 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -40.576 | dBc | tt point=high9.2 | -52.9 | -40.576 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -41.416 | dBc | tt point=high9.2 | -49.01 | -41.416 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -26.273 | dBc | tt point=high6.5 | -33.091 | -26.273 | met on the schematic (stretch) | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0017182 | % | tt | 0.0017182 | 0.0017182 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0023711 | % | ss_cold | 0.001047 | 0.0023711 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 32.699 | mA | tt | 32.699 | 32.699 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00079726 | % | ss_cold point=high9.2 | 9.7432e-05 | 0.00079726 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -37.958 | dBc | ss_cold point=high9.2 | -61.071 | -37.958 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -38.886 | dBc | ss_cold point=high9.2 | -48.364 | -38.886 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -23.772 | dBc | ss_cold point=high6.5 | -50.799 | -23.772 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.507 | dBm | ff_hot point=high9.2 | -14.507 | -14.078 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.516 | dBc | ss_cold | -44.953 | -43.516 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 2.8561 | dB | ss_cold point=high9.2 sample 2 | 0.13964 | 2.8561 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0011017 | % | ss_cold setting=low4.5_i0q7 | 5.0375e-05 | 0.0011017 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3808 | V | ss_cold vdd=3.3 | 1.1674 | 1.3808 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00064508 | % | tt point=high9.2 sample 5 | 0.00033305 | 0.00064508 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -29.123 | dBc | tt point=high9.2 sample 4 | -37.854 | -29.123 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -33.593 | dBc | tt point=high9.2 sample 2 | -44.251 | -33.593 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -28.494 | dBc | tt point=high9.2 sample 3 | -36.65 | -28.494 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -40.688 | dBc | tt point=high9.2 | -49.142 | -40.688 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -41.958 | dBc | tt point=high9.2 | -48.364 | -41.958 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -25.887 | dBc | tt point=high6.5 | -33.486 | -25.887 | met on the schematic (stretch) | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1774 | V | tt vdd=3.3 | 1.1774 | 1.1774 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0614 | V | ss_cold vdd=3.3 | 1.0614 | 1.0614 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
-| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.1826 |  | ff_hot point=low4.5 | 0.16284 | 0.1826 | met on the schematic | extracted core |
-| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.463 | dBc | ss_cold point=high9.2 | -27.463 | -27.463 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3828 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1707 | 1.3828 | met on the schematic | extracted core |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.18176 |  | ff_hot point=low4.5 | 0.15581 | 0.18176 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -24.966 | dBc | ss_cold point=high9.2 | -24.966 | -24.966 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -28.494 | dBc | tt point=high9.2 sample 3 | -36.65 | -28.494 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3829 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1707 | 1.3829 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1782 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1782 | 1.1782 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0618 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0618 | 1.0618 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2936 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2936 | 1.2936 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.59 | dBc | tt point=high9.2 | -33.59 | -33.59 | met on the schematic | model (block runs on the extracted core) |
-| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 6.4946e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 6.4946e-05 | 6.4946e-05 | met on the schematic | extracted core |
-| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.0002275 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.0002275 | 0.0002275 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00014336 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00014336 | 0.00014336 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00052089 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00052089 | 0.00052089 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3879 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1748 | 1.3879 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.759 | dBc | tt point=high9.2 | -33.759 | -33.759 | met on the schematic | model (block runs on the extracted core) |
+| Output power into 50 ohm at 9.2 GHz in, slow process, 2.7 V, 85 C | at least -17 | -16.246 | dBm | ss_cold point=high9.2 temp=85 | -16.246 | -16.246 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 8.6929e-06 | % | ff_hot pin_dbm=-10 point=low4.5 | 8.6929e-06 | 8.6929e-06 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00038693 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00038693 | 0.00038693 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00012249 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00012249 | 0.00012249 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00072435 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00072435 | 0.00072435 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3877 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1748 | 1.3877 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.1779 | V | tt pin_dbm=2 vdd=3.3 | 1.1779 | 1.1779 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0617 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0617 | 1.0617 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2933 | V | ff_hot pin_dbm=2 vdd=3.3 | 1.2933 | 1.2933 | met on the schematic | extracted core |
-| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1126 | uA | ff_hot ratio=1 vdd=3.3 | 3.1972 | 4.1126 | met on the schematic | extracted core |
-| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0017852 | mV | tt ratio=1 vdd=3.3 | 0.001205 | 0.0017852 | met on the schematic | extracted core |
-| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0024628 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00022306 | 0.0024628 | met on the schematic | extracted core |
-| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.523 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 | 34.515 | 35.523 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2641 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0794 | 1.2641 | met on the schematic | extracted core |
+| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.113 | uA | ff_hot ratio=1 vdd=3.3 | 3.1975 | 4.113 | met on the schematic | extracted core |
+| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0017814 | mV | tt ratio=1 vdd=3.3 | 0.0012015 | 0.0017814 | met on the schematic | extracted core |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0028356 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00018977 | 0.0028356 | met on the schematic | extracted core |
+| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.603 | ns | ff_hot setting=low4.5_i7q7 vdd=3.3 | 34.504 | 35.603 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2643 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0835 | 1.2643 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | at most 1.2 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 | 1.1795 | 1.1841 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0636 | 1.0682 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 | 1.2946 | 1.2991 | met on the schematic | extracted core |
-| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00032917 | % | ff_hot point=high9.2 | 0.00010237 | 0.00032917 | met on the schematic | extracted core |
-| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.501 | dBm | ss_cold point=high9.2 | -14.501 | -13.422 | met on the schematic | extracted core |
-| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.587 | dBc | ss_cold point=high9.2 | -32.147 | -24.587 | met on the schematic | extracted core |
-| RATIO toggled 0 to 1 to 0 while locked, 6.0 GHz, low range: worst ratio error of the three windows | at most 0.01 | 0.0073476 | % | ss_cold | 0.00073337 | 0.0073476 | met on the schematic | extracted core |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00037828 | % | ss_cold point=high9.2 | 9.3273e-05 | 0.00037828 | met on the schematic | extracted core |
+| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.49 | dBm | ss_cold point=high9.2 | -14.49 | -13.39 | met on the schematic | extracted core |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.552 | dBc | ss_cold point=high9.2 | -31.968 | -24.552 | met on the schematic | extracted core |
+| RATIO toggled 0 to 1 to 0 while locked, 6.0 GHz, low range: worst ratio error of the three windows | at most 0.01 | 0.007264 | % | ss_cold | 0.00095557 | 0.007264 | met on the schematic | extracted core |
 
 The trim codes that the AC search picked on the extracted filter in the same
 run are listed below (CI/CQ; the worst I/Q error over the band in brackets).
 
 | corner | low range | high range |
 |---|---|---|
-| tt | 3/3 (0.175) | 2/5 (0.168) |
-| ss_cold | 2/2 (0.174) | 1/4 (0.163) |
-| ff_hot | 5/4 (0.183) | 4/6 (0.169) |
+| tt | 3/3 (0.180) | 2/5 (0.170) |
+| ss_cold | 2/2 (0.168) | 1/4 (0.156) |
+| ff_hot | 6/3 (0.182) | 4/6 (0.172) |
 
 Both codes lie within 1 to 6 at every corner and range, so each bank keeps at
 least one step beyond the choice (doc/notes/i-bank-centre.md). One code step off
 the choice (neighbours bench, ss_cold, 9.2 GHz, code 1/4) the image reads
--31.3, -27.5, -28.2 and -32.0 dBc for CI +1, CI -1, CQ +1 and CQ -1.
+-31.5, -25.0, -28.0 and -26.6 dBc for CI +1, CI -1, CQ +1 and CQ -1.
 
 In the fin/3 mode (third_mode, same run) the third harmonic of the fin/3
-output, fin, reads -10.7 to -14.6 dBc, as a limited square wave gives; no row
+output, fin, reads -10.7 to -14.5 dBc, as a limited square wave gives; no row
 holds it. The supply current in that mode is within 0.1 mA of the 2/3 mode's
 (third_mode prints it). The input-power window's rows run at the corner
 where each was worst in the twelve runs outside CI at commit 0849068
@@ -127,29 +128,29 @@ on the circuit of ad0825e, also before those circuits; not rerun since).
 
 Outside CI, `make mismatch` runs the spurs bench on 30 mismatch samples at tt,
 9.2 GHz, extracted core, and writes one row a sample to doc/mismatch.csv. The
-table below gives its worst and median figures at f1433f9 (the circuit of
-4fd818e with the 16-period spectrum window). The 4/3 fin tone stays under
--25 dBc in every sample, since the output pair takes the clock lines through
-AC couplings and their offset no longer moves RFOUT's crossings. The
-circuit of 658b030 read the same figures within 0.04 dB on the 48-period
-window.
+table below gives its worst and median figures at 67f7b7e, the circuit of
+this release. The 4/3 fin tone stays under -25 dBc in every sample, since
+the output pair takes the clock lines through AC couplings and their offset
+no longer moves RFOUT's crossings. With the earlier 20 ohm gm degeneration
+(f1433f9) the same run read it at -26.12 dBc worst and -32.39 median
+(doc/notes/pout-slow-hot.md).
 
 | figure | worst | sample | median |
 |---|---|---|---|
-| ratio error % | 0.0006882 | 15 | 0.0003562 |
-| fin/3 dBc | -24.42 | 8 | -30.96 |
-| fin dBc | -30.19 | 16 | -35.29 |
-| 4/3 fin dBc | -26.12 | 24 | -32.39 |
-| pout dBm | -15.77 | 21 | -15 |
-| RFOUT duty % | 51.13 | 21 | 50.07 |
-| clock mean mV | 12.52 | 14 | 0.4136 |
-| clock fundamental mV | 117.3 | 27 | 134.1 |
-| clock 2 fout dB | -20.36 | 20 | -23.22 |
-| clock 2 fout in phase mV | -7.653 | 30 | -1.762 |
-| clock duty % | 52.96 | 14 | 49.97 |
+| ratio error % | 0.0006451 | 5 | 0.0003967 |
+| fin/3 dBc | -26.55 | 21 | -31.85 |
+| fin dBc | -30.18 | 20 | -35.96 |
+| 4/3 fin dBc | -27.1 | 24 | -30.96 |
+| pout dBm | -14.8 | 21 | -14.16 |
+| RFOUT duty % | 51.25 | 21 | 49.98 |
+| clock mean mV | 10.72 | 14 | 0.04437 |
+| clock fundamental mV | 152.9 | 21 | 172.7 |
+| clock 2 fout dB | -20.45 | 11 | -22.78 |
+| clock 2 fout in phase mV | -8.217 | 27 | -5.655 |
+| clock duty % | 48.31 | 11 | 49.48 |
 
-The same run with the output stage's own 2 fout taken down to -37 dBc
-(a change tried and not applied) read the 4/3 fin tone at -21.4 dBc worst
+On the circuit of f1433f9, the output stage's own 2 fout taken down to -37
+dBc (a change tried and not applied) read the 4/3 fin tone at -21.4 dBc worst
 and -25.4 dBc median: the stage's own tone cancels most of the clock lines'
 in-phase 2 fout, which the filter's residual at the trimmed code sets
 (doc/notes/outbuf-own-2fout.md).
@@ -202,7 +203,7 @@ The pins and their levels are listed below.
 
 | pin | function | level |
 |---|---|---|
-| VCC, GND | supply | 2.7 to 3.3 V, -40 to 85 C |
+| VCC, GND | supply | 2.7 to 3.3 V, -40 to 85 C; VCC rises from 0 in 50 ns or more (at most 66 V/us), as in every power-up run, since a faster rise can put more than 1.5 V across an npn13G2 of the input buffer |
 | RFIN | input, 50 ohm terminated on chip | -4 dBm from 50 ohm, 0 V DC |
 | RFOUT | output, 50 ohm back-terminated open collector | into 50 ohm through a DC block |
 | IBIAS | bias current in; open = power-down (1 Mohm to GND on chip) | 100 uA |
@@ -296,67 +297,65 @@ to missed.
 | q_tail.patch | the Q Gilbert cell's tail sink at a quarter of its width | model_image (the model's fitted Q gain falls and its 4/3 fin rises over -10 dBc; the loop runs' own transistor image moves with it) |
 | gilbert_emitter_strap.patch | one quad emitter strap left out of layout/enf_gilbert.tcl | lvs of the enf_gilbert configuration |
 
-The closing CI run, `.ci/run` on a clean clone of 5a11909 with HOME empty,
-on an 8-core machine (AMD EPYC, 2026-12-24), took 17.9 minutes of wall time
+The closing CI run, `.ci/run` on a clean clone of 51e7954 with HOME empty,
+on an 8-core machine (AMD EPYC, 2026-12-25), took 19.0 minutes of wall time
 (exit status 0). `make`, run first as a new user would, built the layouts and
 met function_tt; 192 pytest cases passed and one listed xfail; enf_gilbert,
-enf_ppf and ennfrac each gave SIGNOFF PASS (ennfrac: 48 of 48 spec items in
-826 s, both planted faults caught in 167 s). `benches/cpu_table.py`, which
+enf_ppf and ennfrac each gave SIGNOFF PASS (ennfrac: 49 of 49 spec items in
+884 s, both planted faults caught in 151 s). `benches/cpu_table.py`, which
 `make test` runs at its end, read the CPU time of each bench at the typical
 corner from that run's ngspice logs, listed below. A spurs or third_mode run
 holds its trim search and one transient, and its figure per ns includes the
 search. A model run holds the trim search, the front-end and output-impedance
 runs and four 32 ns loop runs. The figures were taken with the benches
-sharing the 8 cores.
+sharing the 8 cores, and with other simulations running beside CI while the
+first `make` and the start of the sign-off ran, which read function and
+mode_switch about a third slower than the run of 5a11909.
 
 | bench | runs at tt | CPU s a run | CPU s a simulated ns |
 |---|---|---|---|
 | bias_loop | 1 | 1 | AC only |
-| enable | 2 | 50 | 0.69 |
-| function | 1 | 45 | 0.59 |
-| mode_switch | 1 | 51 | 0.71 |
-| model | 1 | 228 | 1.70 |
-| ripple | 1 | 54 | 1.67 |
-| spurs | 4 | 39 | 1.62 |
-| standby | 2 | 13 | 0.00 |
-| startup | 8 | 55 | 0.72 |
-| stress | 3 | 51 | 0.73 |
-| third_mode | 2 | 38 | 1.53 |
+| enable | 2 | 52 | 0.71 |
+| function | 1 | 71 | 0.93 |
+| mode_switch | 1 | 66 | 0.92 |
+| model | 1 | 224 | 1.67 |
+| ripple | 1 | 51 | 1.60 |
+| spurs | 4 | 49 | 2.00 |
+| standby | 2 | 14 | 0.00 |
+| startup | 8 | 53 | 0.69 |
+| stress | 3 | 48 | 0.69 |
+| third_mode | 2 | 41 | 1.67 |
 
-The whole sign-off took 99.2 CPU-minutes of ngspice in that run, split as
-below (every corner, sample and fault), and the first `make` 0.6 more. All
-that `make test` ran took 113.8 CPU-minutes, so on two cores the run would
-take about 64.2 minutes of wall time (ngspice 99.2 over two, the rest 14.6
-serial), under CI's 120. cpu_table printed 63.9 in that run, because the
-first `make` then wrote its run into build/signoff and its 0.6 minutes were
-counted as the command's; that run now goes to build/function. A later
-`.ci/run` of the same benches (2d56ad6) read 110.1 CPU-minutes and 71.3
-minutes for two cores: this machine's speed varies by about a tenth between
-runs.
+The whole sign-off took 101.2 CPU-minutes of ngspice in that run, split as
+below (every corner, sample and fault). All that `make test` ran took 114.9
+CPU-minutes, so on two cores the run would take about 64.3 minutes of wall
+time (ngspice 101.2 over two, the rest 13.7 serial), under CI's 120. The
+earlier runs of 5a11909 and 2d56ad6, one row fewer, read 99.2 and 110.1
+CPU-minutes: this machine's speed varies by about a tenth between runs.
 
 | configuration | part | runs | CPU min |
 |---|---|---|---|
-| enf_gilbert | gilbert | 3 | 0.6 |
-| enf_ppf | ppf_trim | 6 | 1.3 |
+| enf_gilbert | gilbert | 3 | 0.7 |
+| enf_ppf | ppf_trim | 6 | 1.7 |
 | ennfrac | agree | 6 | 24.8 |
 | ennfrac | bias_loop | 3 | 0.0 |
 | ennfrac | enable | 6 | 5.3 |
-| ennfrac | fault lo_swap (function) | 1 | 0.7 |
-| ennfrac | fault q_tail (model) | 1 | 2.9 |
-| ennfrac | function | 3 | 2.3 |
-| ennfrac | mode_switch | 3 | 2.7 |
-| ennfrac | model | 1 | 3.8 |
-| ennfrac | neighbours | 1 | 2.6 |
-| ennfrac | ripple | 3 | 2.8 |
-| ennfrac | spurs | 22 | 15.1 |
-| ennfrac | standby | 6 | 1.3 |
-| ennfrac | startup | 24 | 21.1 |
-| ennfrac | stress | 9 | 8.2 |
-| ennfrac | third_mode | 6 | 3.7 |
+| ennfrac | fault lo_swap (function) | 1 | 0.8 |
+| ennfrac | fault q_tail (model) | 1 | 2.8 |
+| ennfrac | function | 3 | 3.5 |
+| ennfrac | mode_switch | 3 | 3.2 |
+| ennfrac | model | 1 | 3.7 |
+| ennfrac | neighbours | 1 | 2.2 |
+| ennfrac | ripple | 3 | 3.0 |
+| ennfrac | spurs | 23 | 15.7 |
+| ennfrac | standby | 6 | 1.5 |
+| ennfrac | startup | 24 | 20.3 |
+| ennfrac | stress | 9 | 7.7 |
+| ennfrac | third_mode | 6 | 4.4 |
 
 Against 4fd818e, the release before these cuts, the sign-off's ngspice time
 was measured three ways on this machine (doc/notes/run-time-and-output-2fout.md):
-two full runs one after the other give 0.82 (120.7 against 99.2 CPU-minutes,
+two full runs one after the other give 0.82 (120.7 against 99.2 CPU-minutes at 5a11909,
 with the machine about a sixth slower per iteration in the second), both
 trees side by side on four cores each give about 0.73, and ngspice's Newton
 iterations give 0.72. The cuts are 16-period windows in spectra and power-ups,
@@ -365,7 +364,7 @@ and the agree bench without its ripple loop run; every row's worst moved by
 at most 0.08 dB or 0.3 mV. The budget of 0.60 before more is drawn is not met,
 and it stands in `signoff/pending` with the levers tried and rejected. On the
 machine of the previous closing run, which read 2.28 times this machine's
-CPU time for the same tree, the two-core estimate would be near 146 minutes.
+CPU time for the same tree, the two-core estimate would be near 147 minutes.
 
 ## 6. Drawn core
 
@@ -380,7 +379,7 @@ all from the extracted layouts, are listed below.
 
 | block | area (CELL.area_um2) | wiring (CELL.wiring_fF) | row | worst | limit |
 |---|---|---|---|---|---|
-| enf_gilbert | 4762 um2 | 155.4 fF | conversion gain at 9.2 GHz, tt / ss_cold / ff_hot worst | 0.78 dB (ff_hot) | at least -1.0 dB |
+| enf_gilbert | 4762 um2 | 176.0 fF | conversion gain at 9.2 GHz, tt / ss_cold / ff_hot worst | 2.03 dB (ff_hot) | at least -1.0 dB |
 | enf_ppf | 32345 um2 | 974.1 fF | I/Q error over each range after the 64-code search | 0.182 (ss_cold, low range) | at most 0.25 |
 
 In enf_gilbert each gm device is eight Nx=1 instances, placed in one row as
@@ -442,10 +441,16 @@ They come with the tuning-search sequencer, the first logic of the product.
 The trim search chooses CI and CQ within 1 to 6 at every corner and range,
 but both ends are reached (CI = 1 at ss_cold and CQ = 6 at ff_hot in the high
 range), so a bank keeps one step beyond the choice there, not more; the
-neighbours row holds the image one code step off the choice. At the crossings of the ranges (doc/crossings.md,
-outside CI, run at commit 67df7e8) every row is met, and five Vbc
-figures of the block benches lie between 0.306 and 0.361 V, over the level
-budget of +0.3 V that no row holds.
+neighbours row holds the image one code step off the choice.
+
+At the crossings of the ranges (doc/crossings.md, outside CI, run at commit
+67df7e8 on the circuit with 20 ohm gm degeneration) every row of that file
+is met: the block benches, the function bench and stress. Five Vbc figures
+of the block benches lie between 0.306 and 0.361 V, over the level budget of
++0.3 V that no row holds. That file takes output power from blk_outbuf alone,
+on a fixed 0.2 V pk drive. The whole circuit's output power at slow process,
+2.7 V and 85 C, 9.2 GHz, is held in CI by the row pout_ss_hot, which read
+-16.25 dBm in the closing run (doc/notes/pout-slow-hot.md).
 
 One pytest case is a known miss, marked xfail: a cycle lost with the phase
 running backwards is not seen by the ratio counter

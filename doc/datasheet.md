@@ -57,12 +57,21 @@ the level of the range and code pins.
 | ss_cold | slow | 2.7 V | -40 C | worst case | 1.08 V |
 | ff_hot | fast | 3.3 V | 85 C | best case | 1.32 V |
 
+VCC rises from 0 in 50 ns or more (at most 66 V/us), as in every power-up
+run. A faster rise can put more than 1.5 V across an npn13G2 of the input
+buffer. The stress bench at ff_hot and 3.3 V, on a copy of the project with
+the ramp of VCC and the logic levels shortened (outside CI, at 51e7954), read the largest Vce of the
+input pair (xs2d.xq1) at 1.08 V for a 10 ns rise, 1.40 V for 5 ns and 2.21 V
+for 2 ns, and the largest sg13_lv_nmos terminal voltage at 1.29 V for 5 ns
+and 1.55 V for 2 ns (vlogic 1.32 V).
+
+Output power is also held at slow process, 2.7 V and 85 C with the slow
+corner's passives and HBT (row pout_ss_hot), where it is least.
+
 Every testbench drives RFIN from a 50 ohm source (0.4 V EMF, -4 dBm available)
 with a 50 fF pad estimate, loads RFOUT with 50 ohm through 20 pF, feeds IBIAS
 from a current source with 1 pF and each logic pin from its level through
-1 kohm. Four further crossings of the ranges (slow and hot, fast and cold, fast
-and hot at 2.7 V, and slow MOS with best-case passives at 2.7 V) were run once
-outside CI (doc/crossings.md).
+1 kohm.
 
 ## 4. Electrical characteristics
 
@@ -74,57 +83,58 @@ have no layout. The last column says where each figure comes from.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0014112 | % | tt | 0.0014112 | 0.0014112 | met on the schematic | extracted core |
-| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0017531 | % | ss_cold | 0.0011527 | 0.0017531 | met on the schematic | extracted core |
-| Supply current at 3.0 V, typical, dividing | at most 40 | 32.679 | mA | tt | 32.679 | 32.679 | met on the schematic | extracted core |
-| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00046084 | % | ss_cold point=high9.2 | 0.00010642 | 0.00046084 | met on the schematic | extracted core |
-| 1/3 fin tone at the output (extracted core) | at most -20 | -37.85 | dBc | ss_cold point=high9.2 | -57.518 | -37.85 | met on the schematic | extracted core |
-| fin tone at the output (extracted core) | at most -20 | -39.288 | dBc | ss_cold point=high9.2 | -49.01 | -39.288 | met on the schematic | extracted core |
-| 4/3 fin image at the output | at most -10 | -25.166 | dBc | ss_cold point=high6.5 | -34.668 | -25.166 | met on the schematic | extracted core |
-| Output power into 50 ohm at 9.2 GHz in | at least -17 | -15.497 | dBm | ff_hot point=high9.2 | -15.497 | -14.774 | met on the schematic | extracted core |
-| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.393 | dBc | ss_cold | -44.449 | -43.393 | met on the schematic | extracted core |
-| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 1.7517 | dB | ss_cold point=high9.2 sample 2 | 0.051044 | 1.7517 | met on the schematic | model and extracted core |
-| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.00099605 | % | ss_cold setting=low4.5_i0q7 | 4.032e-05 | 0.00099605 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3805 | V | ss_cold vdd=3.3 | 1.1676 | 1.3805 | met on the schematic | extracted core |
-| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00058189 | % | tt point=high9.2 sample 6 | 0.00037294 | 0.00058189 | met on the schematic | extracted core |
-| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -27.529 | dBc | tt point=high9.2 sample 4 | -37.931 | -27.529 | met on the schematic | extracted core |
-| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -31.043 | dBc | tt point=high9.2 sample 4 | -46.86 | -31.043 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
-| 1/3 fin tone, typical (stretch) | at most -30 | -40.576 | dBc | tt point=high9.2 | -52.9 | -40.576 | met on the schematic (stretch) | extracted core |
-| fin tone, typical (stretch) | at most -30 | -41.416 | dBc | tt point=high9.2 | -49.01 | -41.416 | met on the schematic (stretch) | extracted core |
-| 4/3 fin image, typical (stretch) | at most -20 | -26.273 | dBc | tt point=high6.5 | -33.091 | -26.273 | met on the schematic (stretch) | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code), typical | at most 0.01 | 0.0017182 | % | tt | 0.0017182 | 0.0017182 | met on the schematic | extracted core |
+| Divides by 1.5 from power-up (6.0 GHz, low range, mid code) | at most 0.01 | 0.0023711 | % | ss_cold | 0.001047 | 0.0023711 | met on the schematic | extracted core |
+| Supply current at 3.0 V, typical, dividing | at most 40 | 32.699 | mA | tt | 32.699 | 32.699 | met on the schematic | extracted core |
+| Correct division at -4 dBm, after trim (extracted core) | at most 0.01 | 0.00079726 | % | ss_cold point=high9.2 | 9.7432e-05 | 0.00079726 | met on the schematic | extracted core |
+| 1/3 fin tone at the output (extracted core) | at most -20 | -37.958 | dBc | ss_cold point=high9.2 | -61.071 | -37.958 | met on the schematic | extracted core |
+| fin tone at the output (extracted core) | at most -20 | -38.886 | dBc | ss_cold point=high9.2 | -48.364 | -38.886 | met on the schematic | extracted core |
+| 4/3 fin image at the output | at most -10 | -23.772 | dBc | ss_cold point=high6.5 | -50.799 | -23.772 | met on the schematic | extracted core |
+| Output power into 50 ohm at 9.2 GHz in | at least -17 | -14.507 | dBm | ff_hot point=high9.2 | -14.507 | -14.078 | met on the schematic | extracted core |
+| Sidebands at fout +- 250 MHz, 30 mVpp 250 MHz on the supply, 6.0 GHz in (extracted core) | at most -35 | -43.516 | dBc | ss_cold | -44.953 | -43.516 | met on the schematic | extracted core |
+| Model against transistors on 1/3 fin suppression, 9.2 GHz, 2 samples a corner | at most 3 | 2.8561 | dB | ss_cold point=high9.2 sample 2 | 0.13964 | 2.8561 | met on the schematic | model and extracted core |
+| Locks from power-up with the input present, at extreme codes and band edges | at most 0.01 | 0.0011017 | % | ss_cold setting=low4.5_i0q7 | 5.0375e-05 | 0.0011017 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply | at most 1.5 | 1.3808 | V | ss_cold vdd=3.3 | 1.1674 | 1.3808 | met on the schematic | extracted core |
+| Correct division, 6 mismatch samples, 9.2 GHz, typical | at most 0.01 | 0.00064508 | % | tt point=high9.2 sample 5 | 0.00033305 | 0.00064508 | met on the schematic | extracted core |
+| 1/3 fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -29.123 | dBc | tt point=high9.2 sample 4 | -37.854 | -29.123 | met on the schematic | extracted core |
+| fin tone, 6 mismatch samples, 9.2 GHz, typical | at most -20 | -33.593 | dBc | tt point=high9.2 sample 2 | -44.251 | -33.593 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical | at most -10 | -28.494 | dBc | tt point=high9.2 sample 3 | -36.65 | -28.494 | met on the schematic | extracted core |
+| 1/3 fin tone, typical (stretch) | at most -30 | -40.688 | dBc | tt point=high9.2 | -49.142 | -40.688 | met on the schematic (stretch) | extracted core |
+| fin tone, typical (stretch) | at most -30 | -41.958 | dBc | tt point=high9.2 | -48.364 | -41.958 | met on the schematic (stretch) | extracted core |
+| 4/3 fin image, typical (stretch) | at most -20 | -25.887 | dBc | tt point=high6.5 | -33.486 | -25.887 | met on the schematic (stretch) | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, typical (vlogic 1.2 V) | at most 1.2 | 1.1774 | V | tt vdd=3.3 | 1.1774 | 1.1774 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0614 | V | ss_cold vdd=3.3 | 1.0614 | 1.0614 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V supply, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2927 | V | ff_hot vdd=3.3 | 1.2927 | 1.2927 | met on the schematic | extracted core |
 | Gate-line loop peaking (2.3 dB is 45 degrees of phase margin) | at most 2.3 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core |
-| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.1826 |  | ff_hot point=low4.5 | 0.16284 | 0.1826 | met on the schematic | extracted core |
-| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -27.463 | dBc | ss_cold point=high9.2 | -27.463 | -27.463 | met on the schematic | extracted core |
-| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -30.145 | dBc | tt point=high9.2 sample 4 | -43.408 | -30.145 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3828 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1707 | 1.3828 | met on the schematic | extracted core |
+| Worst I/Q error over the range's band after the AC trim search | at most 0.25 | 0.18176 |  | ff_hot point=low4.5 | 0.15581 | 0.18176 | met on the schematic | extracted core |
+| Worst 4/3 fin image with either code one step off the trimmed pair, 9.2 GHz, slow cold | at most -10 | -24.966 | dBc | ss_cold point=high9.2 | -24.966 | -24.966 | met on the schematic | extracted core |
+| 4/3 fin image, 6 mismatch samples, 9.2 GHz, typical: the project's margin | at most -25 | -28.494 | dBc | tt point=high9.2 sample 3 | -36.65 | -28.494 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, 9.2 GHz, code 0/0 | at most 1.5 | 1.3829 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.1707 | 1.3829 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, typical (vlogic 1.2 V) | at most 1.2 | 1.1782 | V | tt setting=high9.2_i0q0 vdd=3.3 | 1.1782 | 1.1782 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0618 | V | ss_cold setting=high9.2_i0q0 vdd=3.3 | 1.0618 | 1.0618 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, 9.2 GHz, code 0/0, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2936 | V | ff_hot setting=high9.2_i0q0 vdd=3.3 | 1.2936 | 1.2936 | met on the schematic | extracted core |
-| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.59 | dBc | tt point=high9.2 | -33.59 | -33.59 | met on the schematic | model (block runs on the extracted core) |
-| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 6.4946e-05 | % | ff_hot pin_dbm=-10 point=low4.5 | 6.4946e-05 | 6.4946e-05 | met on the schematic | extracted core |
-| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.0002275 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.0002275 | 0.0002275 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00014336 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00014336 | 0.00014336 | met on the schematic | extracted core |
-| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00052089 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00052089 | 0.00052089 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3879 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1748 | 1.3879 | met on the schematic | extracted core |
+| Model's 4/3 fin image, 9.2 GHz, typical (model, from block runs) | at most -10 | -33.759 | dBc | tt point=high9.2 | -33.759 | -33.759 | met on the schematic | model (block runs on the extracted core) |
+| Output power into 50 ohm at 9.2 GHz in, slow process, 2.7 V, 85 C | at least -17 | -16.246 | dBm | ss_cold point=high9.2 temp=85 | -16.246 | -16.246 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 4.5 GHz, after trim | at most 0.01 | 8.6929e-06 | % | ff_hot pin_dbm=-10 point=low4.5 | 8.6929e-06 | 8.6929e-06 | met on the schematic | extracted core |
+| Correct division at -10 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00038693 | % | ss_cold pin_dbm=-10 point=high9.2 | 0.00038693 | 0.00038693 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 4.5 GHz, after trim | at most 0.01 | 0.00012249 | % | ff_hot pin_dbm=2 point=low4.5 | 0.00012249 | 0.00012249 | met on the schematic | extracted core |
+| Correct division at +2 dBm, 9.2 GHz, after trim | at most 0.01 | 0.00072435 | % | ss_cold pin_dbm=2 point=high9.2 | 0.00072435 | 0.00072435 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2, 3.3 V supply, +2 dBm in | at most 1.5 | 1.3877 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.1748 | 1.3877 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, typical (vlogic 1.2 V) | at most 1.2 | 1.1779 | V | tt pin_dbm=2 vdd=3.3 | 1.1779 | 1.1779 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0617 | V | ss_cold pin_dbm=2 vdd=3.3 | 1.0617 | 1.0617 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage, 3.3 V, +2 dBm in, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2933 | V | ff_hot pin_dbm=2 vdd=3.3 | 1.2933 | 1.2933 | met on the schematic | extracted core |
-| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.1126 | uA | ff_hot ratio=1 vdd=3.3 | 3.1972 | 4.1126 | met on the schematic | extracted core |
-| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0017852 | mV | tt ratio=1 vdd=3.3 | 0.001205 | 0.0017852 | met on the schematic | extracted core |
-| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0024628 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00022306 | 0.0024628 | met on the schematic | extracted core |
-| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.523 | ns | ff_hot setting=high9.2_i7q7 vdd=3.3 | 34.515 | 35.523 | met on the schematic | extracted core |
-| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2641 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0794 | 1.2641 | met on the schematic | extracted core |
+| Supply current with IBIAS open, RFIN off, 3.3 V, either RATIO level | at most 10 | 4.113 | uA | ff_hot ratio=1 vdd=3.3 | 3.1975 | 4.113 | met on the schematic | extracted core |
+| Gate line at the end of the standby run, IBIAS open, 3.3 V | at most 25 | 0.0017814 | mV | tt ratio=1 vdd=3.3 | 0.0012015 | 0.0017814 | met on the schematic | extracted core |
+| Divides by 1.5 after IBIAS steps from open to 100 uA, input present, 3.3 V | at most 0.01 | 0.0028356 | % | ss_cold setting=high9.2_i7q7 vdd=3.3 | 0.00018977 | 0.0028356 | met on the schematic | extracted core |
+| Lock time after IBIAS steps from open to 100 uA, 3.3 V | at most 60 | 35.603 | ns | ff_hot setting=low4.5_i7q7 vdd=3.3 | 34.504 | 35.603 | met on the schematic | extracted core |
+| Largest collector-emitter voltage of any npn13G2 through the enable step, 3.3 V | at most 1.5 | 1.2643 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0835 | 1.2643 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, typical (vlogic 1.2 V) | at most 1.2 | 1.1841 | V | tt setting=high9.2_i7q7 vdd=3.3 | 1.1795 | 1.1841 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, slow cold (vlogic 1.08 V) | at most 1.08 | 1.0682 | V | ss_cold setting=high9.2_i7q7 vdd=3.3 | 1.0636 | 1.0682 | met on the schematic | extracted core |
 | Largest sg13_lv_nmos terminal voltage through the enable step, 3.3 V, fast hot (vlogic 1.32 V) | at most 1.32 | 1.2991 | V | ff_hot setting=high9.2_i7q7 vdd=3.3 | 1.2946 | 1.2991 | met on the schematic | extracted core |
-| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00032917 | % | ff_hot point=high9.2 | 0.00010237 | 0.00032917 | met on the schematic | extracted core |
-| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.501 | dBm | ss_cold point=high9.2 | -14.501 | -13.422 | met on the schematic | extracted core |
-| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.587 | dBc | ss_cold point=high9.2 | -32.147 | -24.587 | met on the schematic | extracted core |
-| RATIO toggled 0 to 1 to 0 while locked, 6.0 GHz, low range: worst ratio error of the three windows | at most 0.01 | 0.0073476 | % | ss_cold | 0.00073337 | 0.0073476 | met on the schematic | extracted core |
+| Divides by 3 with RATIO = 1, -4 dBm, after trim, band edges | at most 0.01 | 0.00037828 | % | ss_cold point=high9.2 | 9.3273e-05 | 0.00037828 | met on the schematic | extracted core |
+| Output power into 50 ohm with RATIO = 1, band edges | at least -17 | -14.49 | dBm | ss_cold point=high9.2 | -14.49 | -13.39 | met on the schematic | extracted core |
+| 2/3 fin tone at the fin/3 output, RATIO = 1, band edges | at most -20 | -24.552 | dBc | ss_cold point=high9.2 | -31.968 | -24.552 | met on the schematic | extracted core |
+| RATIO toggled 0 to 1 to 0 while locked, 6.0 GHz, low range: worst ratio error of the three windows | at most 0.01 | 0.007264 | % | ss_cold | 0.00095557 | 0.007264 | met on the schematic | extracted core |
 
 ## 5. Trim codes
 
@@ -136,9 +146,9 @@ brackets.
 
 | corner | low range (4.5 to 6.5 GHz) | high range (6.5 to 9.2 GHz) |
 |---|---|---|
-| tt | 3/3 (0.175) | 2/5 (0.168) |
-| ss_cold | 2/2 (0.174) | 1/4 (0.163) |
-| ff_hot | 5/4 (0.183) | 4/6 (0.169) |
+| tt | 3/3 (0.180) | 2/5 (0.170) |
+| ss_cold | 2/2 (0.168) | 1/4 (0.156) |
+| ff_hot | 6/3 (0.182) | 4/6 (0.172) |
 
 Both codes lie within 1 to 6 at every corner and range, so each bank keeps at
 least one step beyond the choice; every trim row is met. A production part
@@ -171,16 +181,16 @@ within a few periods.
 
 ## 7. Supply current and power
 
-The supply current of the function bench of the CI run, averaged over 90 to
-110 ns with the divider locked at 6.0 GHz, is listed below. The
-specification holds it to 40 mA at 3.0 V, typical; the other two corners are
-printed and not held by a row.
+The supply current of the function bench in the closing CI run (section 15),
+averaged over 68 to 76 ns with the divider locked at 6.0 GHz, is listed
+below. The specification holds it to 40 mA at 3.0 V, typical; the other two
+corners are printed and not held by a row.
 
 | corner | supply | current | power |
 |---|---|---|---|
-| tt | 3.0 V | 27.9 mA | 83.7 mW |
-| ss_cold | 2.7 V | 26.2 mA | 70.8 mW |
-| ff_hot | 3.3 V | 29.3 mA | 96.6 mW |
+| tt | 3.0 V | 32.7 mA | 98.1 mW |
+| ss_cold | 2.7 V | 30.5 mA | 82.3 mW |
+| ff_hot | 3.3 V | 34.5 mA | 113.7 mW |
 
 ## 8. Device stress
 
@@ -250,22 +260,24 @@ The model's divider is clocked from the model's own clock-line crossings, so
 the image rides into the LO timing as it does on transistors.
 
 The model and the transistors agree on fin/3 at 9.2 GHz on two mismatch
-samples at each corner, as the table below shows (agree bench of the CI run;
-each tone stands more than 70 dB above its FFT floor).
+samples at each corner, as the table below shows (agree bench of the closing
+CI run, section 15; each tone stands more than 55 dB above its FFT floor).
 
 | corner | sample | code | model fin/3 | transistor fin/3 | model floor | transistor floor | difference |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 3/1 | -39.06 dBc | -38.57 dBc | -124.2 dBc | -113.4 dBc | 0.49 dB |
-| tt | 2 | 3/1 | -35.72 dBc | -35.13 dBc | -122.6 dBc | -111.0 dBc | 0.59 dB |
-| ss_cold | 1 | 1/0 | -35.70 dBc | -35.45 dBc | -124.2 dBc | -111.2 dBc | 0.25 dB |
-| ss_cold | 2 | 1/0 | -40.99 dBc | -40.44 dBc | -121.2 dBc | -109.6 dBc | 0.55 dB |
-| ff_hot | 1 | 5/3 | -42.37 dBc | -42.05 dBc | -123.9 dBc | -115.6 dBc | 0.32 dB |
-| ff_hot | 2 | 5/3 | -31.75 dBc | -31.51 dBc | -124.3 dBc | -113.4 dBc | 0.24 dB |
+| tt | 1 | 2/5 | -38.18 dBc | -37.85 dBc | -126.9 dBc | -99.8 dBc | 0.33 dB |
+| tt | 2 | 2/5 | -30.39 dBc | -31.95 dBc | -123.7 dBc | -96.4 dBc | 1.56 dB |
+| ss_cold | 1 | 1/4 | -36.09 dBc | -35.43 dBc | -127.1 dBc | -93.4 dBc | 0.66 dB |
+| ss_cold | 2 | 1/4 | -29.33 dBc | -32.19 dBc | -121.0 dBc | -89.8 dBc | 2.86 dB |
+| ff_hot | 1 | 4/6 | -40.24 dBc | -40.10 dBc | -125.2 dBc | -101.9 dBc | 0.14 dB |
+| ff_hot | 2 | 4/6 | -30.16 dBc | -30.97 dBc | -125.3 dBc | -101.7 dBc | 0.81 dB |
 
-The row allows 3 dB. On the nominal circuit at tt and 9.2 GHz (model bench
-of the same run) the model gives fin/3 -43.0 dBc, fin -45.0 dBc, 4/3 fin
--28.2 dBc and -14.1 dBm, where the spurs bench's transistors give -42.4 dBc,
--44.9 dBc, -29.2 dBc and -14.0 dBm.
+The row allows 3 dB. The 2.86 dB of ss_cold, sample 2, lies between the
+model's loop runs and the whole circuit: the fit follows its loop runs
+within 0.1 dB there (doc/notes/pout-slow-hot.md). On the nominal circuit at
+tt and 9.2 GHz (model bench of the same run) the model gives fin/3 -40.1
+dBc, fin -42.0 dBc, 4/3 fin -33.8 dBc and -14.4 dBm, where the spurs bench's
+transistors give -40.7 dBc, -42.0 dBc, -31.9 dBc and -14.1 dBm.
 
 The model's 4/3 fin at 9.2 GHz, tt, is held by its own row (model_image,
 at most -10 dBc), which the planted Q-tail fault drives over the limit.
@@ -295,7 +307,7 @@ below.
 
 | block | area | wiring capacitance | row on the block alone (worst of three corners) |
 |---|---|---|---|
-| enf_gilbert | 4762 um2 | 155.4 fF | conversion gain at 9.2 GHz, 0.78 dB (at least -1 dB) |
+| enf_gilbert | 4762 um2 | 176.0 fF | conversion gain at 9.2 GHz, 2.03 dB (at least -1 dB) |
 | enf_ppf | 32345 um2 | 974.1 fF | I/Q error after the 64-code search, 0.182 (at most 0.25) |
 
 In enf_gilbert each gm device is eight Nx=1 instances in four A B B A groups,
@@ -365,41 +377,41 @@ follower, is four Nx=1 instances. The spurs bench prints RFOUT's duty and the
 clock lines' mean, fundamental and 2 fout tone with every spur run.
 
 The table below gives the worst and median of 30 mismatch samples at tt,
-9.2 GHz, -4 dBm, after each sample's own trim (`make mismatch` at f1433f9, the
-circuit of this release with a 16-period window, extracted core,
-doc/mismatch.csv). CI holds the 4/3 fin tone on six of these samples to
+9.2 GHz, -4 dBm, after each sample's own trim (`make mismatch` at 67f7b7e, the
+circuit of this release, extracted core, doc/mismatch.csv). CI holds the 4/3 fin tone on six of these samples to
 -25 dBc (row image_mismatch_margin).
 
 | figure | worst | sample | median |
 |---|---|---|---|
-| ratio error % | 0.0006882 | 15 | 0.0003562 |
-| fin/3 dBc | -24.42 | 8 | -30.96 |
-| fin dBc | -30.19 | 16 | -35.29 |
-| 4/3 fin dBc | -26.12 | 24 | -32.39 |
-| pout dBm | -15.77 | 21 | -15 |
-| RFOUT duty % | 51.13 | 21 | 50.07 |
-| clock mean mV | 12.52 | 14 | 0.4136 |
-| clock fundamental mV | 117.3 | 27 | 134.1 |
-| clock 2 fout dB | -20.36 | 20 | -23.22 |
-| clock 2 fout in phase mV | -7.653 | 30 | -1.762 |
-| clock duty % | 52.96 | 14 | 49.97 |
+| ratio error % | 0.0006451 | 5 | 0.0003967 |
+| fin/3 dBc | -26.55 | 21 | -31.85 |
+| fin dBc | -30.18 | 20 | -35.96 |
+| 4/3 fin dBc | -27.1 | 24 | -30.96 |
+| pout dBm | -14.8 | 21 | -14.16 |
+| RFOUT duty % | 51.25 | 21 | 49.98 |
+| clock mean mV | 10.72 | 14 | 0.04437 |
+| clock fundamental mV | 152.9 | 21 | 172.7 |
+| clock 2 fout dB | -20.45 | 11 | -22.78 |
+| clock 2 fout in phase mV | -8.217 | 27 | -5.655 |
+| clock duty % | 48.31 | 11 | 49.48 |
 
 The output stage makes a 2 fout tone of its own (-24.4 dBc at tt on a
 symmetric 189 mV drive, blk_outbuf), which at 9.2 GHz cancels most of the
 clock lines' in-phase 2 fout. A stage with that tone taken down to -37 dBc
-read the 4/3 fin tone at -21.4 dBc worst and -25.4 dBc median over the same
-30 samples, so the change is not in this release (doc/notes/outbuf-own-2fout.md).
+read the 4/3 fin tone at -21.4 dBc worst and -25.4 dBc median over 30
+samples on the circuit of f1433f9, so the change is not in this release
+(doc/notes/outbuf-own-2fout.md).
 
 ## 15. Verification
 
-The figures of sections 4 and 5 come from the closing CI run of this release:
-`.ci/run` on a clean clone of commit 5a11909 (2026-12-24, HOME empty, an
-8-core machine, 17.9 minutes, exit status 0), which ran `make` (the function
+The figures of sections 4, 5, 7 and 12, and the agreement table of section
+11, come from the closing CI run of this release: `.ci/run` on a clean clone of commit 51e7954 (2026-12-25, HOME empty,
+an 8-core machine, 19.0 minutes, exit status 0), which ran `make` (the function
 bench at tt, met), the Python tests (192 passed, one listed miss) and
 `signoff run` on each configuration in signoff/. All three gave SIGNOFF PASS:
 enf_gilbert (DRC, LVS, extraction, its row and its layout fault), enf_ppf
 (DRC, LVS, extraction and its row) and ennfrac (every row at its corners and
-samples, and both planted circuit faults caught). Sections 6 to 8, 11 and 12
+samples, and both planted circuit faults caught). Sections 6 and 8, and section 11 outside its agreement table,
 come from an earlier CI run, on a clean clone of commit 22167fb (2026-12-23),
 before the selector, the power-down circuits, the AC-coupled output pair and
 the re-centred trim banks; they were not rerun. Section 13 names its own run
@@ -415,9 +427,12 @@ both outside CI.
 - Layout of enf_s2d, enf_mixload, enf_latch, enf_outbuf and enf_bias: they
   are simulated as schematics with estimated wire loads, and the pad, its ESD
   and the package are a 50 fF estimate.
-- Corners beyond the three of section 3: the four crossings were run once
-  outside CI (doc/crossings.md), and five block Vbc figures there lie 6 to
-  61 mV over the +0.3 V level budget that no row holds.
+- Corners beyond the three of section 3, except output power at slow
+  process, 2.7 V and 85 C (row pout_ss_hot): the crossings were run once
+  outside CI with block benches, the function bench and stress
+  (doc/crossings.md, on the circuit with 20 ohm gm degeneration), and five
+  block Vbc figures there lie 6 to 61 mV over the +0.3 V level budget that
+  no row holds.
 - A tuning-search sequencer: it comes in a later release, so the trim code is
   set from outside and the design holds no logic.
 - Supply ripple at frequencies other than 250 MHz, and inputs other than a
