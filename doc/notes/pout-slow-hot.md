@@ -18,14 +18,13 @@ tt, ss_cold and ff_hot at the sign-off temperatures.
 ## 1. Cause
 
 The clock lines' fundamental (the spurs bench's clock_a_mv) fell from 145 mV
-pk at -40 C to 97.6 mV pk at 85 C, at ss and 2.7 V. The output stage does not
-limit at that drive, so RFOUT lost the same amount. The gm pair's emitter
-resistance re at 1.25 mA grows from 16 ohm at -40 C to 25 ohm at 85 C. With
-20 ohm of degeneration the pair's gain therefore falls by 1.9 dB (hand
-arithmetic). The clock lost 3.5 dB in all. The rest goes round the loop of
-mixer, mixer load and divider, since the latches' clock pairs and the quads
-both switch less fully on a smaller drive when kT/q is larger. The LO
-amplitude was not probed in these runs.
+pk at -40 C to 97.6 mV pk at 85 C, at ss and 2.7 V (3.5 dB), and RFOUT lost
+3.0 dB. The gm pair's emitter resistance re at 1.25 mA grows from 16 ohm at
+-40 C to 25 ohm at 85 C, so with 20 ohm of degeneration the pair's gain
+falls by 1.9 dB (hand arithmetic). The rest of the clock's loss is taken to
+come round the loop of mixer, mixer load and divider, since the latches'
+clock pairs and the quads switch less fully on a smaller drive when kT/q is
+larger. The LO amplitude was not probed in these runs.
 
 The extracted Gilbert cells cost 1.0 dB of this at 85 C. With the cell's
 schematic in place of its layout (the enf_gilbert entry taken out of a copy
