@@ -6,7 +6,7 @@ frontend_tb  enf_s2d -> enf_ppf -> gm-base loads: AC I/Q trim search, 6 GHz tran
 .include ../../spice/enf_s2d.spice
 .include ../../spice/enf_ppf.spice
 
-* next stage, as in enf_gilbert: gm pair, 20 ohm degeneration,
+* next stage, as in enf_gilbert: gm pair, 6.7 ohm degeneration,
 * 2.5 mA tail, bases at vb_gm through 3.3 kohm
 .subckt tb_gm vcol vb_gm vbn BP BN
 Xrbp   BP   vb_gm 0 rppd w=1u l=12.6u b=0           ; 3.3 kohm base bias
@@ -27,8 +27,8 @@ Xqne   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
 Xqnf   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
 Xqng   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
 Xqnh   vcol BN   en 0 npn13G2 Nx=1                   ; gm device, 1 of 8
-Xrep   ep   t    0  rppd w=10u l=0.5u b=0            ; 20 ohm degeneration
-Xren   en   t    0  rppd w=10u l=0.5u b=0            ; 20 ohm degeneration
+Xrep   ep   t    0  rppd w=30u l=0.5u b=0            ; 6.7 ohm degeneration
+Xren   en   t    0  rppd w=30u l=0.5u b=0            ; 6.7 ohm degeneration
 Xmt    t    vbn  0  0 sg13_hv_nmos w=75u l=0.5u ng=25 as=22.5p ad=22.5p ps=165u pd=165u ; 2.5 mA tail, 3 um fingers
 .ends tb_gm
 

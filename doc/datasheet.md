@@ -66,7 +66,8 @@ for 2 ns, and the largest sg13_lv_nmos terminal voltage at 1.29 V for 5 ns
 and 1.55 V for 2 ns (vlogic 1.32 V).
 
 Output power is also held at slow process, 2.7 V and 85 C with the slow
-corner's passives and HBT (row pout_ss_hot), where it is least.
+corner's passives and HBT (row pout_ss_hot), where it is least
+(doc/notes/pout-slow-hot.md).
 
 Every testbench drives RFIN from a 50 ohm source (0.4 V EMF, -4 dBm available)
 with a 50 fF pad estimate, loads RFOUT with 50 ohm through 20 pF, feeds IBIAS

@@ -13,7 +13,9 @@ a fixed 0.2 V pk drive.
 
 Run: `signoff sim signoff/ennfrac.toml spurs --corner ss_cold --at temp=85
 --at point=high9.2 --at pin_dbm=-4 --samples 0`, and the same with `--corner`
-tt, ss_cold and ff_hot at the sign-off temperatures.
+tt, ss_cold and ff_hot at the sign-off temperatures, at bb644e7 (before) and
+on copies of it with the resistor changed in the schematic and the layout
+script (trials); the chosen circuit is 67f7b7e.
 
 ## 1. Cause
 
@@ -82,7 +84,8 @@ chosen 1/3, and the model's loop runs then read fin/3 at -29.30 dBc against
 -30.81, while the whole circuit read -32.19 against -32.59 dBc. The gap is
 between the model's loop runs and the whole circuit, not in the fit, which
 follows its loop runs within 0.1 dB. 10 ohm read 3.04 dB on the same sample
-and 8 ohm 2.83 dB (agree at ss_cold, both samples).
+and 8 ohm 2.83 dB (agree at ss_cold, both samples, on trial copies of
+bb644e7), and 20 ohm 1.75 dB in the same bench at bb644e7.
 
 The other hot crossings at 2.7 V read more on the new circuit (spurs,
 9.2 GHz): -15.70 dBm at tt and -15.51 dBm at ff with bcs passives, so slow
